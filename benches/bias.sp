@@ -1,0 +1,81 @@
+bias start-up from a supply ramp with the chain and DAC as loads
+* ==============================================================================
+* bias.sp  bias start-up and DAC full-scale settling
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply ramp and enable
+* ------------------------------------------------------------------------------
+Vsup    vdd     0       pwl(0 0 10u {vdd})
+Ven     en_src  0       pwl(0 0 12u 0 12.2u {vdd})
+Ren     en_src  en      10k
+Cen     en      0       20f
+
+* ------------------------------------------------------------------------------
+* Bias under test
+* ------------------------------------------------------------------------------
+Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Viref   iref    iref_h  0
+Vhiref  iref_h  0       {0.6 + 0}
+
+* ------------------------------------------------------------------------------
+* DAC at full scale
+* ------------------------------------------------------------------------------
+* The trim bits follow en through their own source resistance, so code 127 is
+* applied together with the enable.
+Rtrim   en_src  trim_h  10k
+Ctrim   trim_h  0       50f
+Vdac    vdd     vdd_dac 0
+Xdac    vdd_dac 0 vbp trim_h trim_h trim_h trim_h trim_h trim_h trim_h 0 s1p s1n offset_dac
+
+* ------------------------------------------------------------------------------
+* Chain as rail and DAC load
+* ------------------------------------------------------------------------------
+Vcm     cm      0       {0.9 + 0}
+Rinp    cm      inp     10k
+Rinn    cm      inn     10k
+Xchain  vdd 0 vbn vbp inp inn s1p s1n outp outn rssi chain
+Vrssi   rssi    rssi_h  0
+Vhrssi  rssi_h  0       {0.6 + 0}
+
+.options method=gear
+
+.control
+tran 0.1u 400u 0 0.1u
+
+* ------------------------------------------------------------------------------
+* Reference current start-up
+* ------------------------------------------------------------------------------
+let iu = i(viref)
+let iu_final = iu[length(iu) - 1]
+let iu_error = abs(iu - iu_final) / abs(iu_final)
+let vdd_final = v(vdd)[length(v(vdd)) - 1]
+let en_half = vdd_final / 2
+meas tran t_en when v(en)=$&en_half rise=1
+meas tran t_iref when iu_error=0.2 fall=last
+if iu_final lt 2n
+  let started = 0
+else
+  if t_iref lt 300u
+    let started = 1
+  else
+    let started = 0
+  end
+end
+let iref_na = iu_final * 1e9
+echo "started = $&started"
+echo "iref_na = $&iref_na"
+
+* ------------------------------------------------------------------------------
+* DAC full-scale settling
+* ------------------------------------------------------------------------------
+let idac = i(vdac)
+let idac_final = idac[length(idac) - 1]
+let idac_error = abs(idac - idac_final) / abs(idac_final)
+meas tran t_dac when idac_error=0.01 fall=last
+let dac_settle_us = (t_dac - t_en) * 1e6
+let dac_na = idac_final * 1e9
+echo "dac_settle_us = $&dac_settle_us"
+echo "dac_fullscale_na = $&dac_na"
+.endc
+.end

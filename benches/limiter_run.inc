@@ -1,0 +1,89 @@
+* ==============================================================================
+* limiter_run.inc  whole-circuit calibration and receive run
+* ==============================================================================
+.include design/limiter_core.spice
+.include design/limiter.spice
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+.param t_en=20u        t_stop=400u
+.param t_idle=400u     t_idle_len=64u
+.param t_ramp=464u     t_ramp_len=96u   ramp_v=2m
+.param t_small=660u    t_small_len=64u  small_vpp=4m
+.param t_big=724u      t_big_len=64u    big_vpp=200m
+.param t_end=788u
+.param vcm_src={0.9 + 0}
+
+* ------------------------------------------------------------------------------
+* Supply, enable and clock
+* ------------------------------------------------------------------------------
+Vsupply vdd_src 0 PWL(0 0 10u {vdd})
+Rsupply vdd_src vdd 10
+Ven     en_src 0 PWL(0 0 {t_en} 0 {t_en + 100n} {vdd})
+Ren     en_src en 1k
+Vclock  clock_raw 0 PULSE(0 1 5u 10n 10n 4.99u 10u)
+Vgate   clock_gate 0 PWL(0 1 {t_stop} 1 {t_stop + 10n} 0)
+Bclock  clock_src 0 V = v(vdd) * v(clock_raw) * v(clock_gate)
+Rclock  clock_src clk 1k
+
+* ------------------------------------------------------------------------------
+* Differential source, 10 kOhm a side
+* ------------------------------------------------------------------------------
+Vramp    ramp 0 PWL(0 0 {t_ramp} 0 {t_ramp + 1u} {-ramp_v} {t_ramp + t_ramp_len} {ramp_v}
++                 {t_ramp + 2 * t_ramp_len} {-ramp_v} {t_ramp + 2 * t_ramp_len + 1u} 0)
+Venvelope envelope 0 PWL(0 {cal_vpp / 2} {t_stop} {cal_vpp / 2} {t_stop + 1u} 0
++                 {t_small} 0 {t_small + 1u} {small_vpp / 2} {t_small + t_small_len} {small_vpp / 2}
++                 {t_small + t_small_len + 1u} {big_vpp / 2} {t_end} {big_vpp / 2})
+Bdiff    diff 0 V = v(ramp) + v(envelope) * sin(2 * 3.14159265358979 * 125k * time)
+Bsourcep source_p 0 V = {vcm_src} + v(diff) / 2
+Bsourcen source_n 0 V = {vcm_src} - v(diff) / 2
+Rsourcep source_p inp 10k noisy=0
+Rsourcen source_n inn 10k noisy=0
+
+* ------------------------------------------------------------------------------
+* Held loads
+* ------------------------------------------------------------------------------
+Vrssi rssi_held 0 {0.6 + 0}
+Viref iref_held 0 {0.6 + 0}
+Rrssi rssi rssi_held 1
+Riref iref iref_held 1
+
+* ------------------------------------------------------------------------------
+* Limiter
+* ------------------------------------------------------------------------------
+Xdut vdd 0 en clk inp inn rssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0 limiter
+Cready ready 0 10f
+Ctrim6 trim6 0 5f
+Ctrim5 trim5 0 5f
+Ctrim4 trim4 0 5f
+Ctrim3 trim3 0 5f
+Ctrim2 trim2 0 5f
+Ctrim1 trim1 0 5f
+Ctrim0 trim0 0 5f
+
+.tran 100n {t_end} 0 100n
+
+.control
+save time v(vdd) v(inp) v(inn) v(xdut.xcore.outp) v(xdut.xcore.outn) v(ready) i(vsupply) i(vrssi) i(viref)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+run
+rusage cputime
+let vin = v(inp) - v(inn)
+let vout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+let isupply = i(vsupply)
+let irssi = i(vrssi)
+let iref = i(viref)
+let ready = v(ready)
+let vdd = v(vdd)
+let trim6 = v(trim6)
+let trim5 = v(trim5)
+let trim4 = v(trim4)
+let trim3 = v(trim3)
+let trim2 = v(trim2)
+let trim1 = v(trim1)
+let trim0 = v(trim0)
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat vdd vin vout isupply irssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.endc

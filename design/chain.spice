@@ -1,0 +1,86 @@
+* ==============================================================================
+* chain.spice  six-stage limiting chain with RSSI sum
+* ==============================================================================
+
+.include gain_stage.spice
+.include rectifier.spice
+
+.subckt chain vdd vss vbn vbp inp inn s1p s1n outp outn rssi
+
+* ------------------------------------------------------------------------------
+* S1, twelve units
+* ------------------------------------------------------------------------------
+* Bleed is 0.4 um narrower than the unit (2 nA less) because the DAC sources
+* 24 nA into each S1 output at mid-scale. Keep the twelve instances separate for
+* the common-centroid placement.
+XS1_1  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_2  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_3  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_4  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_5  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_6  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_7  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_8  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_9  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_10 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_11 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_12 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+
+* ------------------------------------------------------------------------------
+* S2, six units
+* ------------------------------------------------------------------------------
+XS2_1  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_2  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_3  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_4  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_5  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_6  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+
+* ------------------------------------------------------------------------------
+* S3, two units
+* ------------------------------------------------------------------------------
+XS3_1  vdd vss vbn vbp s2p s2n s3p s3n gain_stage wbleed=2.1
+XS3_2  vdd vss vbn vbp s2p s2n s3p s3n gain_stage wbleed=2.1
+
+* ------------------------------------------------------------------------------
+* S4 to S6, one unit each
+* ------------------------------------------------------------------------------
+XS4_1  vdd vss vbn vbp s3p s3n s4p s4n gain_stage wbleed=2.1
+XS5_1  vdd vss vbn vbp s4p s4n s5p s5n gain_stage wbleed=2.1
+XS6_1  vdd vss vbn vbp s5p s5n outp outn gain_stage wbleed=2.1
+
+* ------------------------------------------------------------------------------
+* Rectifiers and RSSI mirror
+* ------------------------------------------------------------------------------
+XR0 vdd vss vbn inp  inn  sum rectifier
+XR1 vdd vss vbn s1p  s1n  sum rectifier
+XR2 vdd vss vbn s2p  s2n  sum rectifier
+XR3 vdd vss vbn s3p  s3n  sum rectifier
+XR4 vdd vss vbn s4p  s4n  sum rectifier
+XR5 vdd vss vbn s5p  s5n  sum rectifier
+XR6 vdd vss vbn outp outn sum rectifier
+
+* L=2 for mirror matching, W=4 keeps VSG low at 70 nA and ss cold
+XMsum  sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:1 copy of XMsum
+XMrssi rssi sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+* S1 outputs run across all twelve units and the DAC, so they get the largest estimate
+Cwire_s1p  s1p  vss 10f
+Cwire_s1n  s1n  vss 10f
+Cwire_s2p  s2p  vss 6f
+Cwire_s2n  s2n  vss 6f
+Cwire_s3p  s3p  vss 4f
+Cwire_s3n  s3n  vss 4f
+Cwire_s4p  s4p  vss 3f
+Cwire_s4n  s4n  vss 3f
+Cwire_s5p  s5p  vss 3f
+Cwire_s5n  s5n  vss 3f
+Cwire_outp outp vss 3f
+Cwire_outn outn vss 3f
+Cwire_sum  sum  vss 8f
+
+.ends chain

@@ -1,0 +1,35 @@
+* ==============================================================================
+* limiter_core.spice  analog top of the limiter
+* ==============================================================================
+* The leaf blocks (bias, input_switch, chain, offset_dac, strongarm) are read
+* with this file from their own files.
+
+.subckt limiter_core vdd vss en inp inn cal trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ strobe comp outp outn rssi iref
+
+* bias and common mode
+Xbias   vdd vss en vbn vbp iref vcm_cal bias
+
+* input gates
+Xswitch vdd vss cal inp inn vcm_cal chain_inp chain_inn input_switch
+
+* gain and rectifier chain
+Xchain  vdd vss vbn vbp chain_inp chain_inn s1p s1n outp outn rssi chain
+
+* trim DAC at the first stage outputs
+Xdac    vdd vss vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal s1p s1n offset_dac
+
+* polarity latch
+Xlatch  vdd vss strobe outp outn comp strongarm
+
+* wire estimates between blocks
+Cwire_chain_inp chain_inp vss 4f
+Cwire_chain_inn chain_inn vss 4f
+Cwire_s1p       s1p       vss 3f
+Cwire_s1n       s1n       vss 3f
+Cwire_outp      outp      vss 2f
+Cwire_outn      outn      vss 2f
+Cwire_vbn       vbn       vss 20f
+Cwire_vbp       vbp       vdd 20f
+
+.ends limiter_core
