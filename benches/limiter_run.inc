@@ -1,7 +1,6 @@
 * ==============================================================================
 * limiter_run.inc  whole-circuit calibration and receive run
 * ==============================================================================
-.include design/limiter_core.spice
 .include design/limiter.spice
 
 * ------------------------------------------------------------------------------
@@ -65,12 +64,12 @@ Ctrim0 trim0 0 5f
 .tran 100n {t_end} 0 100n
 
 .control
-save time v(vdd) v(inp) v(inn) v(xdut.xcore.outp) v(xdut.xcore.outn) v(ready) i(vsupply) i(vrssi) i(viref)
+save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) i(vsupply) i(vrssi) i(viref)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
 rusage cputime
 let vin = v(inp) - v(inn)
-let vout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+let vout = v(xdut.outp) - v(xdut.outn)
 let isupply = i(vsupply)
 let irssi = i(vrssi)
 let iref = i(viref)

@@ -2,7 +2,7 @@
 * bias.spice  PTAT beta-multiplier bias with start-up
 * ==============================================================================
 
-.subckt bias vdd vss en vbn vbp iref vcm_cal rseg=571 wcm=4 lcm=1
+.subckt bias vdd vss en vbn vbp iref vcm_cal
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -49,11 +49,12 @@ XMpdio1 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 
 XMpdio2 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpdio3 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* degeneration, 1.79 MOhm in four segments, sets 30 nA at 27 C
-XRdeg1  rs   r1   vss sky130_fd_pr__res_high_po_0p35 l={rseg}
-XRdeg2  r1   r2   vss sky130_fd_pr__res_high_po_0p35 l={rseg}
-XRdeg3  r2   r3   vss sky130_fd_pr__res_high_po_0p35 l={rseg}
-XRdeg4  r3   vss  vss sky130_fd_pr__res_high_po_0p35 l={rseg}
+* degeneration, 2.28 MOhm in four segments, sets 30 nA at 27 C. The drop is
+* 68 mV, not U_T ln 8, because of the unequal drain voltages of the core.
+XRdeg1  rs   r1   vss sky130_fd_pr__res_high_po_0p35 l=571
+XRdeg2  r1   r2   vss sky130_fd_pr__res_high_po_0p35 l=571
+XRdeg3  r2   r3   vss sky130_fd_pr__res_high_po_0p35 l=571
+XRdeg4  r3   vss  vss sky130_fd_pr__res_high_po_0p35 l=571
 
 * ------------------------------------------------------------------------------
 * Enable and off levels
@@ -90,9 +91,10 @@ XMiref  iref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 
 * ------------------------------------------------------------------------------
 * Calibration common mode
 * ------------------------------------------------------------------------------
-* W=0.5 L=4 copy feeds about I_U/4 into two stacked NMOS diodes
+* W=0.5 L=4 copy feeds about I_U/4 into two stacked W=4 L=1 NMOS diodes,
+* which sit near 0.9 V at 27 C and follow the NMOS threshold over corners
 XMcmsrc vcm_cal vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcmtop vcm_cal vcm_cal cmmid vss sky130_fd_pr__nfet_01v8 w={wcm} l={lcm} nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcmbot cmmid cmmid vss vss sky130_fd_pr__nfet_01v8 w={wcm} l={lcm} nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcmtop vcm_cal vcm_cal cmmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcmbot cmmid cmmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bias

@@ -27,14 +27,15 @@ def spice_number(text):
 
 
 def deck_params(*paths):
-    """Numeric .param values of decks, later files overriding earlier ones."""
+    """Numeric .param values of decks, later files overriding earlier ones; expressions are passed over."""
     found = {}
     for path in paths:
         for line in Path(path).read_text().splitlines():
             if not line.lower().startswith(".param"):
                 continue
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                found[name.lower()] = spice_number(value)
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                if not value.startswith("{"):
+                    found[name.lower()] = spice_number(value)
     return found
 
 

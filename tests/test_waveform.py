@@ -32,6 +32,8 @@ def test_deck_params():
     assert params["t_en"] == pytest.approx(20e-6)
     assert params["t_stop"] == pytest.approx(400e-6)
     assert params["t_ramp_len"] == pytest.approx(100e-6)
+    assert params["t_big"] == pytest.approx(700e-6)
+    assert "vcm_case" not in params
 
 
 def test_read_wrdata_missing():
