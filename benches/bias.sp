@@ -38,6 +38,8 @@ Xchain  vdd 0 vbn vbp inp inn s1p s1n outp outn rssi chain
 Vrssi   rssi    rssi_h  0
 Vhrssi  rssi_h  0       {0.6 + 0}
 
+* Gear integration is used because trapezoidal ringing on the DAC supply
+* ammeter swings by tens of nA and hides the 1 % settling point.
 .options method=gear
 
 .control

@@ -67,7 +67,7 @@ Ctrim0 trim0 0 5f
 save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) i(vsupply) i(vrssi) i(viref)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
-rusage cputime
+rusage time
 let vin = v(inp) - v(inn)
 let vout = v(xdut.outp) - v(xdut.outn)
 let isupply = i(vsupply)
