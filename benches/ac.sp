@@ -25,9 +25,21 @@ foreach pattern 0 64 127
       alter vtrim$bit dc = 0
     end
   end
-  dc vdiff -30m 30m 40u
-  let output = v(outp) - v(outn)
-  meas dc null when output=0 cross=1
+  set lower = -0.04
+  set upper = 0.04
+  repeat 24
+    let middle = ($lower + $upper) / 2
+    set trial = "$&middle"
+    alter vdiff dc = $trial
+    op
+    let output = v(outp) - v(outn)
+    if output gt 0
+      set upper = $trial
+    else
+      set lower = $trial
+    end
+  end
+  let null = ($lower + $upper) / 2
   alter vdiff dc = $&null
   ac dec 40 1k 10meg
   let gain = vdb(outp, outn) - vdb(inp, inn)

@@ -4,15 +4,14 @@ Vdiff diff 0 dc 0 ac 1
 .include benches/trim_search.inc
 
 .control
-noise v(outp, outn) vdiff dec 40 1k 10meg
-setplot noise1
-let gain = onoise_spectrum / inoise_spectrum
-meas noise density_v find inoise_spectrum at=125k
-meas noise gain_125k find gain at=125k
-let density_nv = density_v * 1e9
-print density_nv
-setplot noise2
-let spread_uv = onoise_total / gain_125k * 1e6
-print spread_uv
+* Starting at 125 Hz with 40 points a decade puts 125 kHz at index 120.
+noise v(outp, outn) vdiff dec 40 125 12.5meg
+set total = "$&onoise_total"
+setplot previous
+let carrier_khz = frequency[120] / 1000
+let density_nv = inoise_spectrum[120] * 1e9
+let gain_125k = onoise_spectrum[120] / inoise_spectrum[120]
+let spread_uv = $total / gain_125k * 1e6
+print carrier_khz density_nv spread_uv
 .endc
 .end

@@ -8,7 +8,7 @@ let supply = v(vdd)
 set high = "$&supply"
 alter vcal dc = 0
 
-* input null at codes 0, 64 and 127
+* input null at codes 0, 64 and 127, by bisection
 foreach pattern 0 64 127
   let value = $pattern
   foreach bit 6 5 4 3 2 1 0
@@ -19,9 +19,21 @@ foreach pattern 0 64 127
       alter vtrim$bit dc = 0
     end
   end
-  dc vdiff -40m 40m 20u
-  let output = v(outp) - v(outn)
-  meas dc null when output=0 cross=1
+  set lower = -0.04
+  set upper = 0.04
+  repeat 24
+    let middle = ($lower + $upper) / 2
+    set trial = "$&middle"
+    alter vdiff dc = $trial
+    op
+    let output = v(outp) - v(outn)
+    if output gt 0
+      set upper = $trial
+    else
+      set lower = $trial
+    end
+  end
+  let null = ($lower + $upper) / 2
   set null$pattern = "$&null"
 end
 
@@ -38,6 +50,8 @@ else
 end
 let cover = reach / (abs(null_mid) + lsb / 2)
 let lsb_mv = lsb * 1000
-print offset_mv cover lsb_mv
+let reach_low_mv = (null_low - null_mid) * 1000
+let reach_high_mv = (null_mid - null_high) * 1000
+print offset_mv cover lsb_mv reach_low_mv reach_high_mv
 .endc
 .end
