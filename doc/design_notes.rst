@@ -1,0 +1,83 @@
+.. ==============================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ==============================================================================
+
+1 Notes
+=======
+
+Each failure met while the circuit was built is kept here with its cause and
+its fix. Figures are from schematic runs of the named bench at the named
+corner.
+
+1.1 Bias and trim DAC
+---------------------
+
+**Bias current 19 % high.** The drop across the beta-multiplier resistor is
+68 mV rather than U_T ln 8, because the drains of the core devices sit at
+unequal voltages. The resistor was retuned to 2.28 MOhm (four res_high_po
+segments), which gives 10.0 nA at tt.
+
+**DAC weights 5 % off at slow and cold.** With W=1 L=2 ladder units the
+ladder runs in deep weak inversion, where the M-2M division fails, and the
+63-to-64 step was 6.3 LSB off. Units of W=0.42 L=16 bring it to 0.32 LSB.
+
+**DAC supply current rising with the code.** The L=0.15 complement
+inverters leaked 1.7 nA. They were lengthened to L=1.
+
+**DAC settling never found in bench bias.** Trapezoidal integration rang from
+step to step on the DAC supply ammeter. Every deck now runs with Gear
+integration.
+
+**DAC output currents depend on outp minus outn.** With every ladder gate at
+vss the ladder conducts between the outputs, and its legs sit only 7 mV to
+30 mV above them. A 20 mV output difference gave an 8 LSB error at tt. This
+is open and is being fixed by saturating the output legs.
+
+1.2 Gain chain
+--------------
+
+**Tails 20 % off.** A W=6 L=4 NMOS carries 36 nA where three W=2 L=4 units
+carry 30 nA, because of the narrow-width effect. Every current ratio is made
+with repeated reference-size devices.
+
+**Stage output collapsed at slow and cold.** A W=1 L=1 PMOS diode needs
+0.95 V there, which left the next tail 0.1 V. A W=4 L=0.5 diode with W=4 L=1
+input devices keeps the next tail at 0.28 V or more.
+
+**Gain spread over corners.** The short PMOS diode has a slope factor that
+rises at cold, so the stage gain was 4.66 at ss_cold against 3.00 at ff_hot.
+At tt the chain gain of about 69 dB let the residual offset of the
+calibrated code drive the last stages into clipping, and bench ac gave
+52.7 dB at 125 kHz with 74 kHz bandwidth against 63 dB with the input nulled.
+This is open.
+
+1.3 Latch, switches and logic
+-----------------------------
+
+**Input switch 321 kOhm at slow and cold.** With the signal at 0.9 V both
+devices of a gate are back-biased and stay in subthreshold at 1.62 V and
+-40 C. Each side's PMOS bodies are tied to the chain-side node, with NMOS
+W=20 and PMOS W=120, which gives 2.3 kOhm.
+
+**Wrong latch decisions.** Trapezoidal integration at reltol 1e-3 resolved
+the regeneration wrongly and flipped 2 mV decisions. The configuration sets
+Gear integration with reltol 1e-4, the latch nodes drive the hold latch
+through inverters, and the tail is weaker.
+
+**Logic dead after a reset of the simulator.** d_cosim does not survive
+reset, so every logic run is a separate simulation.
+
+**Double clock edges from the bridges.** An adc_bridge with two thresholds
+would give the logic a 0-x-1 clock, which Verilog counts as two rising edges.
+One threshold is used.
+
+1.4 Benches
+-----------
+
+**Offset sweeps too slow.** A DC sweep of the input needed gmin stepping at
+every point and ran over 13 minutes. The null is found by bisection with 24
+operating points.
+
+**Noise plots not found.** ngspice numbers noise plots from a counter shared
+with other analyses. The deck steps back from the integrated plot to the
+spectrum, with 125 kHz placed exactly on a point of the sweep.
