@@ -13,6 +13,7 @@ from measure.waveform import (MeasureError, code, deck_params, first_rise, mean,
 CARRIER_HZ = 125e3
 SETTLE = 16e-6          # two carrier periods before any average
 RSSI_RISE = 1.01        # a carrier must lift rssi by at least 1 %
+RAMP_SKIP = 1 / 8       # share of each ramp left out before its crossing is looked for
 LIMIT_SWING = 0.2       # outp - outn peak-to-peak that counts as limiting, in volts
 
 
@@ -43,11 +44,13 @@ def figures(data, params):
     found["idd_200mvpp_ua"] = mean(time, supply, *big) * 1e6
     found["idd_ua"] = max(found["idd_idle_ua"], found["idd_200mvpp_ua"])
 
-    # residual from the two ramps
+    # residual from the two ramps; each window opens an eighth of a ramp late, so that the
+    # output's recovery from the step onto the first ramp is not taken for its crossing
     start, length = params["t_ramp"], params["t_ramp_len"]
+    late = length * RAMP_SKIP
     try:
-        residual = residual_offset(time, data["vin"], data["vout"],
-                                   (start, start + length), (start + length, start + 2 * length))
+        residual = residual_offset(time, data["vin"], data["vout"], (start + late, start + length),
+                                   (start + length + late, start + 2 * length))
         found["residual_signed_mv"] = residual * 1e3
         found["residual_mv"] = abs(residual) * 1e3
     except MeasureError as error:

@@ -11,17 +11,18 @@ PARAMS = {"t_en": 20e-6, "t_stop": 400e-6, "t_idle": 400e-6, "t_idle_len": 64e-6
 HIGH = 1.8
 
 
-def run(idle_ua=1.0, big_ua=1.1, offset=0.1e-3, ready_at=300e-6, held=83, carrier=True):
-    """A whole-circuit run as the bench would write it."""
+def run(idle_ua=1.0, big_ua=1.1, offset=0.1e-3, ready_at=300e-6, held=83, carrier=True, lag=0.0):
+    """A whole-circuit run as the bench would write it: the input steps onto the ramp, and the
+    output follows the input late by lag."""
     time = np.linspace(0, 800e-6, 160001)
     start, length = PARAMS["t_ramp"], PARAMS["t_ramp_len"]
-    vin = np.interp(time, [0, start, start + length, start + 2 * length, start + 2 * length + 1e-6, 800e-6],
-                    [0, -2e-3, 2e-3, -2e-3, 0, 0])
+    vin = np.interp(time, [0, start, start + 1e-6, start + length, start + 2 * length, start + 2 * length + 1e-6,
+                           800e-6], [0, 0, -2e-3, 2e-3, -2e-3, 0, 0])
     in_small = (time > PARAMS["t_small"]) & (time < PARAMS["t_small"] + PARAMS["t_small_len"])
     in_big = time > PARAMS["t_big"]
     burst = np.sin(2 * np.pi * 125e3 * time) * (in_small * 1e-3 + in_big * 0.1) * carrier
     vin = vin + burst
-    vout = 0.4 * np.tanh(700 * (vin + offset) / 0.4)
+    vout = 0.4 * np.tanh(700 * (np.interp(time - lag, time, vin) + offset) / 0.4)
     supply = np.where(in_big, big_ua, idle_ua) * 1e-6
     data = {"time": time, "vdd": np.full_like(time, HIGH), "vin": vin, "vout": vout,
             "ready": np.where(time > ready_at, HIGH, 0.0), "isupply": -supply,
@@ -52,6 +53,14 @@ def test_negative_residual():
     found, _ = figures(run(offset=-0.2e-3), PARAMS)
     assert found["residual_signed_mv"] == pytest.approx(-0.2, abs=0.005)
     assert found["residual_mv"] == pytest.approx(0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("offset", [0.1e-3, -0.1e-3])
+def test_residual_ignores_step_recovery(offset):
+    # before the ramp the output sits on the side of the offset; a 3 us lag makes it cross zero
+    # after the step onto the ramp's start, which is not the ramp's crossing
+    found, _ = figures(run(offset=offset, lag=3e-6), PARAMS)
+    assert found["residual_signed_mv"] == pytest.approx(offset * 1e3, abs=0.005)
 
 
 @pytest.mark.parametrize("held", [0, 127])
