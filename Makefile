@@ -8,8 +8,10 @@ PYTHON  ?= python3
 
 VVP     := build/limiter_cal.vvp
 RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
+VENV    := build/venv
+RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build typical bench test signoff crossings clean
+.PHONY: all build venv typical bench test signoff clean
 
 all: build
 
@@ -18,6 +20,13 @@ all: build
 # ------------------------------------------------------------------------------
 build: $(VVP)
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
 $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -s limiter_cal_cosim -o $@ $(RTL)
@@ -25,20 +34,20 @@ $(VVP): $(RTL)
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-typical: build
-	signoff sim $(CONFIG) top --corner tt --samples 0
+typical: build venv
+	$(RUN) signoff sim $(CONFIG) top --corner tt --samples 0
 
-bench: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+bench: build venv
+	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: build
-	signoff run $(CONFIG)
+signoff: build venv
+	$(RUN) signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: build
-	$(PYTHON) -m pytest -q tests
+test: build venv
+	$(VENV)/bin/python -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -10,44 +10,44 @@
 * ------------------------------------------------------------------------------
 * S1, twelve units
 * ------------------------------------------------------------------------------
-* Bleed is 0.4 um narrower than the unit (2 nA less) because the DAC sources
+* The PTAT bleed part is L=15 rather than 8 (2 nA less) because the DAC sources
 * 24 nA into each S1 output at mid-scale. Keep the twelve instances separate for
 * the common-centroid placement.
-XS1_1  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_2  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_3  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_4  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_5  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_6  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_7  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_8  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_9  vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_10 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_11 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
-XS1_12 vdd vss vbn vbp inp inn s1p s1n gain_stage wbleed=1.7
+XS1_1  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_2  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_3  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_4  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_5  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_6  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_7  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_8  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_9  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_10 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_11 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_12 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
 
 * ------------------------------------------------------------------------------
 * S2, six units
 * ------------------------------------------------------------------------------
-XS2_1  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
-XS2_2  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
-XS2_3  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
-XS2_4  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
-XS2_5  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
-XS2_6  vdd vss vbn vbp s1p s1n s2p s2n gain_stage wbleed=2.1
+XS2_1  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_2  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_3  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_4  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_5  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_6  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
 
 * ------------------------------------------------------------------------------
 * S3, two units
 * ------------------------------------------------------------------------------
-XS3_1  vdd vss vbn vbp s2p s2n s3p s3n gain_stage wbleed=2.1
-XS3_2  vdd vss vbn vbp s2p s2n s3p s3n gain_stage wbleed=2.1
+XS3_1  vdd vss vbn vbp vbs s2p s2n s3p s3n gain_stage
+XS3_2  vdd vss vbn vbp vbs s2p s2n s3p s3n gain_stage
 
 * ------------------------------------------------------------------------------
 * S4 to S6, one unit each
 * ------------------------------------------------------------------------------
-XS4_1  vdd vss vbn vbp s3p s3n s4p s4n gain_stage wbleed=2.1
-XS5_1  vdd vss vbn vbp s4p s4n s5p s5n gain_stage wbleed=2.1
-XS6_1  vdd vss vbn vbp s5p s5n outp outn gain_stage wbleed=2.1
+XS4_1  vdd vss vbn vbp vbs s3p s3n s4p s4n gain_stage
+XS5_1  vdd vss vbn vbp vbs s4p s4n s5p s5n gain_stage
+XS6_1  vdd vss vbn vbp vbs s5p s5n outp outn gain_stage
 
 * ------------------------------------------------------------------------------
 * Rectifiers and RSSI mirror
@@ -82,5 +82,51 @@ Cwire_s5n  s5n  vss 3f
 Cwire_outp outp vss 3f
 Cwire_outn outn vss 3f
 Cwire_sum  sum  vss 8f
+
+
+* ------------------------------------------------------------------------------
+* Bleed rail
+* ------------------------------------------------------------------------------
+* One I_U copy runs into 34 reference-size PMOS diodes, so vbs sits where a long
+* device carries I_U/34. A short-channel copy at that rail carries a current that
+* rises faster than PTAT, about 0.44, 0.59 and 0.80 of a tail unit at ss cold,
+* tt and ff hot for a two-device stack.
+XMvbs   vbs  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd1  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd2  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd3  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd4  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd5  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd6  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd7  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd8  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd9  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd10 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd11 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd12 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd13 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd14 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd15 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd16 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd17 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd18 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd19 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd20 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd21 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd22 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd23 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd24 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd25 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd26 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd27 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd28 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd29 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd30 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd31 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd32 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd33 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd34 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Cwire_vbs  vbs  vdd 20f
 
 .ends chain
