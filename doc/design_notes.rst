@@ -44,14 +44,27 @@ with repeated reference-size devices.
 0.95 V there, which left the next tail 0.1 V. A W=4 L=0.5 diode with W=4 L=1
 input devices keeps the next tail at 0.28 V or more.
 
-**Gain spread over corners.** The short PMOS diode has a slope factor that
-rises at cold, so the stage gain was 4.66 at ss_cold against 3.00 at ff_hot.
-At tt the chain gain of about 69 dB let the residual offset of the
-calibrated code drive the last stages into clipping, and bench ac gave
-52.7 dB at 125 kHz with 74 kHz bandwidth against 63 dB with the input nulled.
-This is open.
+**Gain spread over corners.** With a PTAT bleed alone the unit stage gain was
+4.76 at ss_cold, 3.48 at tt and 2.82 at ff_hot (bench stages, S4, schematic). Two causes were found. The kit's pfet gm/ID hardly moves with
+temperature (22.0, 22.4 and 20.4 per volt for the W=4 L=0.5 diode at -40 C, 27 C
+and 125 C, tt process), while the nfet's follows 1/T (33.4, 26.8 and 20.5), so
+the ratio n_p/n_n assumed constant in the plan is not. In addition the tail
+current rises with its drain voltage at ff_hot and falls at ss_cold. At tt the
+chain gain of about 69 dB let the residual offset of the calibrated code drive
+the last stages off balance, and bench ac gave 52.7 dB at 125 kHz with 74 kHz
+bandwidth against 63 dB with the input nulled. Each bleed is now a PTAT part
+plus a part from a local rail vbs that rises faster than PTAT (two short pfets
+in series, copying 34 long diodes fed with I_U). The unit stage gain is 3.06,
+2.96 and 3.22 at ss_cold, tt and ff_hot, and 3.21 and 2.88 at -40 C and 125 C
+with tt process (bench stages, schematic). At ss process and 125 C it is 2.62,
+which is left for the crossing runs.
 
-1.3 Latch, switches and logic
+**S1 bleed not reduced.** S1's bleed was made 0.4 um narrower than the unit's
+to leave room for 2 nA of DAC current, but a W=1.7 L=4 device carries 9.6 nA
+against 10.0 nA for W=2.1, so the S1 diodes carried 3.3 nA instead of 5.3 nA. The
+reduction is now made by length, which scales as expected in long devices.
+
+1.3 Latch, switches and logic1.3 Latch, switches and logic
 -----------------------------
 
 **Input switch 321 kOhm at slow and cold.** With the signal at 0.9 V both
@@ -77,6 +90,12 @@ One threshold is used.
 **Offset sweeps too slow.** A DC sweep of the input needed gmin stepping at
 every point and ran over 13 minutes. The null is found by bisection with 24
 operating points.
+
+**Residual offset 0.59 mV in half of the mismatch set.** The output sits on
+one side before the ramp, and after the step onto the first ramp it crossed zero
+while recovering. That crossing was averaged with the ramp's own. Each ramp
+window now opens an eighth of a ramp late. The worst sample of the mismatch set
+went from 0.68 mV to 0.21 mV on the same waveforms.
 
 **Noise plots not found.** ngspice numbers noise plots from a counter shared
 with other analyses. The deck steps back from the integrated plot to the

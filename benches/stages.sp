@@ -1,0 +1,48 @@
+stages: gain of each stage of the nulled chain at code 64
+.include benches/core_fixture.inc
+Vdiff diff 0 dc 0 ac 1
+
+.control
+alter vcal dc = 0
+op
+
+* input null by bisection
+set lower = -0.04
+set upper = 0.04
+repeat 24
+  let middle = ($lower + $upper) / 2
+  set trial = "$&middle"
+  alter vdiff dc = $trial
+  op
+  let output = v(outp) - v(outn)
+  if output gt 0
+    set upper = $trial
+  else
+    set lower = $trial
+  end
+end
+let null = ($lower + $upper) / 2
+alter vdiff dc = $&null
+
+* stage gains at 1 kHz
+ac dec 20 1k 10meg
+let g1 = vdb(xdut.s1p, xdut.s1n) - vdb(xdut.chain_inp, xdut.chain_inn)
+let g2 = vdb(xdut.xchain.s2p, xdut.xchain.s2n) - vdb(xdut.s1p, xdut.s1n)
+let g3 = vdb(xdut.xchain.s3p, xdut.xchain.s3n) - vdb(xdut.xchain.s2p, xdut.xchain.s2n)
+let g4 = vdb(xdut.xchain.s4p, xdut.xchain.s4n) - vdb(xdut.xchain.s3p, xdut.xchain.s3n)
+let g5 = vdb(xdut.xchain.s5p, xdut.xchain.s5n) - vdb(xdut.xchain.s4p, xdut.xchain.s4n)
+let g6 = vdb(outp, outn) - vdb(xdut.xchain.s5p, xdut.xchain.s5n)
+let gain = vdb(outp, outn) - vdb(inp, inn)
+meas ac s1_db find g1 at=1k
+meas ac s2_db find g2 at=1k
+meas ac s3_db find g3 at=1k
+meas ac s4_db find g4 at=1k
+meas ac s5_db find g5 at=1k
+meas ac s6_db find g6 at=1k
+meas ac nulled_db find gain at=1k
+let corner = nulled_db - 3
+meas ac nulled_f3db_hz when gain=corner fall=last
+let nulled_f3db_khz = nulled_f3db_hz / 1000
+print nulled_f3db_khz
+.endc
+.end
