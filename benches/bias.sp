@@ -26,7 +26,7 @@ Vhiref  iref_h  0       {0.6 + 0}
 Rtrim   en_src  trim_h  10k
 Ctrim   trim_h  0       50f
 Vdac    vdd     vdd_dac 0
-Xdac    vdd_dac 0 vbp trim_h trim_h trim_h trim_h trim_h trim_h trim_h 0 s1p s1n offset_dac
+Xdac    vdd_dac 0 vbn vbp trim_h trim_h trim_h trim_h trim_h trim_h trim_h 0 s1p s1n offset_dac
 
 * ------------------------------------------------------------------------------
 * Chain as rail and DAC load

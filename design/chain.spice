@@ -10,21 +10,21 @@
 * ------------------------------------------------------------------------------
 * S1, twelve units
 * ------------------------------------------------------------------------------
-* The PTAT bleed part is L=15 rather than 8 (2 nA less) because the DAC sources
+* The PTAT bleed part is L=13 rather than 7.5 (2 nA less) because the DAC sources
 * 24 nA into each S1 output at mid-scale. Keep the twelve instances separate for
 * the common-centroid placement.
-XS1_1  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_2  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_3  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_4  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_5  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_6  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_7  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_8  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_9  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_10 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_11 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
-XS1_12 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=15
+XS1_1  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_2  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_3  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_4  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_5  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_6  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_7  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_8  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_9  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_10 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_11 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+XS1_12 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
 
 * ------------------------------------------------------------------------------
 * S2, six units
@@ -87,9 +87,9 @@ Cwire_sum  sum  vss 8f
 * ------------------------------------------------------------------------------
 * Bleed rail
 * ------------------------------------------------------------------------------
-* One I_U copy runs into 34 reference-size PMOS diodes, so vbs sits where a long
-* device carries I_U/34. A short-channel copy at that rail carries a current that
-* rises faster than PTAT, about 0.44, 0.59 and 0.80 of a tail unit at ss cold,
+* One I_U copy runs into 42 reference-size PMOS diodes, so vbs sits where a long
+* device carries I_U/42. A short-channel copy at that rail carries a current that
+* rises faster than PTAT, about 0.26, 0.36 and 0.48 of a tail unit at ss cold,
 * tt and ff hot for a two-device stack.
 XMvbs   vbs  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvbsd1  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -126,6 +126,14 @@ XMvbsd31 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 XMvbsd32 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvbsd33 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvbsd34 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd35 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd36 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd37 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd38 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd39 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd40 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd41 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvbsd42 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Cwire_vbs  vbs  vdd 20f
 

@@ -2,7 +2,7 @@
 * gain_stage.spice  unit weak-inversion gain stage
 * ==============================================================================
 
-.subckt gain_stage vdd vss vbn vbp vbs inp inn outp outn llong=8
+.subckt gain_stage vdd vss vbn vbp vbs inp inn outp outn llong=7.5
 
 * ------------------------------------------------------------------------------
 * Input pair and tail

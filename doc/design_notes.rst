@@ -30,8 +30,22 @@ integration.
 
 **DAC output currents depend on outp minus outn.** With every ladder gate at
 vss the ladder conducts between the outputs, and its legs sit only 7 mV to
-30 mV above them. A 20 mV output difference gave an 8 LSB error at tt. This
-is open and is being fixed by saturating the output legs.
+30 mV above them. A 20 mV output difference gave an 8 LSB error at tt, and the
+conductance loaded S1, whose gain was 7.4 dB at tt and 5.1 dB at ff_hot against
+9.4 dB and 10.2 dB for S2 (bench stages). Raising the ladder gate to saturate
+the legs did not help, because the M-2M division is not exact with the kit's
+models once the units leave deep triode: the 63-to-64 step came out 0.8 LSB to
+7 LSB short for units of W=0.42 to W=8. The ladder was replaced by an array of
+128 identical W=0.42 L=4 units that share the full-scale source and a gate vg,
+which follows the S1 output common mode through a replica of the S1 loads. The
+unit drains stay saturated, S1 now matches S2 within 0.3 dB at every corner,
+and a 20 mV output difference moves the code-64 current by 0.07 LSB or less.
+
+**Calibration wait too short after the bleed change.** The longer PTAT bleed
+devices put about three times the gate area on vbp, and the DAC full-scale
+settling at ss_cold rose from 57 us to 90 us (bench bias). The wait before bit 6
+was 12 cycles, under twice that. It is now 20 cycles, so ready comes 355 us
+after enable.
 
 1.2 Gain chain
 --------------

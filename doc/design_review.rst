@@ -25,9 +25,12 @@ cover marked pending does not exist yet and is listed in signoff/pending.
        at slow and cold, so the upper bits are decided against a DAC far
        below full scale and the code ends about 5 mV off.
      - high
-     - M-2M ladder held on and fed by one PTAT mirror output, so no slow
-       rail. The bias pre-charges its rails. The wait before bit 6 is at
-       least twice the DAC full-scale settling time at slow and cold.
+     - DAC units fed by one PTAT mirror output, so no slow rail of their
+       own. The M-2M ladder of the plan was replaced by a unit array whose
+       gate follows the S1 common mode, because the ladder loaded S1. The
+       bias pre-charges its rails. The wait before bit 6 is at least twice
+       the DAC full-scale settling time at slow and cold (20 cycles against
+       90 us).
      - bench bias (dac_settle_us, printed at every corner) and the row
        residual_offset at ss_cold, both run in CI.
    * - DR-2
@@ -44,9 +47,13 @@ cover marked pending does not exist yet and is listed in signoff/pending.
        and cold.
      - high
      - Bleed ratio set from simulated slope factors, DAC sources, S1 bleed
-       reduced by the DAC mid-scale current.
+       reduced by the DAC mid-scale current. The kit's pfet slope factor
+       turned out to track temperature, so the gain rose to 4.8 a stage at
+       slow and cold. Each bleed now has a PTAT part and a part that rises
+       faster than PTAT, which holds the stage near 3.0 at every corner.
      - rows gain and bandwidth at every corner in CI. Bench ac also prints
-       the gain at codes 0, 64 and 127 with the input nulled.
+       the gain at codes 0, 64 and 127 with the input nulled, and bench
+       stages prints the gain of each stage.
    * - DR-4
      - A carrier on the pins during calibration leaks through an input
        short and moves the held code by about 3 mV.

@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module limiter_cal #(
-  parameter int WAIT = 12
+  // 200 us at 100 kHz, twice the DAC full-scale settling at ss cold
+  parameter int WAIT = 20
 ) (
   input  logic       clk,
   input  logic       en,

@@ -10,7 +10,7 @@ module limiter_cal_cosim (
   output logic [9:0] dout
 );
 
-  limiter_cal #(.WAIT(12)) u_cal (
+  limiter_cal u_cal (
     .clk    (din[2]),
     .en     (din[1]),
     .comp   (din[0]),
