@@ -27,7 +27,7 @@ foreach pattern 0 64 127
   end
   set lower = -0.04
   set upper = 0.04
-  repeat 24
+  repeat 14
     let middle = ($lower + $upper) / 2
     set trial = "$&middle"
     alter vdiff dc = $trial

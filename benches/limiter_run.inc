@@ -61,7 +61,7 @@ Ctrim2 trim2 0 5f
 Ctrim1 trim1 0 5f
 Ctrim0 trim0 0 5f
 
-.tran 100n {t_end} 0 100n
+.tran 200n {t_end} 0 200n
 
 .control
 save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) i(vsupply) i(vrssi) i(viref)

@@ -9,7 +9,7 @@ op
 * input null by bisection
 set lower = -0.04
 set upper = 0.04
-repeat 24
+repeat 14
   let middle = ($lower + $upper) / 2
   set trial = "$&middle"
   alter vdiff dc = $trial

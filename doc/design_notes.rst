@@ -102,14 +102,21 @@ One threshold is used.
 -----------
 
 **Offset sweeps too slow.** A DC sweep of the input needed gmin stepping at
-every point and ran over 13 minutes. The null is found by bisection with 24
-operating points.
+every point and ran over 13 minutes. The null is found by bisection with 14
+operating points, which resolves 5 uV.
 
 **Residual offset 0.59 mV in half of the mismatch set.** The output sits on
 one side before the ramp, and after the step onto the first ramp it crossed zero
 while recovering. That crossing was averaged with the ramp's own. Each ramp
 window now opens an eighth of a ramp late. The worst sample of the mismatch set
 went from 0.68 mV to 0.21 mV on the same waveforms.
+
+**Sign-off run of 32 minutes on 8 cores.** After the DAC and bleed changes the
+whole-circuit transient took 150 s to 180 s and each range run about 140 s,
+which would have taken CI past two hours on 2 cores. The transient step was
+raised from 100 ns to 200 ns (40 points a carrier period) and the bisections
+cut from 24 to 14 steps. At tt the run then took 114 s with the same figures to
+0.1 uV of residual.
 
 **Noise plots not found.** ngspice numbers noise plots from a counter shared
 with other analyses. The deck steps back from the integrated plot to the
