@@ -35,11 +35,13 @@ conductance loaded S1, whose gain was 7.4 dB at tt and 5.1 dB at ff_hot against
 9.4 dB and 10.2 dB for S2 (bench stages). Raising the ladder gate to saturate
 the legs did not help, because the M-2M division is not exact with the kit's
 models once the units leave deep triode: the 63-to-64 step came out 0.8 LSB to
-7 LSB short for units of W=0.42 to W=8. The ladder was replaced by an array of
+7 LSB short for units of W=0.42 to W=8 (a development deck of the DAC alone
+with its outputs held, schematic, not kept in the repository). The ladder was replaced by an array of
 128 identical W=0.42 L=4 units that share the full-scale source and a gate vg,
 which follows the S1 output common mode through a replica of the S1 loads. The
 unit drains stay saturated, S1 now matches S2 within 0.3 dB at every corner,
-and a 20 mV output difference moves the code-64 current by 0.07 LSB or less.
+and a 20 mV output difference moves the code-64 current by 0.07 LSB or less
+in the same development deck.
 
 **Calibration wait too short after the bleed change.** The longer PTAT bleed
 devices put about three times the gate area on vbp, and the DAC full-scale
@@ -68,10 +70,14 @@ chain gain of about 69 dB let the residual offset of the calibrated code drive
 the last stages off balance, and bench ac gave 52.7 dB at 125 kHz with 74 kHz
 bandwidth against 63 dB with the input nulled. Each bleed is now a PTAT part
 plus a part from a local rail vbs that rises faster than PTAT (two short pfets
-in series, copying 34 long diodes fed with I_U). The unit stage gain is 3.06,
-2.96 and 3.22 at ss_cold, tt and ff_hot, and 3.21 and 2.88 at -40 C and 125 C
-with tt process (bench stages, schematic). At ss process and 125 C it is 2.62,
-which is left for the crossing runs.
+in series, copying 34 long diodes fed with I_U). The first split, with the fast part fed from
+34 diodes, gave 3.06, 2.96 and 3.22 a stage at ss_cold, tt and ff_hot (bench
+stages, schematic), but at ff_hot the residual of the calibrated code still
+starved one side of S6, and bench ac gave 31 kHz. The split was retuned from the
+measured currents of both parts (42 diodes, PTAT part L=7.5) to 2.98, 2.80 and
+2.84, so that the chain stays near 54 dB to 57 dB with the input nulled. With
+tt process the first split gave 3.21 and 2.88 at -40 C and 125 C, and at ss
+process and 125 C 2.62. The retuned split has not been run at those crossings.
 
 **S1 bleed not reduced.** S1's bleed was made 0.4 um narrower than the unit's
 to leave room for 2 nA of DAC current, but a W=1.7 L=4 device carries 9.6 nA
