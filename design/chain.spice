@@ -83,7 +83,6 @@ Cwire_outp outp vss 3f
 Cwire_outn outn vss 3f
 Cwire_sum  sum  vss 8f
 
-
 * ------------------------------------------------------------------------------
 * Bleed rail
 * ------------------------------------------------------------------------------

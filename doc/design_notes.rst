@@ -43,6 +43,10 @@ unit drains stay saturated, S1 now matches S2 within 0.3 dB at every corner,
 and a 20 mV output difference moves the code-64 current by 0.07 LSB or less
 in the same development deck.
 
+**DAC array off for tens of microseconds at start-up.** With the array bulk at
+n6, vg followed n6 up during start-up and the full-scale settling at ss_cold
+took 81.6 us. The array bulk is at vdd.
+
 **Calibration wait too short after the bleed change.** The longer PTAT bleed
 devices put about three times the gate area on vbp, and the DAC full-scale
 settling at ss_cold rose from 57 us to 90 us (bench bias). The wait before bit 6
@@ -70,14 +74,20 @@ chain gain of about 69 dB let the residual offset of the calibrated code drive
 the last stages off balance, and bench ac gave 52.7 dB at 125 kHz with 74 kHz
 bandwidth against 63 dB with the input nulled. Each bleed is now a PTAT part
 plus a part from a local rail vbs that rises faster than PTAT (two short pfets
-in series, copying 34 long diodes fed with I_U). The first split, with the fast part fed from
+in series, copying 34 long diodes fed with I_U). A single W=2 L=0.5 fast device on a rail fed from 24
+diodes, with no PTAT part, overcorrected: the stage gain became 3.09 at ss_cold
+and 13 at ff_hot (bench stages), so the fast part was made a two-device stack
+beside a PTAT part. The first split, with the fast part fed from
 34 diodes, gave 3.06, 2.96 and 3.22 a stage at ss_cold, tt and ff_hot (bench
 stages, schematic), but at ff_hot the residual of the calibrated code still
 starved one side of S6, and bench ac gave 31 kHz. The split was retuned from the
 measured currents of both parts (42 diodes, PTAT part L=7.5) to 2.98, 2.80 and
 2.84, so that the chain stays near 54 dB to 57 dB with the input nulled. With
 tt process the first split gave 3.21 and 2.88 at -40 C and 125 C, and at ss
-process and 125 C 2.62. The retuned split has not been run at those crossings.
+process and 125 C 2.62. The retuned split has not been run at those crossings. An attempt to cut the
+gate area of the PTAT part with W=1 L=3.75 devices failed, because they carried
+twice the current of W=2 L=7.5 and their share fell with temperature, so the
+W=2 devices were kept.
 
 **S1 bleed not reduced.** S1's bleed was made 0.4 um narrower than the unit's
 to leave room for 2 nA of DAC current, but a W=1.7 L=4 device carries 9.6 nA

@@ -52,8 +52,8 @@ cover marked pending does not exist yet and is listed in signoff/pending.
        slow and cold. Each bleed now has a PTAT part and a part that rises
        faster than PTAT, which holds the stage near 3.0 at every corner.
      - rows gain and bandwidth at every corner in CI. Bench ac also prints
-       the gain at codes 0, 64 and 127 with the input nulled, and bench
-       stages prints the gain of each stage.
+       the gain at codes 0, 64 and 127 with the input nulled. Bench stages,
+       run by hand and not in CI, prints the gain of each stage.
    * - DR-4
      - A carrier on the pins during calibration leaks through an input
        short and moves the held code by about 3 mV.
