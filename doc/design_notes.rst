@@ -7,7 +7,9 @@
 
 Each failure met while the circuit was built is kept here with its cause and
 its fix. Figures are from schematic runs of the named bench at the named
-corner.
+corner. Stage gains from before bench stages was added come from the
+development deck it grew from, which nulled the input and measured each stage
+in the same way.
 
 1.1 Bias and trim DAC
 ---------------------
