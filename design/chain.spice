@@ -5,49 +5,54 @@
 .include gain_stage.spice
 .include rectifier.spice
 
-.subckt chain vdd vss vbn vbp inp inn s1p s1n outp outn rssi
+.subckt chain vdd vss vbn inp inn s1p s1n outp outn rssi
 
 * ------------------------------------------------------------------------------
-* S1, twelve units
+* S1, sixteen units
 * ------------------------------------------------------------------------------
-* The PTAT bleed part is L=13 rather than 7.5 (2 nA less) because the DAC sources
-* 24 nA into each S1 output at mid-scale. Keep the twelve instances separate for
-* the common-centroid placement.
-XS1_1  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_2  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_3  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_4  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_5  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_6  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_7  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_8  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_9  vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_10 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_11 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
-XS1_12 vdd vss vbn vbp vbs inp inn s1p s1n gain_stage llong=13
+* Sixteen units for noise at 125 C with the resistor high. The bleed is L=4.9
+* rather than 4 (1.5 nA less) because the DAC sources 24 nA into each S1
+* output at mid-scale. Keep the instances separate for the common-centroid
+* placement.
+XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
 
 * ------------------------------------------------------------------------------
 * S2, six units
 * ------------------------------------------------------------------------------
-XS2_1  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
-XS2_2  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
-XS2_3  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
-XS2_4  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
-XS2_5  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
-XS2_6  vdd vss vbn vbp vbs s1p s1n s2p s2n gain_stage
+XS2_1  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
+XS2_2  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
+XS2_3  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
+XS2_4  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
+XS2_5  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
+XS2_6  vdd vss vbn vbl s1p s1n s2p s2n gain_stage
 
 * ------------------------------------------------------------------------------
 * S3, two units
 * ------------------------------------------------------------------------------
-XS3_1  vdd vss vbn vbp vbs s2p s2n s3p s3n gain_stage
-XS3_2  vdd vss vbn vbp vbs s2p s2n s3p s3n gain_stage
+XS3_1  vdd vss vbn vbl s2p s2n s3p s3n gain_stage
+XS3_2  vdd vss vbn vbl s2p s2n s3p s3n gain_stage
 
 * ------------------------------------------------------------------------------
 * S4 to S6, one unit each
 * ------------------------------------------------------------------------------
-XS4_1  vdd vss vbn vbp vbs s3p s3n s4p s4n gain_stage
-XS5_1  vdd vss vbn vbp vbs s4p s4n s5p s5n gain_stage
-XS6_1  vdd vss vbn vbp vbs s5p s5n outp outn gain_stage
+XS4_1  vdd vss vbn vbl s3p s3n s4p s4n gain_stage
+XS5_1  vdd vss vbn vbl s4p s4n s5p s5n gain_stage
+XS6_1  vdd vss vbn vbl s5p s5n outp outn gain_stage
 
 * ------------------------------------------------------------------------------
 * Rectifiers and RSSI mirror
@@ -66,11 +71,55 @@ XMsum  sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 XMrssi rssi sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
+* Bleed rail
+* ------------------------------------------------------------------------------
+* The diode current a stage needs for a gain of 3 is its input current times
+* n_p / 3 n_n, and the kit's pfet slope factor n_p falls by a third from
+* -40 C to 125 C at every process. The rail replica carries 1.5 I_U less the
+* output of a PMOS Widlar source built from diode-size devices, whose current
+* is n_p U_T ln(K I_U / I_P) / R, so each bleed leaves its diode a current
+* that follows n_p and the stage gain stays within 2.9 to 3.2.
+
+* Widlar reference, I_U into a W=2 L=0.5 diode
+XMwref   wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwsink  wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* eight W=4 L=0.5 units, K=16. The well is tied to ws, so that the drop across
+* the resistor is read against n_p U_T and not U_T.
+XMwide1  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide2  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide3  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide4  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide5  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide6  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide7  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide8  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 7.5 MOhm in ten segments sets 13 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=750
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=750
+
+* replica of two unit bleeds against three I_U sinks
+XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep2   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink1 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink2 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink3 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
-* S1 outputs run across all twelve units and the DAC, so they get the largest estimate
-Cwire_s1p  s1p  vss 10f
-Cwire_s1n  s1n  vss 10f
+* S1 outputs run across all sixteen units and the DAC, so they get the largest estimate
+Cwire_s1p  s1p  vss 12f
+Cwire_s1n  s1n  vss 12f
 Cwire_s2p  s2p  vss 6f
 Cwire_s2n  s2n  vss 6f
 Cwire_s3p  s3p  vss 4f
@@ -82,58 +131,6 @@ Cwire_s5n  s5n  vss 3f
 Cwire_outp outp vss 3f
 Cwire_outn outn vss 3f
 Cwire_sum  sum  vss 8f
-
-* ------------------------------------------------------------------------------
-* Bleed rail
-* ------------------------------------------------------------------------------
-* One I_U copy runs into 42 reference-size PMOS diodes, so vbs sits where a long
-* device carries I_U/42. A short-channel copy at that rail carries a current that
-* rises faster than PTAT, about 0.26, 0.36 and 0.48 of a tail unit at ss cold,
-* tt and ff hot for a two-device stack.
-XMvbs   vbs  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd1  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd2  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd3  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd4  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd5  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd6  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd7  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd8  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd9  vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd10 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd11 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd12 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd13 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd14 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd15 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd16 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd17 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd18 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd19 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd20 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd21 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd22 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd23 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd24 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd25 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd26 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd27 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd28 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd29 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd30 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd31 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd32 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd33 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd34 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd35 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd36 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd37 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd38 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd39 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd40 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd41 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvbsd42 vbs  vbs  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Cwire_vbs  vbs  vdd 20f
+Cwire_vbl  vbl  vdd 20f
 
 .ends chain

@@ -2,7 +2,7 @@
 * gain_stage.spice  unit weak-inversion gain stage
 * ==============================================================================
 
-.subckt gain_stage vdd vss vbn vbp vbs inp inn outp outn llong=7.5
+.subckt gain_stage vdd vss vbn vbl inp inn outp outn lbleed=4
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -26,19 +26,10 @@ XMloadn outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 * ------------------------------------------------------------------------------
 * Bleeds
 * ------------------------------------------------------------------------------
-* The kit's pfet gm/ID hardly moves with temperature while the nfet's follows
-* 1/T, so a PTAT bleed alone gives a stage gain of 4.8 at ss cold and 2.8 at ff
-* hot. Each bleed is a PTAT part from vbp plus a part from vbs that rises faster
-* than PTAT, which holds the gain near 3.0 at every corner.
-
-* PTAT part, L={llong} sets its share (S1 passes a longer one for the DAC current)
-XMbleedp outp vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l={llong} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbleedn outn vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l={llong} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* faster-than-PTAT part, two short devices in series as the vbs copy
-XMfastp1 fastp vbs vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfastp2 outp  vbs fastp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfastn1 fastn vbs vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfastn2 outn  vbs fastn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Copies of the vbl replica. The rail leaves the diode a current that follows
+* the diode's own slope factor, so the stage gain holds near 3 over process,
+* supply and temperature. S1 passes a longer L to make room for the DAC current.
+XMbleedp outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l={lbleed} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbleedn outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l={lbleed} nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gain_stage

@@ -14,7 +14,7 @@ Xbias   vdd vss en vbn vbp iref vcm_cal bias
 Xswitch vdd vss cal inp inn vcm_cal chain_inp chain_inn input_switch
 
 * gain and rectifier chain
-Xchain  vdd vss vbn vbp chain_inp chain_inn s1p s1n outp outn rssi chain
+Xchain  vdd vss vbn chain_inp chain_inn s1p s1n outp outn rssi chain
 
 * trim DAC at the first stage outputs
 Xdac    vdd vss vbn vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal s1p s1n offset_dac
