@@ -11,7 +11,7 @@ RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build venv typical bench test signoff clean
+.PHONY: all build venv typical bench test signoff crossings clean
 
 all: build
 
@@ -51,3 +51,10 @@ test: build venv
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+crossings: build venv
+	mkdir -p build
+	$(RUN) signoff run sweeps/crossings.toml | tee build/crossings.log

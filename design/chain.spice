@@ -10,26 +10,26 @@
 * ------------------------------------------------------------------------------
 * S1, sixteen units
 * ------------------------------------------------------------------------------
-* Sixteen units for noise at 125 C with the resistor high. The bleed is L=4.9
-* rather than 4 (1.5 nA less) because the DAC sources 24 nA into each S1
+* Sixteen units for noise at 125 C with the resistor high. The bleed is L=4.2
+* rather than 4 because the DAC sources 24 nA into each S1
 * output at mid-scale. Keep the instances separate for the common-centroid
 * placement.
-XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
-XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.9
+XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
 
 * ------------------------------------------------------------------------------
 * S2, six units
@@ -95,17 +95,17 @@ XMwide6  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.
 XMwide7  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide8  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 7.5 MOhm in ten segments sets 13 nA at 27 C
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=750
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=750
+* 7.0 MOhm in ten segments sets 14 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=700
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=700
 
 * replica of two unit bleeds against three I_U sinks
 XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
