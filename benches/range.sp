@@ -1,6 +1,9 @@
-range: untrimmed offset and trim DAC reach
+range: untrimmed offset, trim DAC reach and carries
 .include benches/core_fixture.inc
-Vdiff diff 0 dc 0
+
+* input source with the null servo
+Vdiff  diff  servo dc 0
+Eservo servo 0     outn outp 0
 
 .control
 op
@@ -8,8 +11,11 @@ let supply = v(vdd)
 set high = "$&supply"
 alter vcal dc = 0
 
-* input null at codes 0, 64 and 127, by bisection
-foreach pattern 0 64 127
+* input null at each code
+* The servo feeds outp - outn back into the input with a gain of 1000, so one
+* operating point settles on the null to well under a microvolt.
+alter eservo gain = 1000
+foreach pattern 0 31 32 63 64 95 96 127
   let value = $pattern
   foreach bit 6 5 4 3 2 1 0
     let weight = 2 ^ $bit
@@ -19,23 +25,11 @@ foreach pattern 0 64 127
       alter vtrim$bit dc = 0
     end
   end
-  set lower = -0.04
-  set upper = 0.04
-  repeat 14
-    let middle = ($lower + $upper) / 2
-    set trial = "$&middle"
-    alter vdiff dc = $trial
-    op
-    let output = v(outp) - v(outn)
-    if output gt 0
-      set upper = $trial
-    else
-      set lower = $trial
-    end
-  end
-  let null = ($lower + $upper) / 2
+  op
+  let null = v(diff)
   set null$pattern = "$&null"
 end
+alter eservo gain = 0
 
 * reach on the side that the offset needs
 let null_low = $null0
@@ -53,5 +47,27 @@ let lsb_mv = lsb * 1000
 let reach_low_mv = (null_low - null_mid) * 1000
 let reach_high_mv = (null_mid - null_high) * 1000
 print offset_mv cover lsb_mv reach_low_mv reach_high_mv
+
+* steps across the carries, along the direction of the code
+let direction = (null_high - null_low) / abs(null_high - null_low)
+let step31_lsb = direction * ($null32 - $null31) / lsb
+let step63_lsb = direction * ($null64 - $null63) / lsb
+let step95_lsb = direction * ($null96 - $null95) / lsb
+let widest = step31_lsb
+if step63_lsb gt widest
+  let widest = step63_lsb
+end
+if step95_lsb gt widest
+  let widest = step95_lsb
+end
+
+* An offset inside a carry step is left with up to the step less the half
+* LSB that the half cell adds back. A carry narrower than one LSB still leaves
+* the half LSB on its near side, so the figure never falls below that.
+if widest lt 1
+  let widest = 1
+end
+let carry_residual_mv = (widest - 0.5) * lsb_mv
+print step31_lsb step63_lsb step95_lsb carry_residual_mv
 .endc
 .end

@@ -1,28 +1,20 @@
 stages: gain of each stage of the nulled chain at code 64
 .include benches/core_fixture.inc
-Vdiff diff 0 dc 0 ac 1
+
+* input source with the null servo
+Vdiff  diff  servo dc 0 ac 1
+Eservo servo 0     outn outp 0
 
 .control
 alter vcal dc = 0
-op
 
-* input null by bisection
-set lower = -0.04
-set upper = 0.04
-repeat 14
-  let middle = ($lower + $upper) / 2
-  set trial = "$&middle"
-  alter vdiff dc = $trial
-  op
-  let output = v(outp) - v(outn)
-  if output gt 0
-    set upper = $trial
-  else
-    set lower = $trial
-  end
-end
-let null = ($lower + $upper) / 2
-alter vdiff dc = $&null
+* input null by the servo, then held with the servo off
+alter eservo gain = 1000
+op
+let null = v(diff)
+set null = "$&null"
+alter eservo gain = 0
+alter vdiff dc = $null
 
 * stage gains at 1 kHz
 ac dec 20 1k 10meg
