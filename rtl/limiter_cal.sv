@@ -45,7 +45,7 @@ module limiter_cal #(
   // Successive approximation
   // ----------------------------------------------------------------------------
 
-  typedef enum logic [1:0] {SETTLE, TRIAL, DECIDE, DONE} state_t;
+  typedef enum logic [2:0] {SETTLE, HOLD, TRIAL, DECIDE, DONE} state_t;
 
   localparam int COUNT_WIDTH = $clog2(WAIT);
 
@@ -69,6 +69,10 @@ module limiter_cal #(
           if (count == COUNT_WIDTH'(WAIT - 1)) state <= TRIAL;
         end
 
+        // One more clock before each strobe after the first, because the
+        // overdriven late stages take just over 10 us to recover at ss cold.
+        HOLD: state <= TRIAL;
+
         TRIAL: begin
           strobe <= 1'b1;
           state  <= DECIDE;
@@ -86,7 +90,7 @@ module limiter_cal #(
           end else begin
             trim[index - 3'd1] <= 1'b1;
             index              <= index - 3'd1;
-            state              <= TRIAL;
+            state              <= HOLD;
           end
         end
 
