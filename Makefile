@@ -5,6 +5,7 @@ CONFIG  ?= signoff/limiter.toml
 CORNER  ?= tt
 BENCH   ?= top
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
 
 VVP     := build/limiter_cal.vvp
 RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
@@ -57,4 +58,4 @@ clean:
 # ------------------------------------------------------------------------------
 crossings: build venv
 	mkdir -p build
-	$(RUN) signoff run sweeps/crossings.toml | tee build/crossings.log
+	$(RUN) signoff run sweeps/crossings.toml -j $(JOBS) | tee build/crossings.log

@@ -96,7 +96,49 @@ to leave room for 2 nA of DAC current, but a W=1.7 L=4 device carries 9.6 nA
 against 10.0 nA for W=2.1, so the S1 diodes carried 3.3 nA instead of 5.3 nA. The
 reduction is now made by length, which scales as expected in long devices.
 
-1.3 Latch, switches and logic1.3 Latch, switches and logic
+**Gain lost at the crossings of process and temperature.** The two-part bleed
+above held the gain only where process and temperature move together. Its
+fast part is a short pfet copying long diodes, so its share of I_U follows the
+short-channel threshold roll-off, which is a process effect (0.24 of I_U at
+ss_cold, 0.37 at ss and 125 C, 0.51 at ff_hot). Bench ac gave 45.96 dB at
+ss, 1.62 V, 125 C, resistor high, and 66.2 dB with 167 kHz at ff, 1.62 V,
+-40 C. A development deck of three unit stages on the bias, swept over the
+nine points below, showed that the ratio n_p/n_n of the W=4 L=0.5 diode to the
+W=4 L=1 input device is 1.46, 1.15 and 0.97 at -40 C, 27 C and 125 C, equal
+to three digits at tt, ss and ff. Longer diodes are flatter (1.53, 1.53 and
+1.32 at L=16) but need 1.07 V of VSG at ss_cold, which leaves the next tail
+no headroom. The gain only needs a diode current proportional to n_p U_T / R,
+so the bleed now comes from one rail vbl whose replica carries 1.5 I_U less the
+output of a PMOS Widlar source. The Widlar's drop across its resistor is
+n_p U_T ln(K I_U / I_P), read against its own well, so it follows the diode's
+slope factor and the resistor corner together. The attempts, unit-stage gain
+over tt, ss_cold, ff_hot, ss and tt and ff at 125 C with the resistor high,
+ff and ss at -40 C with the resistor low, and ff, 1.62 V, 125 C (development
+deck, schematic):
+
+- K=64 (reference W=0.5), 9 MOhm: 3.15 to 4.00, worse than K=16, because a
+  larger logarithm weakens the tilt that the rising I_U gives.
+- K=8 (reference W=4), 6 MOhm: 2.72 to 3.00.
+- K=16 (reference W=2), 7.5 MOhm, bleed W=2 L=4: 2.92 to 3.18. This was kept,
+  at 7.0 MOhm, which gives 3.0 a stage at tt (bench stages, S2 to S6 9.53 dB
+  at tt, ss_cold and ff_hot).
+
+The rail settles with the bias, because its sinks sit on vbn, which the
+start-up kick pre-charges. It costs 40 nA, and the vbs rail it replaces cost
+10 nA.
+
+**Noise above the limit at 125 C with the resistor high.** I_U falls to
+11.1 nA there, and the density follows I^-1/2, so bench noise gave 179 nV/rtHz
+at ss, 125 C, resistor high, and 173 at tt. A point-frequency .noise at
+125 kHz with every device's contribution printed (development deck,
+schematic, ss, 1.62 V, 125 C, resistor high) showed the S1 input devices at
+51 % of the power, S2 at 17 % and the S1 loads and bleeds at 15 %. S1 went
+from twelve to sixteen units (149 nV/rtHz), and its bleed was shortened from
+L=4.9 to L=4.2 so that S1 gives 3.6 rather than 3.0 and S2 onwards count less
+(140.7 nV/rtHz, bench noise with at temp = 125 on ss_cold). The supply current
+at tt is now 1.18 uA (bench top).
+
+1.3 Latch, switches and logic
 -----------------------------
 
 **Input switch 321 kOhm at slow and cold.** With the signal at 0.9 V both
