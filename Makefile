@@ -7,11 +7,13 @@ BENCH   ?= top
 PYTHON  ?= python3
 
 VVP     := build/limiter_cal.vvp
+GDS     := build/layout/chain.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build venv typical bench test signoff clean
+.PHONY: all build venv layout layout-png typical bench test signoff clean
 
 all: build
 
@@ -30,6 +32,20 @@ $(VENV)/installed: requirements.txt
 $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -s limiter_cal_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic stays at its prompt after a script error, so it reads /dev/null and the
+# GDS is checked for afterwards.
+layout: $(GDS)
+
+$(GDS): layout/chain.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/chain.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Simulation

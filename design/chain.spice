@@ -114,23 +114,4 @@ XMrsink1 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 XMrsink2 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink3 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* S1 outputs run across all sixteen units and the DAC, so they get the largest estimate
-Cwire_s1p  s1p  vss 12f
-Cwire_s1n  s1n  vss 12f
-Cwire_s2p  s2p  vss 6f
-Cwire_s2n  s2n  vss 6f
-Cwire_s3p  s3p  vss 4f
-Cwire_s3n  s3n  vss 4f
-Cwire_s4p  s4p  vss 3f
-Cwire_s4n  s4n  vss 3f
-Cwire_s5p  s5p  vss 3f
-Cwire_s5n  s5n  vss 3f
-Cwire_outp outp vss 3f
-Cwire_outn outn vss 3f
-Cwire_sum  sum  vss 8f
-Cwire_vbl  vbl  vdd 20f
-
 .ends chain

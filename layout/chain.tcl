@@ -1,0 +1,750 @@
+# ==============================================================================
+# chain.tcl  Magic layout of the six-stage limiting chain
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+#                      kind  w     l
+set size(pair)       {nfet  4     1}
+set size(tail)       {nfet  2     4}
+set size(load)       {pfet  4     0.5}
+set size(bleed)      {pfet  2     4}
+set size(bleed_s1)   {pfet  2     4.9}
+set size(rect)       {nfet  0.5   1}
+set size(rect_tail)  {nfet  2     4}
+set size(mirror)     {pfet  4     2}
+set size(wref)       {pfet  2     0.5}
+set size(wide)       {pfet  4     0.5}
+set size(sink)       {nfet  2     4}
+set size(replica)    {pfet  2     4}
+set size(resistor)   {0.35  750}
+
+# resistor legs of one segment, and the drawn leg length that extracts to l
+set resistor_legs    24
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc w {key} { return [lindex $::size($key) 1] }
+proc l {key} { return [lindex $::size($key) 2] }
+
+# Painting goes through a row transform: x offset, y offset, mirror about the
+# row's middle. Cells are drawn with the identity.
+set xform {0 0 0}
+proc tx {x} { return [expr {$x + [lindex $::xform 0]}] }
+proc ty {y} {
+    lassign $::xform dx dy mirror
+    if {$mirror} { return [expr {$dy + $::H - $y}] }
+    return [expr {$dy + $y}]
+}
+proc at {x1 y1 x2 y2} {
+    set a [tx $x1]; set b [tx $x2]; set c [ty $y1]; set d [ty $y2]
+    if {$a > $b} { lassign [list $b $a] a b }
+    if {$c > $d} { lassign [list $d $c] c d }
+    box values [q $a]um [q $c]um [q $b]um [q $d]um
+}
+proc rect {layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; paint $layer }
+proc via1 {x y} { at [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
+proc via2 {x y} { at [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc via3 {x y} { at [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
+proc hwire {layer x1 x2 y {width 0.3}} { rect $layer $x1 [expr {$y-$width/2}] $x2 [expr {$y+$width/2}] }
+proc vwire {layer x y1 y2 {width 0.3}} { rect $layer [expr {$x-$width/2}] $y1 [expr {$x+$width/2}] $y2 }
+
+# metal3 jumper between two metal2 points on one vertical
+proc riser {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    vwire m3 $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]
+}
+
+# substrate and well tap strips under the rails
+proc ptap {x1 x2 yc} {
+    at $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]; sky130::subconn_draw
+    at [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]; paint mcon
+}
+proc ntap {x1 x2 yc {metal 1}} {
+    rect nsc $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
+    rect li [expr {$x1-0.08}] [expr {$yc-0.085}] [expr {$x2+0.08}] [expr {$yc+0.085}]
+    rect nsd [expr {$x1-0.12}] [expr {$yc-0.085}] [expr {$x2+0.12}] [expr {$yc+0.085}]
+    if {$metal} {
+        rect mcon [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+# One cell per size and contact set, drawn by the kit's generator. Placement is
+# by channel centre. A gate contact on one side only moves the channel off the
+# cell origin by the amount in offset().
+set offset(nfet) 0.155
+set offset(pfet) 0.18
+
+proc device {key {pads both}} {
+    lassign $::size($key) kind w l
+    set name [string map {. p} "${kind}_w${w}_l${l}_$pads"]
+    if {[lsearch -exact $::made $name] < 0} {
+        lappend ::made $name
+        set top [expr {$pads ne "bottom"}]
+        set bottom [expr {$pads ne "top"}]
+        load $name
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__${kind}_01v8_draw [dict create \
+            w $w l $l m 1 nf 1 guard 0 topc $top botc $bottom \
+            full_metal 1 viasrc 100 viadrn 100 viagate 100 \
+            diffcov 100 polycov 100 tbcov 100 rlcov 100 \
+            poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 \
+            glc 1 grc 1 gtc 1 gbc 1 viagb 0 viagr 0 viagl 0 viagt 0]
+    }
+    return $name
+}
+set made {}
+
+# place a device with its channel centre at (x, y); a turned device lies with
+# its gate horizontal
+proc place {key x y {pads both} {turned 0}} {
+    set kind [lindex $::size($key) 0]
+    set dy 0
+    if {$pads eq "top"}    { set dy [expr {-$::offset($kind)}] }
+    if {$pads eq "bottom"} { set dy $::offset($kind) }
+    set orient [expr {$turned ? "90" : "0"}]
+    set px [q $x]
+    set py [q [expr {$y - $dy}]]
+    getcell [device $key $pads] $orient child 0 0 parent ${px}um ${py}um
+}
+
+# Terminal geometry, relative to the channel centre
+#   stripe centre   l/2 + 0.145 beside the gate, 0.23 wide, as tall as w
+#   gate pad centre w/2 + gpad beyond the channel, 0.23 tall
+set gpad(nfet) 0.275
+set gpad(pfet) 0.32
+proc stripe {key} { return [expr {[l $key]/2.0 + 0.145}] }
+proc gate {key}   { return [expr {[w $key]/2.0 + $::gpad([lindex $::size($key) 0])}] }
+
+# ------------------------------------------------------------------------------
+# Row template
+# ------------------------------------------------------------------------------
+# Every cell of a row shares the rails (vss below, vdd above on the n-well),
+# the taps under them and the metal2 tracks below. Rows alternate in
+# orientation so that neighbours share a rail and a well.
+proc up {v} { return [expr {ceil($v*20.0 - 1e-6)/20.0}] }
+proc lmax {args} {
+    set m 0
+    foreach key $args { set m [expr {max($m, [l $key])}] }
+    return $m
+}
+
+set lbleed [lmax bleed bleed_s1 replica]
+set Y(vss)    0.3
+set Y(sum)    1.9
+set Y(vbn)    [up [expr {0.78 + [l tail]/2.0 + 0.29}]]
+set Y(tailA)  [expr {$Y(vbn) + [stripe tail]}]
+set Y(inn)    [expr {$Y(tailA) + 0.58}]
+set Y(pair)   [expr {$Y(inn) + [gate pair]}]
+set Y(inp)    [expr {$Y(pair) + [gate pair]}]
+set Y(tailB)  [expr {$Y(pair) - [w pair]/2.0 + 1.0}]
+set Y(drain)  [expr {$Y(pair) + [w pair]/2.0 - 1.0}]
+set Y(well)   [expr {$Y(inp) + 0.425}]
+set Y(bleed)  [up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
+set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
+set Y(wg)     [expr {$Y(loadlo) - $gpad(pfet)}]
+set Y(well)   [expr {min($Y(well), $Y(loadlo) - 0.55)}]
+set Y(outn)   [expr {$Y(loadlo) + 1.25}]
+set Y(outp)   [expr {$Y(outn) + 0.8}]
+set Y(vbl)    [expr {$Y(outp) + 0.8}]
+set H [up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
+set Y(vdd)    [expr {$H - 0.3}]
+
+# rail vias sit off the rail's middle, so that those of two facing rows keep
+# their metal3 apart
+set Y(vddvia) [expr {$H - 0.36}]
+set Y(vssvia) 0.36
+
+proc template {x0 x1 tracks {well 1}} {
+    global Y H
+    rect m1 $x0 0 $x1 0.48
+    rect m1 $x0 [expr {$H-0.48}] $x1 $H
+    ptap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vss)
+    if {$well} {
+        rect nwell $x0 $Y(well) $x1 $H
+        ntap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vdd)
+    }
+    foreach t $tracks { hwire m2 $x0 $x1 $Y($t) }
+}
+
+# ------------------------------------------------------------------------------
+# Gain stage unit
+# ------------------------------------------------------------------------------
+set tail_pitch  [expr {[w tail] + 1.2}]
+set bleed_pitch [expr {[w bleed] + 1.2}]
+set load_half   [expr {[l load]/2.0 + 0.75}]
+set pair_half   [expr {[l pair]/2.0 + 0.6}]
+set UW [up [expr {max(3*$tail_pitch, 2*($bleed_pitch + 0.38 + [stripe load] + $load_half))}]]
+set DW [up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
+
+proc unit_cell {name bleed} {
+    global Y H UW tail_pitch bleed_pitch load_half pair_half
+    load $name
+    template 0 $UW {sum vbn inn inp outn outp vbl}
+    set xm [expr {$UW/2.0}]
+
+    # tails
+    set st [stripe tail]
+    set xs {}
+    foreach k {-1 0 1} {
+        set x [expr {$xm + $k*$tail_pitch}]
+        lappend xs $x
+        place tail $x $Y(vbn) both 1
+        rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$st+0.05}]
+        via1 [expr {$x-[gate tail]}] $Y(vbn)
+        via1 $x $Y(tailA)
+    }
+    hwire m2 [lindex $xs 0] [lindex $xs end] $Y(tailA)
+
+    # input pair, sources to the tails, drains up to the loads
+    set xp [expr {$xm - $pair_half}]
+    set xn [expr {$xm + $pair_half}]
+    set sp [stripe pair]
+    place pair $xp $Y(pair)
+    place pair $xn $Y(pair)
+    via1 $xp $Y(inp)
+    via1 $xn $Y(inn)
+    via1 [expr {$xp+$sp}] $Y(tailB)
+    via1 [expr {$xn-$sp}] $Y(tailB)
+    hwire m2 [expr {$xp+$sp}] [expr {$xm+0.75}] $Y(tailB)
+    riser [expr {$xm+0.6}] $Y(tailA) $Y(tailB)
+    via1 [expr {$xp-$sp}] $Y(drain)
+    riser [expr {$xp-$sp}] $Y(drain) $Y(outn)
+    via1 [expr {$xn+$sp}] $Y(drain)
+    riser [expr {$xn+$sp}] $Y(drain) $Y(outp)
+
+    # diode loads and bleeds
+    set sl [stripe load]
+    set sb [stripe $bleed]
+    set lc [expr {$Y(loadlo) + [w load]/2.0}]
+    set yb [expr {$Y(bleed) - $sb}]
+    foreach side {-1 1} out {outp outn} {
+        set x [expr {$xm + $side*$load_half}]
+        set xd [expr {$x + $side*$sl}]
+        set xs [expr {$x - $side*$sl}]
+        set xb [expr {$xm + $side*($xm - $bleed_pitch/2.0)}]
+        place load $x $lc bottom
+        rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
+        rect m1 [expr {min($xd,$x)-0.115}] [expr {$Y(wg)-0.13}] [expr {max($xd,$x)+0.115}] [expr {$Y(wg)+0.13}]
+        rect m1 [expr {$xs-0.115}] [expr {$Y(loadlo)+[w load]-0.1}] [expr {$xs+0.115}] [expr {$H-0.4}]
+        via1 $xd $Y($out)
+        place $bleed $xb $Y(bleed) both 1
+        rect m1 [expr {$xb-0.5}] [expr {$Y(bleed)+$sb-0.05}] [expr {$xb+0.5}] [expr {$H-0.4}]
+        via1 [expr {$xb-[gate $bleed]}] $Y(vbl)
+        via1 $xb $yb
+        via1 $xd $yb
+        hwire m2 [expr {min($xb,$xd)}] [expr {max($xb,$xd)}] $yb
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Dummy column at the ends of the S1 rows
+# ------------------------------------------------------------------------------
+proc dummy_cell {name bleed} {
+    global Y H DW
+    load $name
+    template 0 $DW {sum vbn outn outp vbl}
+    set x [expr {$DW/2.0}]
+
+    # tail, every terminal to vss
+    set g [gate tail]
+    set s [stripe tail]
+    place tail $x $Y(vbn) both 1
+    rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$s+0.05}]
+    rect m1 [expr {$x-$g-0.115}] 0.4 [expr {$x-$g+0.115}] [expr {$Y(vbn)+$s+0.115}]
+    rect m1 [expr {$x-$g-0.115}] [expr {$Y(vbn)+$s-0.115}] [expr {$x-0.5}] [expr {$Y(vbn)+$s+0.115}]
+
+    # pair device, stripes into the tail's, gate over metal2
+    set sp [stripe pair]
+    set yv [expr {$Y(pair) + [w pair]/2.0 - 0.3}]
+    place pair $x $Y(pair) top
+    foreach d {-1 1} {
+        rect m1 [expr {$x+$d*$sp-0.115}] [expr {$Y(vbn)+$s}] [expr {$x+$d*$sp+0.115}] $Y(pair)
+    }
+    via1 $x $Y(inp)
+    via1 [expr {$x-$sp}] $yv
+    rect m2 [expr {$x-$sp-0.13}] [expr {$yv-0.13}] [expr {$x-$sp+0.13}] [expr {$Y(inp)+0.13}]
+    rect m2 [expr {$x-$sp-0.13}] [expr {$Y(inp)-0.13}] $x [expr {$Y(inp)+0.13}]
+
+    # bleed, every terminal to vdd
+    set g [gate $bleed]
+    set s [stripe $bleed]
+    place $bleed $x $Y(bleed) both 1
+    rect m1 [expr {$x-0.5}] [expr {$Y(bleed)+$s-0.05}] [expr {$x+0.5}] [expr {$H-0.4}]
+    rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$H-0.4}]
+    rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-0.5}] [expr {$Y(bleed)-$s+0.115}]
+}
+
+# ------------------------------------------------------------------------------
+# Rectifier
+# ------------------------------------------------------------------------------
+# Two rows of small devices. The upper row takes its gates from inp and runs
+# its stripes down, the lower row from inn and runs them up, to four metal2
+# collectors between the rows. The rows are offset by one stripe pitch so that
+# the stripes never meet.
+set rect_step  [expr {4*[stripe rect]}]
+set RW [up [expr {1.2 + 4*$rect_step + 2*[stripe rect] + 1.0}]]
+
+proc rectifier_cell {name} {
+    global Y H RW rect_step
+    load $name
+    template 0 $RW {sum vbn inn inp vbl}
+    set s [stripe rect]
+    set yt [expr {$Y(inp) - [gate rect]}]
+    set yl [expr {$Y(inn) + [gate rect]}]
+    set ycol(vdd)   [expr {$yt - 1.0}]
+    set ycol(tailA) [expr {$yt - 1.6}]
+    set ycol(sum)   [expr {$yt - 2.2}]
+    set ycol(tailB) [expr {$yt - 2.8}]
+    foreach net {vdd tailA sum tailB} { set span($net) {} }
+
+    # upper row: wideA1..4 then narrowB; lower row: wideB1..4 then narrowA
+    set upper {{vdd tailA} {tailA vdd} {vdd tailA} {tailA vdd} {sum tailB}}
+    set lower {{vdd tailB} {tailB vdd} {vdd tailB} {tailB vdd} {sum tailA}}
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {1.2 + $k*$rect_step}]
+        place rect $x $yt top
+        via1 $x $Y(inp)
+        foreach d {-1 1} net [lindex $upper $k] {
+            set xs [expr {$x + $d*$s}]
+            rect m1 [expr {$xs-0.115}] [expr {$ycol($net)-0.1}] [expr {$xs+0.115}] $yt
+            via1 $xs $ycol($net)
+            lappend span($net) $xs
+        }
+        set x [expr {$x + $s}]
+        place rect $x $yl bottom
+        via1 $x $Y(inn)
+        foreach d {-1 1} net [lindex $lower $k] {
+            set xs [expr {$x + $d*$s}]
+            rect m1 [expr {$xs-0.115}] $yl [expr {$xs+0.115}] [expr {$ycol($net)+0.1}]
+            via1 $xs $ycol($net)
+            lappend span($net) $xs
+        }
+    }
+
+    # tails
+    set st [stripe rect_tail]
+    foreach net {tailA tailB} x [list 3.0 9.0] {
+        place rect_tail $x $Y(vbn) both 1
+        rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$st+0.05}]
+        via1 [expr {$x-[gate rect_tail]}] $Y(vbn)
+        via1 $x $Y(tailA)
+        hwire m2 $x [expr {$x+0.6}] $Y(tailA)
+        riser [expr {$x+0.6}] $Y(tailA) $ycol($net)
+        lappend span($net) [expr {$x+0.6}]
+    }
+
+    # sum down to its track, vdd up to the rail
+    set xv [expr {$RW - 0.7}]
+    riser 6.0 $ycol(sum) $Y(sum)
+    lappend span(sum) 6.0
+    via1 $xv $Y(vddvia)
+    riser $xv $ycol(vdd) $Y(vddvia)
+    lappend span(vdd) $xv
+    foreach net {vdd tailA sum tailB} {
+        set xs [lsort -real $span($net)]
+        hwire m2 [lindex $xs 0] [lindex $xs end] $ycol($net)
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Bleed rail generator and RSSI mirror
+# ------------------------------------------------------------------------------
+# Sinks on the tail row; on the p side the RSSI mirror, the replica, the Widlar
+# reference and, in a well of their own tied to ws, the eight Widlar devices.
+set mirror_pitch [expr {[l mirror] + 1.0}]
+set wide_pitch   [expr {[l wide] + 1.1}]
+set x_rep        [expr {2*$mirror_pitch + 0.2 + ([w replica] + 1.2)/2.0}]
+set x_wref       [expr {$x_rep + 2*([w replica] + 1.2) - 0.2}]
+set x_vddwell    [expr {$x_wref + [l wref]/2.0 + 0.9}]
+set x_wswell     [expr {$x_vddwell + 1.4}]
+set x_wide       [expr {$x_wswell + 1.0}]
+set BW [up [expr {$x_wide + 7*$wide_pitch + [l wide]/2.0 + 1.0}]]
+
+proc bias_cell {name} {
+    global Y H BW tail_pitch mirror_pitch wide_pitch x_rep x_wref x_vddwell x_wswell x_wide
+    load $name
+    template 0 $BW {sum vbn vbl} 0
+    rect nwell 0 $Y(well) $x_vddwell $H
+    ntap 0.4 [expr {$x_vddwell-0.4}] $Y(vdd)
+    rect nwell $x_wswell $Y(well) $BW $H
+
+    # sinks: three for the replica, one for the reference
+    set st [stripe sink]
+    set xs {}
+    foreach k {0 1 2 4} {
+        set x [expr {$tail_pitch/2.0 + $k*$tail_pitch}]
+        lappend xs $x
+        place sink $x $Y(vbn) both 1
+        rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$st+0.05}]
+        via1 [expr {$x-[gate sink]}] $Y(vbn)
+        via1 $x $Y(tailA)
+    }
+    lassign $xs x1 x2 x3 x4
+    hwire m2 $x1 [expr {$x3+0.6}] $Y(tailA)
+    riser [expr {$x3+0.6}] $Y(tailA) $Y(vbl)
+    hwire m2 $x4 [expr {$x4+0.6}] $Y(tailA)
+    riser [expr {$x4+0.6}] $Y(tailA) $Y(wg)
+
+    # RSSI mirror, gates on a sum segment that drops to the sum track
+    set sm [stripe mirror]
+    set yc [expr {$Y(loadlo) + [w mirror]/2.0}]
+    set xsum [expr {$mirror_pitch/2.0 + 0.1}]
+    set xrssi [expr {$xsum + $mirror_pitch}]
+    foreach x [list $xsum $xrssi] {
+        place mirror $x $yc bottom
+        via1 $x $Y(wg)
+        rect m1 [expr {$x+$sm-0.115}] [expr {$Y(loadlo)+[w mirror]-0.1}] [expr {$x+$sm+0.115}] [expr {$H-0.4}]
+    }
+    set xd [expr {$xsum-$sm}]
+    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
+    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $xsum [expr {$Y(wg)+0.13}]
+    hwire m2 $xsum $xrssi $Y(wg)
+    riser [expr {($xsum+$xrssi)/2.0}] $Y(wg) $Y(sum)
+    via1 [expr {$xrssi-$sm}] $Y(outn)
+
+    # replica, drain tied to its gate
+    set g [gate replica]
+    set s [stripe replica]
+    foreach x [list $x_rep [expr {$x_rep + [w replica] + 1.2}]] {
+        place replica $x $Y(bleed) both 1
+        rect m1 [expr {$x-0.5}] [expr {$Y(bleed)+$s-0.05}] [expr {$x+0.5}] [expr {$H-0.4}]
+        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$Y(bleed)}]
+        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-0.5}] [expr {$Y(bleed)-$s+0.115}]
+        via1 [expr {$x-$g}] $Y(vbl)
+    }
+
+    # Widlar reference diode
+    set sr [stripe wref]
+    set xd [expr {$x_wref-$sr}]
+    set xsrc [expr {$x_wref+$sr}]
+    place wref $x_wref [expr {$Y(loadlo) + [w wref]/2.0}] bottom
+    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
+    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $x_wref [expr {$Y(wg)+0.13}]
+    rect m1 [expr {$xsrc-0.115}] [expr {$Y(loadlo)+[w wref]-0.1}] [expr {$xsrc+0.115}] [expr {$H-0.4}]
+    via1 $x_wref $Y(wg)
+
+    # Widlar devices in the ws well, drains on vbl, sources up to the ws strap
+    set sw [stripe wide]
+    set top [expr {$Y(loadlo) + [w wide]}]
+    set yws [expr {$top + 0.54}]
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {$x_wide + $k*$wide_pitch}]
+        set d [expr {$k % 2 ? 1 : -1}]
+        place wide $x [expr {$Y(loadlo) + [w wide]/2.0}] bottom
+        via1 $x $Y(wg)
+        via1 [expr {$x+$d*$sw}] $Y(vbl)
+        rect m1 [expr {$x-$d*$sw-0.115}] [expr {$top-0.1}] [expr {$x-$d*$sw+0.115}] $yws
+    }
+    set xlast [expr {$x_wide + 7*$wide_pitch}]
+    hwire m2 $x_wref [expr {max($xlast, $x4+0.6)}] $Y(wg)
+    ntap [expr {$x_wswell+0.6}] [expr {$BW-0.6}] $yws
+    rect m1 [expr {$x_wswell+0.3}] [expr {$yws-0.24}] [expr {$BW-0.3}] [expr {$yws+0.24}]
+    via1 [expr {$BW-0.6}] $yws
+    via2 [expr {$BW-0.6}] $yws
+}
+
+# ------------------------------------------------------------------------------
+# Widlar resistor segment
+# ------------------------------------------------------------------------------
+# A snake of 24 legs extracts 1.17 um shorter than its drawn legs add up to.
+set resistor_leg [expr {([lindex $size(resistor) 1] + 1.17) / $resistor_legs}]
+
+proc resistor_cell {name} {
+    global size resistor_legs resistor_leg
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict create \
+        w [lindex $size(resistor) 0] l [q $resistor_leg] m 1 nx $resistor_legs snake 1 \
+        guard 0 full_metal 1 vias 1 endcov 100 glc 1 grc 1 gtc 1 gbc 1 \
+        n_guard 0 hv_guard 0 viagb 0 viagt 0 viagl 0 viagr 0 dummy 0 \
+        wmin 0.35 lmin 0.5 rho 319.8 term 194.82 sterm 0 caplen 0]
+}
+
+# ==============================================================================
+# Assembly
+# ==============================================================================
+foreach key {tail bleed bleed_s1 rect_tail sink replica} { device $key both }
+device pair both
+device pair top
+device rect top
+device rect bottom
+foreach key {load mirror wref wide} { device $key bottom }
+unit_cell unit_s1 bleed_s1
+unit_cell unit bleed
+dummy_cell dummy bleed_s1
+rectifier_cell rectifier
+bias_cell bias
+resistor_cell widlar_r
+
+load chain
+box values 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Row 0 holds R0 and the bias, rows 1 to 4 the S1 array with its dummies, rows
+# 3 and 4 S2, row 2 the rest of the chain. Even rows are mirrored.
+set SW   2.4
+set XL   4.6
+set XS1  [expr {$XL + 2*$DW + 4*$UW}]
+set XR   [expr {$XS1 + $SW}]
+set XE2  [expr {$XR + $RW + 3*$UW}]
+set XT   [expr {$XE2 + $SW}]
+
+proc row {r} {
+    set ::xform [list 0 [expr {$r*$::H}] [expr {$r % 2 == 0}]]
+}
+proc absolute {} { set ::xform {0 0 0} }
+proc yat {r track} { row $r; set y [ty $::Y($track)]; absolute; return $y }
+
+# place a cell of the row template at x in row r, mirrored across if flip
+proc put {cell r x width {flip 0}} {
+    set mirror [expr {$r % 2 == 0}]
+    set orient [lindex {0 h v 180} [expr {$flip + 2*$mirror}]]
+    set px [expr {$flip ? $x + $width : $x}]
+    set py [expr {$mirror ? ($r+1)*$::H : $r*$::H}]
+    getcell $cell $orient child 0 0 parent [q $px]um [q $py]um
+    return [expr {$x + $width}]
+}
+
+# filler of the row template between x0 and x1
+proc filler {r x0 x1 {tracks {sum vbn vbl}}} {
+    row $r
+    template $x0 $x1 $tracks
+    absolute
+}
+
+# metal2 stub from x0 to a metal3 vertical at x, on one track of row r
+proc stub {r track x0 x} {
+    row $r
+    hwire m2 $x0 $x $::Y($track)
+    via2 $x $::Y($track)
+    absolute
+}
+
+# metal3 vertical through rows, over the span of the listed row and track pairs
+proc vertical {x args} {
+    set ys {}
+    foreach {r t} $args { lappend ys [yat $r $t] }
+    set ys [lsort -real $ys]
+    vwire m3 $x [lindex $ys 0] [lindex $ys end]
+}
+
+# ------------------------------------------------------------------------------
+# S1 array, four rows of four units between dummies
+# ------------------------------------------------------------------------------
+# Units alternate in orientation along a row and down a column, so each half
+# of the input pair has its centroid at the array's centre.
+for {set r 1} {$r <= 4} {incr r} {
+    filler $r 0 $XL
+    set x [put dummy $r $XL $DW]
+    for {set c 0} {$c < 4} {incr c} {
+        set x [put unit_s1 $r $x $UW [expr {($r + $c) % 2}]]
+    }
+    put dummy $r $x $DW 1
+}
+
+# chain input bus inside the left dummy column, down to R0
+set xinp [expr {$XL + $DW - 1.1}]
+set xinn [expr {$XL + $DW - 0.4}]
+for {set r 0} {$r <= 4} {incr r} {
+    stub $r inp [expr {$XL + $DW}] $xinp
+    stub $r inn [expr {$XL + $DW}] $xinn
+}
+vertical $xinp 0 inp 4 inp
+vertical $xinn 0 inn 4 inn
+
+# S1 output bus
+set xs1p [expr {$XS1 + 0.8}]
+set xs1n [expr {$XS1 + 1.6}]
+for {set r 1} {$r <= 4} {incr r} {
+    filler $r $XS1 $XR
+    stub $r outp $XS1 $xs1p
+    stub $r outn $XS1 $xs1n
+}
+foreach r {3 4} {
+    stub $r inp $XR $xs1p
+    stub $r inn $XR $xs1n
+}
+vertical $xs1p 1 outp 4 outp 4 inp
+vertical $xs1n 1 outn 4 outn 4 inn
+
+# ------------------------------------------------------------------------------
+# S2 and S3 with their rectifiers
+# ------------------------------------------------------------------------------
+set x [put rectifier 4 $XR $RW]
+for {set k 0} {$k < 3} {incr k} { set x [put unit 4 $x $UW] }
+filler 3 $XR [expr {$XR + $RW}] {sum vbn inn inp vbl}
+set x [expr {$XR + $RW}]
+for {set k 0} {$k < 3} {incr k} { set x [put unit 3 $x $UW] }
+filler 2 $XR [expr {$XR + $UW}]
+set x [put rectifier 2 [expr {$XR + $UW}] $RW]
+for {set k 0} {$k < 2} {incr k} { set x [put unit 2 $x $UW] }
+
+set xs2p [expr {$XE2 + 0.8}]
+set xs2n [expr {$XE2 + 1.6}]
+for {set r 2} {$r <= 4} {incr r} { filler $r $XE2 $XT }
+foreach r {3 4} {
+    stub $r outp $XE2 $xs2p
+    stub $r outn $XE2 $xs2n
+}
+stub 2 inp $XE2 $xs2p
+stub 2 inn $XE2 $xs2n
+vertical $xs2p 2 inp 4 outp 3 outp
+vertical $xs2n 2 inn 4 outn 3 outn
+row 2
+hwire m2 $XE2 $XT $Y(outp)
+hwire m2 $XE2 $XT $Y(outn)
+absolute
+
+# ------------------------------------------------------------------------------
+# S4 to S6 along row 2, each behind a jumper from the stage before
+# ------------------------------------------------------------------------------
+proc jumper {r x} {
+    set xp [expr {$x + 0.8}]
+    set xn [expr {$x + 1.6}]
+    set x1 [expr {$x + $::SW}]
+    filler $r $x $x1
+    stub $r outp $x $xp
+    stub $r outn $x $xn
+    stub $r inp $x1 $xp
+    stub $r inn $x1 $xn
+    vertical $xp $r outp $r inp
+    vertical $xn $r outn $r inn
+    return [list $xp $xn]
+}
+set x $XT
+foreach stage {S4 S5 S6} {
+    jumper 2 $x
+    set x [put rectifier 2 [expr {$x + $SW}] $RW]
+    set x [put unit 2 $x $UW]
+}
+set xout [jumper 2 $x]
+set XEND [put rectifier 2 [expr {$x + $SW}] $RW]
+
+# ------------------------------------------------------------------------------
+# Row 0: R0 and the bleed rail generator
+# ------------------------------------------------------------------------------
+filler 0 0 $XL
+filler 0 $XL [expr {$XL + $DW}]
+set x [put rectifier 0 [expr {$XL + $DW}] $RW]
+set XB $x
+put bias 0 $XB $BW
+
+# ------------------------------------------------------------------------------
+# Supply and bias straps at the left edge
+# ------------------------------------------------------------------------------
+array set xstrap {vss 0.6 vdd 1.4 vbn 2.2 vbl 3.0 sum 3.8}
+for {set r 0} {$r <= 4} {incr r} {
+    foreach net {vbn vbl sum} { via2 $xstrap($net) [yat $r $net] }
+    foreach net {vss vdd} {
+        set y [yat $r ${net}via]
+        via1 $xstrap($net) $y
+        via2 $xstrap($net) $y
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Widlar resistor bank under row 0
+# ------------------------------------------------------------------------------
+# Ten snakes in a row, joined at their upper ends, inside a substrate ring.
+# The first end goes up to the vdd rail of row 0, the last over metal3 to the
+# ws strap of the bias cell.
+proc ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        if {$b == $d} {
+            ptap [expr {$a-0.2}] [expr {$c+0.2}] $b
+            rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$c+0.24}] [expr {$b+0.24}]
+        } else {
+            at [expr {$a-0.085}] [expr {$b-0.2}] [expr {$a+0.085}] [expr {$d+0.2}]; sky130::subconn_draw
+            at [expr {$a-0.085}] [expr {$b+0.2}] [expr {$a+0.085}] [expr {$d-0.2}]; paint mcon
+            rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$a+0.24}] [expr {$d+0.24}]
+        }
+    }
+}
+
+set rhalf  9.72
+set rtop   13.49
+set rend   15.65
+set rpitch [expr {2*$rhalf + 2.0}]
+set yr     -18.7
+set xr0    [expr {$XL + $rhalf + 1.8}]
+for {set k 0} {$k < 10} {incr k} {
+    set xc [expr {$xr0 + $k*$rpitch}]
+    getcell widlar_r v child 0 0 parent [q $xc]um [q $yr]um
+    foreach d {-1 1} {
+        set xt [expr {$xc + $d*($rhalf - 0.175)}]
+        rect mcon [expr {$xt-0.085}] [expr {$yr+$rtop+0.2}] [expr {$xt+0.085}] [expr {$yr+$rend-0.2}]
+        rect m1 [expr {$xt-0.145}] [expr {$yr+$rtop+0.14}] [expr {$xt+0.145}] [expr {$yr+$rend+0.8}]
+    }
+    if {$k > 0} {
+        rect m1 [expr {$xc - $rpitch + $rhalf - 0.32}] [expr {$yr+$rend+0.5}] [expr {$xc - $rhalf + 0.03}] [expr {$yr+$rend+0.8}]
+    }
+}
+set xfirst [expr {$xr0 - $rhalf + 0.175}]
+set xlast  [expr {$xr0 + 9*$rpitch + $rhalf - 0.175}]
+set yterm  [expr {$yr + $rend + 0.6}]
+set ytop   [expr {$yr + $rend + 1.5}]
+ring [expr {$xr0 - $rhalf - 1.2}] [expr {$yr - $rend - 1.2}] [expr {$xlast + 1.4}] $ytop
+
+via1 $xfirst $yterm
+vwire m2 $xfirst $yterm [yat 0 vddvia]
+via1 $xfirst [yat 0 vddvia]
+
+set xws [expr {$XB + $BW - 0.6}]
+set yws [expr {$yr + $rend + 2.3}]
+via1 $xlast $yterm
+via2 $xlast $yterm
+row 0
+set ywsstrap [ty [expr {$Y(loadlo) + [w wide] + 0.54}]]
+absolute
+rect m3 [expr {$xlast-0.15}] [expr {$yterm-0.15}] [expr {$xlast+0.15}] [expr {$yws+0.15}]
+rect m3 [expr {$xws-0.15}] [expr {$yws-0.15}] [expr {$xlast+0.15}] [expr {$yws+0.15}]
+rect m3 [expr {$xws-0.15}] [expr {$yws-0.15}] [expr {$xws+0.15}] $ywsstrap
+
+# ring to vss
+rect m1 $xstrap(vss) [expr {$ytop-0.24}] [expr {$xr0 - $rhalf - 1.2}] [expr {$ytop+0.24}]
+via1 $xstrap(vss) $ytop
+via2 $xstrap(vss) $ytop
+
+foreach net {vss vdd vbn vbl sum} {
+    set y0 [expr {$net eq "vss" ? $ytop : [yat 0 [expr {$net in {vss vdd} ? "${net}via" : $net}]]}]
+    vwire m3 $xstrap($net) $y0 [yat 4 [expr {$net in {vss vdd} ? "${net}via" : $net}]]
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+proc pin {name layer x y index} {
+    at [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    paint $layer
+    label $name c $layer
+    port make $index
+}
+set ymid [yat 3 vbl]
+pin vdd  m3 $xstrap(vdd) $ymid 1
+pin vss  m3 $xstrap(vss) $ymid 2
+pin vbn  m3 $xstrap(vbn) $ymid 3
+pin inp  m3 $xinp $ymid 4
+pin inn  m3 $xinn $ymid 5
+pin s1p  m3 $xs1p $ymid 6
+pin s1n  m3 $xs1n $ymid 7
+set yout [expr {([yat 2 outn] + [yat 2 inp])/2.0}]
+pin outp m3 [lindex $xout 0] $yout 8
+pin outn m3 [lindex $xout 1] $yout 9
+row 0
+set xrssi [tx [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
+set yrssi [ty $Y(outn)]
+absolute
+pin rssi m2 $xrssi $yrssi 10
+
+gds write chain.gds
+quit -noprompt
