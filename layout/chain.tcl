@@ -151,9 +151,9 @@ set Y(bleed)  [up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
 set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
 set Y(wg)     [expr {$Y(loadlo) - $gpad(pfet)}]
 set Y(well)   [expr {min($Y(well), $Y(loadlo) - 0.55)}]
-set Y(outn)   [expr {$Y(loadlo) + 1.25}]
-set Y(outp)   [expr {$Y(outn) + 0.8}]
-set Y(vbl)    [expr {$Y(outp) + 0.8}]
+set Y(outn)   [expr {$Y(loadlo) + 0.75}]
+set Y(outp)   [expr {$Y(outn) + 1.3}]
+set Y(vbl)    [expr {$Y(outp) + 1.3}]
 set H [up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
 set Y(vdd)    [expr {$H - 0.3}]
 
@@ -171,8 +171,11 @@ proc template {x0 x1 tracks {well 1}} {
         rect nwell $x0 $Y(well) $x1 $H
         ntap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vdd)
     }
-    foreach t $tracks { hwire m2 $x0 $x1 $Y($t) }
+    foreach t $tracks { hwire m2 $x0 $x1 $Y($t) [track $t] }
 }
+
+# signal tracks are drawn narrow to keep the stage outputs light
+proc track {net} { return [expr {$net in {inp inn outp outn} ? 0.14 : 0.3}] }
 
 # ------------------------------------------------------------------------------
 # Gain stage unit
@@ -184,11 +187,26 @@ set pair_half   [expr {[l pair]/2.0 + 0.6}]
 set UW [up [expr {max(3*$tail_pitch, 2*($bleed_pitch + 0.38 + [stripe load] + $load_half))}]]
 set DW [up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
 
-proc unit_cell {name bleed} {
+# A lean unit stands alone in its stage, takes its inputs from the left and
+# gives its outputs to the right, so its signal tracks stop where they are
+# last used.
+proc unit_cell {name bleed {lean 0}} {
     global Y H UW tail_pitch bleed_pitch load_half pair_half
     load $name
-    template 0 $UW {sum vbn inn inp outn outp vbl}
     set xm [expr {$UW/2.0}]
+    if {$lean} {
+        template 0 $UW {sum vbn vbl}
+        set xp [expr {$xm - $pair_half}]
+        set xn [expr {$xm + $pair_half}]
+        set sp [stripe pair]
+        set sl [stripe load]
+        hwire m2 0 [expr {$xp+0.13}] $Y(inp) [track inp]
+        hwire m2 0 [expr {$xn+0.13}] $Y(inn) [track inn]
+        hwire m2 [expr {min($xm-$load_half-$sl, $xn+$sp)-0.13}] $UW $Y(outp) [track outp]
+        hwire m2 [expr {min($xp-$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
+    } else {
+        template 0 $UW {sum vbn inn inp outn outp vbl}
+    }
 
     # tails
     set st [stripe tail]
@@ -238,9 +256,8 @@ proc unit_cell {name bleed} {
         place $bleed $xb $Y(bleed) both 1
         rect m1 [expr {$xb-0.5}] [expr {$Y(bleed)+$sb-0.05}] [expr {$xb+0.5}] [expr {$H-0.4}]
         via1 [expr {$xb-[gate $bleed]}] $Y(vbl)
-        via1 $xb $yb
-        via1 $xd $yb
-        hwire m2 [expr {min($xb,$xd)}] [expr {max($xb,$xd)}] $yb
+        rect m1 [expr {$xb-0.2}] [expr {$Y(wg)-0.13}] [expr {$xb+0.2}] $yb
+        rect m1 [expr {min($xb,$xd)-0.2}] [expr {$Y(wg)-0.13}] [expr {max($xb,$xd)+0.115}] [expr {$Y(wg)+0.13}]
     }
 }
 
@@ -479,6 +496,7 @@ device rect bottom
 foreach key {load mirror wref wide} { device $key bottom }
 unit_cell unit_s1 bleed_s1
 unit_cell unit bleed
+unit_cell unit_lean bleed 1
 dummy_cell dummy bleed_s1
 rectifier_cell rectifier
 bias_cell bias
@@ -525,7 +543,7 @@ proc filler {r x0 x1 {tracks {sum vbn vbl}}} {
 # metal2 stub from x0 to a metal3 vertical at x, on one track of row r
 proc stub {r track x0 x} {
     row $r
-    hwire m2 $x0 $x $::Y($track)
+    hwire m2 $x0 $x $::Y($track) [track $track]
     via2 $x $::Y($track)
     absolute
 }
@@ -601,8 +619,8 @@ stub 2 inn $XE2 $xs2n
 vertical $xs2p 2 inp 4 outp 3 outp
 vertical $xs2n 2 inn 4 outn 3 outn
 row 2
-hwire m2 $XE2 $XT $Y(outp)
-hwire m2 $XE2 $XT $Y(outn)
+hwire m2 $XE2 $XT $Y(outp) [track outp]
+hwire m2 $XE2 $XT $Y(outn) [track outn]
 absolute
 
 # ------------------------------------------------------------------------------
@@ -625,7 +643,7 @@ set x $XT
 foreach stage {S4 S5 S6} {
     jumper 2 $x
     set x [put rectifier 2 [expr {$x + $SW}] $RW]
-    set x [put unit 2 $x $UW]
+    set x [put unit_lean 2 $x $UW]
 }
 set xout [jumper 2 $x]
 set XEND [put rectifier 2 [expr {$x + $SW}] $RW]
