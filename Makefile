@@ -5,6 +5,7 @@ CONFIG  ?= signoff/limiter.toml
 CORNER  ?= tt
 BENCH   ?= top
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
 VVP     := build/limiter_cal.vvp
 GDS     := build/layout/chain.gds
@@ -46,6 +47,11 @@ $(GDS): layout/chain.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/chain.tcl \
 		< /dev/null > magic.log 2>&1
 	test -s $@
+
+layout-png: doc/chain_layout.png
+
+doc/chain_layout.png: $(GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(GDS) $@
 
 # ------------------------------------------------------------------------------
 # Simulation
