@@ -20,8 +20,8 @@ set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     4}
 set size(resistor)   {0.35  750}
 
-# resistor legs of one segment, and the drawn leg length that extracts to l
-set resistor_legs    24
+# legs of one resistor snake
+set resistor_legs    26
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -465,21 +465,22 @@ proc bias_cell {name} {
     ntap [expr {$x_wswell+0.6}] [expr {$BW-0.6}] $yws
     rect m1 [expr {$x_wswell+0.3}] [expr {$yws-0.24}] [expr {$BW-0.3}] [expr {$yws+0.24}]
     via1 [expr {$BW-0.6}] $yws
-    via2 [expr {$BW-0.6}] $yws
 }
 
 # ------------------------------------------------------------------------------
 # Widlar resistor segment
 # ------------------------------------------------------------------------------
-# A snake of 24 legs extracts 1.17 um shorter than its drawn legs add up to.
-set resistor_leg [expr {([lindex $size(resistor) 1] + 1.17) / $resistor_legs}]
+# A snake of 26 legs extracts 0.91 um shorter than its drawn legs add up to.
+# The generator spaces the legs 0.83 apart.
+set resistor_leg  [q [expr {([lindex $size(resistor) 1] + 0.91) / $resistor_legs}]]
+set resistor_half [expr {($resistor_legs - 1)*0.83/2.0 + [lindex $size(resistor) 0]/2.0}]
 
 proc resistor_cell {name} {
     global size resistor_legs resistor_leg
     load $name
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict create \
-        w [lindex $size(resistor) 0] l [q $resistor_leg] m 1 nx $resistor_legs snake 1 \
+        w [lindex $size(resistor) 0] l $resistor_leg m 1 nx $resistor_legs snake 1 \
         guard 0 full_metal 1 vias 1 endcov 100 glc 1 grc 1 gtc 1 gbc 1 \
         n_guard 0 hv_guard 0 viagb 0 viagt 0 viagl 0 viagr 0 dummy 0 \
         wmin 0.35 lmin 0.5 rho 319.8 term 194.82 sterm 0 caplen 0]
@@ -671,11 +672,12 @@ for {set r 0} {$r <= 4} {incr r} {
 }
 
 # ------------------------------------------------------------------------------
-# Widlar resistor bank under row 0
+# Widlar resistor, in two banks beside the rows
 # ------------------------------------------------------------------------------
-# Ten snakes in a row, joined at their upper ends, inside a substrate ring.
-# The first end goes up to the vdd rail of row 0, the last over metal3 to the
-# ws strap of the bias cell.
+# Segments 10 to 5 lie right of rows 0 and 1 and take ws from the bias cell;
+# segments 4 to 1 lie right of rows 3 and 4, reached over metal4 across row 2,
+# and end on the vdd rail of those rows. Neighbouring snakes are joined at
+# their lower ends. Each bank sits in a substrate ring tied to a vss rail.
 proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         if {$b == $d} {
@@ -683,59 +685,83 @@ proc ring {x1 y1 x2 y2} {
             rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$c+0.24}] [expr {$b+0.24}]
         } else {
             at [expr {$a-0.085}] [expr {$b-0.2}] [expr {$a+0.085}] [expr {$d+0.2}]; sky130::subconn_draw
-            at [expr {$a-0.085}] [expr {$b+0.2}] [expr {$a+0.085}] [expr {$d-0.2}]; paint mcon
+            at [expr {$a-0.085}] [expr {$b+0.4}] [expr {$a+0.085}] [expr {$d-0.4}]; paint mcon
             rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$a+0.24}] [expr {$d+0.24}]
         }
     }
 }
 
-set rhalf  9.72
-set rtop   13.49
-set rend   15.65
-set rpitch [expr {2*$rhalf + 2.0}]
-set yr     -18.7
-set xr0    [expr {$XL + $rhalf + 1.8}]
-for {set k 0} {$k < 10} {incr k} {
-    set xc [expr {$xr0 + $k*$rpitch}]
-    getcell widlar_r v child 0 0 parent [q $xc]um [q $yr]um
-    foreach d {-1 1} {
-        set xt [expr {$xc + $d*($rhalf - 0.175)}]
-        rect mcon [expr {$xt-0.085}] [expr {$yr+$rtop+0.2}] [expr {$xt+0.085}] [expr {$yr+$rend-0.2}]
-        rect m1 [expr {$xt-0.145}] [expr {$yr+$rtop+0.14}] [expr {$xt+0.145}] [expr {$yr+$rend+0.8}]
+# a bank of snakes from x0 (outer edge of its ring) to the right, centred on
+# yc; returns the ring's extent and the first and last terminal
+proc bank {x0 yc count} {
+    global resistor_half resistor_leg
+    set margin 1.24
+    set pitch [expr {2*$resistor_half + 2.0}]
+    set yb [expr {$yc - $resistor_leg/2.0}]
+    set yt [expr {$yb + 1.08}]
+    set terminals {}
+    for {set k 0} {$k < $count} {incr k} {
+        set xc [expr {$x0 + $margin + $resistor_half + $k*$pitch}]
+        getcell widlar_r child 0 0 parent [q $xc]um [q $yc]um
+        foreach d {-1 1} {
+            set xt [expr {$xc + $d*($resistor_half - 0.175)}]
+            rect mcon [expr {$xt-0.085}] [expr {$yb+0.2}] [expr {$xt+0.085}] [expr {$yb+1.96}]
+            rect m1 [expr {$xt-0.145}] [expr {$yb+0.14}] [expr {$xt+0.145}] [expr {$yb+2.02}]
+            lappend terminals $xt
+        }
+        if {$k > 0} {
+            set xl [lindex $terminals end-2]
+            set xr [lindex $terminals end-1]
+            rect m1 [expr {$xl-0.145}] [expr {$yb+0.6}] [expr {$xr+0.145}] [expr {$yb+1.56}]
+        }
     }
-    if {$k > 0} {
-        rect m1 [expr {$xc - $rpitch + $rhalf - 0.32}] [expr {$yr+$rend+0.5}] [expr {$xc - $rhalf + 0.03}] [expr {$yr+$rend+0.8}]
-    }
+    set x1 [expr {[lindex $terminals end] + 0.175 + $margin}]
+    set y0 [expr {$yb - $margin}]
+    set y1 [expr {$yc + $resistor_leg/2.0 + $margin}]
+    ring [expr {$x0+0.24}] [expr {$y0+0.24}] [expr {$x1-0.24}] [expr {$y1-0.24}]
+    return [list $x0 $y0 $x1 $y1 [lindex $terminals 0] [lindex $terminals end] $yt]
 }
-set xfirst [expr {$xr0 - $rhalf + 0.175}]
-set xlast  [expr {$xr0 + 9*$rpitch + $rhalf - 0.175}]
-set yterm  [expr {$yr + $rend + 0.6}]
-set ytop   [expr {$yr + $rend + 1.5}]
-ring [expr {$xr0 - $rhalf - 1.2}] [expr {$yr - $rend - 1.2}] [expr {$xlast + 1.4}] $ytop
 
-via1 $xfirst $yterm
-vwire m2 $xfirst $yterm [yat 0 vddvia]
-via1 $xfirst [yat 0 vddvia]
+set ygap   [expr {2*$H}]
+set ya     [expr {$ygap/2.0 - 0.7}]
+lassign [bank [expr {$XR + 1.0}] $ya 6] ax0 ay0 ax1 ay1 aws alink ayt
+set yb     [expr {3*$H + 0.36 + 1.24 + $resistor_leg/2.0}]
+lassign [bank [expr {$XT + 1.0}] $yb 4] bx0 by0 bx1 by1 bvdd blink byt
 
-set xws [expr {$XB + $BW - 0.6}]
-set yws [expr {$yr + $rend + 2.3}]
-via1 $xlast $yterm
-via2 $xlast $yterm
+# ws from the bias cell's strap
 row 0
-set ywsstrap [ty [expr {$Y(loadlo) + [w wide] + 0.54}]]
+set yws [ty [expr {$Y(loadlo) + [w wide] + 0.54}]]
 absolute
-rect m3 [expr {$xlast-0.15}] [expr {$yterm-0.15}] [expr {$xlast+0.15}] [expr {$yws+0.15}]
-rect m3 [expr {$xws-0.15}] [expr {$yws-0.15}] [expr {$xlast+0.15}] [expr {$yws+0.15}]
-rect m3 [expr {$xws-0.15}] [expr {$yws-0.15}] [expr {$xws+0.15}] $ywsstrap
+set xws [expr {$XB + $BW - 0.6}]
+hwire m2 $xws $aws $yws
+vwire m2 $aws $yws $ayt
+via1 $aws $ayt
 
-# ring to vss
-rect m1 $xstrap(vss) [expr {$ytop-0.24}] [expr {$xr0 - $rhalf - 1.2}] [expr {$ytop+0.24}]
-via1 $xstrap(vss) $ytop
-via2 $xstrap(vss) $ytop
+# metal4 across row 2
+foreach {x y} [list $alink $ayt $blink $byt] {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+}
+vwire m4 $alink $ayt $byt
+hwire m4 [expr {min($alink,$blink)-0.15}] [expr {max($alink,$blink)+0.15}] $byt
+
+# segment 1 to the vdd rail of rows 3 and 4
+set yvdd [expr {4*$H}]
+set xvdd [expr {$XT - 0.3}]
+via1 $bvdd $byt
+vwire m2 $bvdd $byt $yvdd
+hwire m2 $xvdd $bvdd $yvdd
+via1 $xvdd $yvdd
+
+# rings to the vss rails of rows 1 and 2
+rect m1 [expr {$XR - 0.1}] $H [expr {$ax0 + 0.48}] [expr {$H + 0.48}]
+rect m1 $bx0 [expr {3*$H - 0.2}] $bx1 [expr {$by0 + 0.48}]
 
 foreach net {vss vdd vbn vbl sum} {
-    set y0 [expr {$net eq "vss" ? $ytop : [yat 0 [expr {$net in {vss vdd} ? "${net}via" : $net}]]}]
-    vwire m3 $xstrap($net) $y0 [yat 4 [expr {$net in {vss vdd} ? "${net}via" : $net}]]
+    set track [expr {$net in {vss vdd} ? "${net}via" : $net}]
+    vwire m3 $xstrap($net) [yat 0 $track] [yat 4 $track]
 }
 
 # ------------------------------------------------------------------------------
