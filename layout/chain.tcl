@@ -11,8 +11,8 @@ set size(tail)       {nfet  2     4}
 set size(load)       {pfet  4     0.5}
 set size(bleed)      {pfet  2     4}
 set size(bleed_s1)   {pfet  2     4.9}
-set size(rect)       {nfet  0.5   1}
-set size(rect_tail)  {nfet  2     4}
+set size(sense)       {nfet  0.5   1}
+set size(sense_tail)  {nfet  2     4}
 set size(mirror)     {pfet  4     2}
 set size(wref)       {pfet  2     0.5}
 set size(wide)       {pfet  4     0.5}
@@ -26,51 +26,49 @@ set resistor_legs    26
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc w {key} { return [lindex $::size($key) 1] }
 proc l {key} { return [lindex $::size($key) 2] }
 
 # Painting goes through a row transform: x offset, y offset, mirror about the
 # row's middle. Cells are drawn with the identity.
-set xform {0 0 0}
-proc tx {x} { return [expr {$x + [lindex $::xform 0]}] }
-proc ty {y} {
-    lassign $::xform dx dy mirror
+set transform {0 0 0}
+proc row_x {x} { return [expr {$x + [lindex $::transform 0]}] }
+proc row_y {y} {
+    lassign $::transform dx dy mirror
     if {$mirror} { return [expr {$dy + $::H - $y}] }
     return [expr {$dy + $y}]
 }
-proc at {x1 y1 x2 y2} {
-    set a [tx $x1]; set b [tx $x2]; set c [ty $y1]; set d [ty $y2]
+proc set_box {x1 y1 x2 y2} {
+    set a [row_x $x1]; set b [row_x $x2]; set c [row_y $y1]; set d [row_y $y2]
     if {$a > $b} { lassign [list $b $a] a b }
     if {$c > $d} { lassign [list $d $c] c d }
-    box values [q $a]um [q $c]um [q $b]um [q $d]um
+    box values [on_grid $a]um [on_grid $c]um [on_grid $b]um [on_grid $d]um
 }
-proc rect {layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; paint $layer }
-proc via1 {x y} { at [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
-proc via2 {x y} { at [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
-proc via3 {x y} { at [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
-proc hwire {layer x1 x2 y {width 0.3}} { rect $layer $x1 [expr {$y-$width/2}] $x2 [expr {$y+$width/2}] }
-proc vwire {layer x y1 y2 {width 0.3}} { rect $layer [expr {$x-$width/2}] $y1 [expr {$x+$width/2}] $y2 }
+proc rect {layer x1 y1 x2 y2} { set_box $x1 $y1 $x2 $y2; paint $layer }
+proc via1 {x y} { set_box [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
+proc via2 {x y} { set_box [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc via3 {x y} { set_box [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
+proc horizontal {layer x1 x2 y {width 0.3}} { rect $layer $x1 [expr {$y-$width/2}] $x2 [expr {$y+$width/2}] }
+proc vertical {layer x y1 y2 {width 0.3}} { rect $layer [expr {$x-$width/2}] $y1 [expr {$x+$width/2}] $y2 }
 
 # metal3 jumper between two metal2 points on one vertical
 proc riser {x y1 y2} {
     via2 $x $y1
     via2 $x $y2
-    vwire m3 $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]
+    vertical m3 $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]
 }
 
 # substrate and well tap strips under the rails
 proc ptap {x1 x2 yc} {
-    at $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]; sky130::subconn_draw
-    at [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]; paint mcon
+    set_box $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]; sky130::subconn_draw
+    set_box [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]; paint mcon
 }
-proc ntap {x1 x2 yc {metal 1}} {
+proc ntap {x1 x2 yc} {
     rect nsc $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
     rect li [expr {$x1-0.08}] [expr {$yc-0.085}] [expr {$x2+0.08}] [expr {$yc+0.085}]
     rect nsd [expr {$x1-0.12}] [expr {$yc-0.085}] [expr {$x2+0.12}] [expr {$yc+0.085}]
-    if {$metal} {
-        rect mcon [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]
-    }
+    rect mcon [expr {$x1+0.1}] [expr {$yc-0.085}] [expr {$x2-0.1}] [expr {$yc+0.085}]
 }
 
 # ------------------------------------------------------------------------------
@@ -85,8 +83,8 @@ set offset(pfet) 0.18
 proc device {key {pads both}} {
     lassign $::size($key) kind w l
     set name [string map {. p} "${kind}_w${w}_l${l}_$pads"]
-    if {[lsearch -exact $::made $name] < 0} {
-        lappend ::made $name
+    if {[lsearch -exact $::drawn $name] < 0} {
+        lappend ::drawn $name
         set top [expr {$pads ne "bottom"}]
         set bottom [expr {$pads ne "top"}]
         load $name
@@ -100,7 +98,7 @@ proc device {key {pads both}} {
     }
     return $name
 }
-set made {}
+set drawn {}
 
 # place a device with its channel centre at (x, y); a turned device lies with
 # its gate horizontal
@@ -110,18 +108,18 @@ proc place {key x y {pads both} {turned 0}} {
     if {$pads eq "top"}    { set dy [expr {-$::offset($kind)}] }
     if {$pads eq "bottom"} { set dy $::offset($kind) }
     set orient [expr {$turned ? "90" : "0"}]
-    set px [q $x]
-    set py [q [expr {$y - $dy}]]
+    set px [on_grid $x]
+    set py [on_grid [expr {$y - $dy}]]
     getcell [device $key $pads] $orient child 0 0 parent ${px}um ${py}um
 }
 
 # Terminal geometry, relative to the channel centre
 #   stripe centre   l/2 + 0.145 beside the gate, 0.23 wide, as tall as w
-#   gate pad centre w/2 + gpad beyond the channel, 0.23 tall
-set gpad(nfet) 0.275
-set gpad(pfet) 0.32
+#   gate pad centre w/2 + pad_offset beyond the channel, 0.23 tall
+set pad_offset(nfet) 0.275
+set pad_offset(pfet) 0.32
 proc stripe {key} { return [expr {[l $key]/2.0 + 0.145}] }
-proc gate {key}   { return [expr {[w $key]/2.0 + $::gpad([lindex $::size($key) 0])}] }
+proc gate {key}   { return [expr {[w $key]/2.0 + $::pad_offset([lindex $::size($key) 0])}] }
 
 # ------------------------------------------------------------------------------
 # Row template
@@ -129,17 +127,17 @@ proc gate {key}   { return [expr {[w $key]/2.0 + $::gpad([lindex $::size($key) 0
 # Every cell of a row shares the rails (vss below, vdd above on the n-well),
 # the taps under them and the metal2 tracks below. Rows alternate in
 # orientation so that neighbours share a rail and a well.
-proc up {v} { return [expr {ceil($v*20.0 - 1e-6)/20.0}] }
-proc lmax {args} {
+proc round_up {v} { return [expr {ceil($v*20.0 - 1e-6)/20.0}] }
+proc longest {args} {
     set m 0
     foreach key $args { set m [expr {max($m, [l $key])}] }
     return $m
 }
 
-set lbleed [lmax bleed bleed_s1 replica]
+set lbleed [longest bleed bleed_s1 replica]
 set Y(vss)    0.3
 set Y(sum)    1.9
-set Y(vbn)    [up [expr {0.78 + [l tail]/2.0 + 0.29}]]
+set Y(vbn)    [round_up [expr {0.78 + [l tail]/2.0 + 0.29}]]
 set Y(tailA)  [expr {$Y(vbn) + [stripe tail]}]
 set Y(inn)    [expr {$Y(tailA) + 0.58}]
 set Y(pair)   [expr {$Y(inn) + [gate pair]}]
@@ -147,14 +145,14 @@ set Y(inp)    [expr {$Y(pair) + [gate pair]}]
 set Y(tailB)  [expr {$Y(pair) - [w pair]/2.0 + 1.0}]
 set Y(drain)  [expr {$Y(pair) + [w pair]/2.0 - 1.0}]
 set Y(well)   [expr {$Y(inp) + 0.425}]
-set Y(bleed)  [up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
+set Y(bleed)  [round_up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
 set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
-set Y(wg)     [expr {$Y(loadlo) - $gpad(pfet)}]
+set Y(wg)     [expr {$Y(loadlo) - $pad_offset(pfet)}]
 set Y(well)   [expr {min($Y(well), $Y(loadlo) - 0.55)}]
 set Y(outn)   [expr {$Y(loadlo) + 0.75}]
 set Y(outp)   [expr {$Y(outn) + 1.3}]
 set Y(vbl)    [expr {$Y(outp) + 1.3}]
-set H [up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
+set H [round_up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
 set Y(vdd)    [expr {$H - 0.3}]
 
 # rail vias sit off the rail's middle, so that those of two facing rows keep
@@ -171,7 +169,7 @@ proc template {x0 x1 tracks {well 1}} {
         rect nwell $x0 $Y(well) $x1 $H
         ntap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vdd)
     }
-    foreach t $tracks { hwire m2 $x0 $x1 $Y($t) [track $t] }
+    foreach t $tracks { horizontal m2 $x0 $x1 $Y($t) [track $t] }
 }
 
 # signal tracks are drawn narrow to keep the stage outputs light
@@ -184,8 +182,8 @@ set tail_pitch  [expr {[w tail] + 1.2}]
 set bleed_pitch [expr {[w bleed] + 1.2}]
 set load_half   [expr {[l load]/2.0 + 0.75}]
 set pair_half   [expr {[l pair]/2.0 + 0.6}]
-set UW [up [expr {max(3*$tail_pitch, 2*($bleed_pitch + 0.38 + [stripe load] + $load_half))}]]
-set DW [up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
+set UW [round_up [expr {max(3*$tail_pitch, 2*($bleed_pitch + 0.38 + [stripe load] + $load_half))}]]
+set DW [round_up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
 
 # A lean unit stands alone in its stage, takes its inputs from the left and
 # gives its outputs to the right, so its signal tracks stop where they are
@@ -200,10 +198,10 @@ proc unit_cell {name bleed {lean 0}} {
         set xn [expr {$xm + $pair_half}]
         set sp [stripe pair]
         set sl [stripe load]
-        hwire m2 0 [expr {$xp+0.13}] $Y(inp) [track inp]
-        hwire m2 0 [expr {$xn+0.13}] $Y(inn) [track inn]
-        hwire m2 [expr {min($xm-$load_half-$sl, $xn+$sp)-0.13}] $UW $Y(outp) [track outp]
-        hwire m2 [expr {min($xp-$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
+        horizontal m2 0 [expr {$xp+0.13}] $Y(inp) [track inp]
+        horizontal m2 0 [expr {$xn+0.13}] $Y(inn) [track inn]
+        horizontal m2 [expr {min($xm-$load_half-$sl, $xn+$sp)-0.13}] $UW $Y(outp) [track outp]
+        horizontal m2 [expr {min($xp-$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
     } else {
         template 0 $UW {sum vbn inn inp outn outp vbl}
     }
@@ -219,7 +217,7 @@ proc unit_cell {name bleed {lean 0}} {
         via1 [expr {$x-[gate tail]}] $Y(vbn)
         via1 $x $Y(tailA)
     }
-    hwire m2 [lindex $xs 0] [lindex $xs end] $Y(tailA)
+    horizontal m2 [lindex $xs 0] [lindex $xs end] $Y(tailA)
 
     # input pair, sources to the tails, drains up to the loads
     set xp [expr {$xm - $pair_half}]
@@ -231,7 +229,7 @@ proc unit_cell {name bleed {lean 0}} {
     via1 $xn $Y(inn)
     via1 [expr {$xp+$sp}] $Y(tailB)
     via1 [expr {$xn-$sp}] $Y(tailB)
-    hwire m2 [expr {$xp+$sp}] [expr {$xm+0.75}] $Y(tailB)
+    horizontal m2 [expr {$xp+$sp}] [expr {$xm+0.75}] $Y(tailB)
     riser [expr {$xm+0.6}] $Y(tailA) $Y(tailB)
     via1 [expr {$xp-$sp}] $Y(drain)
     riser [expr {$xp-$sp}] $Y(drain) $Y(outn)
@@ -306,76 +304,77 @@ proc dummy_cell {name bleed} {
 # its stripes down, the lower row from inn and runs them up, to four metal2
 # collectors between the rows. The rows are offset by one stripe pitch so that
 # the stripes never meet.
-set rect_step  [expr {4*[stripe rect]}]
-set RW [up [expr {1.2 + 4*$rect_step + 2*[stripe rect] + 1.0}]]
+set sense_step  [expr {4*[stripe sense]}]
+set RW [round_up [expr {1.2 + 4*$sense_step + 2*[stripe sense] + 1.0}]]
 
 proc rectifier_cell {name} {
-    global Y H RW rect_step
+    global Y H RW sense_step
     load $name
     template 0 $RW {sum vbn inn inp vbl}
-    set s [stripe rect]
-    set yt [expr {$Y(inp) - [gate rect]}]
-    set yl [expr {$Y(inn) + [gate rect]}]
-    set ycol(vdd)   [expr {$yt - 1.0}]
-    set ycol(tailA) [expr {$yt - 1.6}]
-    set ycol(sum)   [expr {$yt - 2.2}]
-    set ycol(tailB) [expr {$yt - 2.8}]
+    set s [stripe sense]
+    set yt [expr {$Y(inp) - [gate sense]}]
+    set yl [expr {$Y(inn) + [gate sense]}]
+    set collector(vdd)   [expr {$yt - 1.0}]
+    set collector(tailA) [expr {$yt - 1.6}]
+    set collector(sum)   [expr {$yt - 2.2}]
+    set collector(tailB) [expr {$yt - 2.8}]
     foreach net {vdd tailA sum tailB} { set span($net) {} }
 
-    # upper row: wideA1..4 then narrowB; lower row: wideB1..4 then narrowA
+    # upper row wideA1 to wideA4 and narrowB, lower row wideB1 to wideB4 and narrowA
     set upper {{vdd tailA} {tailA vdd} {vdd tailA} {tailA vdd} {sum tailB}}
     set lower {{vdd tailB} {tailB vdd} {vdd tailB} {tailB vdd} {sum tailA}}
     for {set k 0} {$k < 5} {incr k} {
-        set x [expr {1.2 + $k*$rect_step}]
-        place rect $x $yt top
+        set x [expr {1.2 + $k*$sense_step}]
+        place sense $x $yt top
         via1 $x $Y(inp)
         foreach d {-1 1} net [lindex $upper $k] {
             set xs [expr {$x + $d*$s}]
-            rect m1 [expr {$xs-0.115}] [expr {$ycol($net)-0.1}] [expr {$xs+0.115}] $yt
-            via1 $xs $ycol($net)
+            rect m1 [expr {$xs-0.115}] [expr {$collector($net)-0.1}] [expr {$xs+0.115}] $yt
+            via1 $xs $collector($net)
             lappend span($net) $xs
         }
         set x [expr {$x + $s}]
-        place rect $x $yl bottom
+        place sense $x $yl bottom
         via1 $x $Y(inn)
         foreach d {-1 1} net [lindex $lower $k] {
             set xs [expr {$x + $d*$s}]
-            rect m1 [expr {$xs-0.115}] $yl [expr {$xs+0.115}] [expr {$ycol($net)+0.1}]
-            via1 $xs $ycol($net)
+            rect m1 [expr {$xs-0.115}] $yl [expr {$xs+0.115}] [expr {$collector($net)+0.1}]
+            via1 $xs $collector($net)
             lappend span($net) $xs
         }
     }
 
     # tails
-    set st [stripe rect_tail]
+    set st [stripe sense_tail]
     foreach net {tailA tailB} x [list 3.0 9.0] {
-        place rect_tail $x $Y(vbn) both 1
+        place sense_tail $x $Y(vbn) both 1
         rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$st+0.05}]
-        via1 [expr {$x-[gate rect_tail]}] $Y(vbn)
+        via1 [expr {$x-[gate sense_tail]}] $Y(vbn)
         via1 $x $Y(tailA)
-        hwire m2 $x [expr {$x+0.6}] $Y(tailA)
-        riser [expr {$x+0.6}] $Y(tailA) $ycol($net)
+        horizontal m2 $x [expr {$x+0.6}] $Y(tailA)
+        riser [expr {$x+0.6}] $Y(tailA) $collector($net)
         lappend span($net) [expr {$x+0.6}]
     }
 
     # sum down to its track, vdd up to the rail
     set xv [expr {$RW - 0.7}]
-    riser 6.0 $ycol(sum) $Y(sum)
+    riser 6.0 $collector(sum) $Y(sum)
     lappend span(sum) 6.0
     via1 $xv $Y(vddvia)
-    riser $xv $ycol(vdd) $Y(vddvia)
+    riser $xv $collector(vdd) $Y(vddvia)
     lappend span(vdd) $xv
     foreach net {vdd tailA sum tailB} {
         set xs [lsort -real $span($net)]
-        hwire m2 [lindex $xs 0] [lindex $xs end] $ycol($net)
+        horizontal m2 [lindex $xs 0] [lindex $xs end] $collector($net)
     }
 }
 
 # ------------------------------------------------------------------------------
 # Bleed rail generator and RSSI mirror
 # ------------------------------------------------------------------------------
-# Sinks on the tail row; on the p side the RSSI mirror, the replica, the Widlar
-# reference and, in a well of their own tied to ws, the eight Widlar devices.
+# The sinks sit on the tail row. The p side holds the RSSI mirror, the replica,
+# the Widlar reference and the eight Widlar devices, which have a well of their
+# own tied to ws.
 set mirror_pitch [expr {[l mirror] + 1.0}]
 set wide_pitch   [expr {[l wide] + 1.1}]
 set x_rep        [expr {2*$mirror_pitch + 0.2 + ([w replica] + 1.2)/2.0}]
@@ -383,7 +382,7 @@ set x_wref       [expr {$x_rep + 2*([w replica] + 1.2) - 0.2}]
 set x_vddwell    [expr {$x_wref + [l wref]/2.0 + 0.9}]
 set x_wswell     [expr {$x_vddwell + 1.4}]
 set x_wide       [expr {$x_wswell + 1.0}]
-set BW [up [expr {$x_wide + 7*$wide_pitch + [l wide]/2.0 + 1.0}]]
+set BW [round_up [expr {$x_wide + 7*$wide_pitch + [l wide]/2.0 + 1.0}]]
 
 proc bias_cell {name} {
     global Y H BW tail_pitch mirror_pitch wide_pitch x_rep x_wref x_vddwell x_wswell x_wide
@@ -393,7 +392,7 @@ proc bias_cell {name} {
     ntap 0.4 [expr {$x_vddwell-0.4}] $Y(vdd)
     rect nwell $x_wswell $Y(well) $BW $H
 
-    # sinks: three for the replica, one for the reference
+    # three sinks for the replica, one for the reference
     set st [stripe sink]
     set xs {}
     foreach k {0 1 2 4} {
@@ -405,9 +404,9 @@ proc bias_cell {name} {
         via1 $x $Y(tailA)
     }
     lassign $xs x1 x2 x3 x4
-    hwire m2 $x1 [expr {$x3+0.6}] $Y(tailA)
+    horizontal m2 $x1 [expr {$x3+0.6}] $Y(tailA)
     riser [expr {$x3+0.6}] $Y(tailA) $Y(vbl)
-    hwire m2 $x4 [expr {$x4+0.6}] $Y(tailA)
+    horizontal m2 $x4 [expr {$x4+0.6}] $Y(tailA)
     riser [expr {$x4+0.6}] $Y(tailA) $Y(wg)
 
     # RSSI mirror, gates on a sum segment that drops to the sum track
@@ -423,7 +422,7 @@ proc bias_cell {name} {
     set xd [expr {$xsum-$sm}]
     rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
     rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $xsum [expr {$Y(wg)+0.13}]
-    hwire m2 $xsum $xrssi $Y(wg)
+    horizontal m2 $xsum $xrssi $Y(wg)
     riser [expr {($xsum+$xrssi)/2.0}] $Y(wg) $Y(sum)
     via1 [expr {$xrssi-$sm}] $Y(outn)
 
@@ -461,7 +460,7 @@ proc bias_cell {name} {
         rect m1 [expr {$x-$d*$sw-0.115}] [expr {$top-0.1}] [expr {$x-$d*$sw+0.115}] $yws
     }
     set xlast [expr {$x_wide + 7*$wide_pitch}]
-    hwire m2 $x_wref [expr {max($xlast, $x4+0.6)}] $Y(wg)
+    horizontal m2 $x_wref [expr {max($xlast, $x4+0.6)}] $Y(wg)
     ntap [expr {$x_wswell+0.6}] [expr {$BW-0.6}] $yws
     rect m1 [expr {$x_wswell+0.3}] [expr {$yws-0.24}] [expr {$BW-0.3}] [expr {$yws+0.24}]
     via1 [expr {$BW-0.6}] $yws
@@ -472,7 +471,7 @@ proc bias_cell {name} {
 # ------------------------------------------------------------------------------
 # A snake of 26 legs extracts 0.91 um shorter than its drawn legs add up to.
 # The generator spaces the legs 0.83 apart.
-set resistor_leg  [q [expr {([lindex $size(resistor) 1] + 0.91) / $resistor_legs}]]
+set resistor_leg  [on_grid [expr {([lindex $size(resistor) 1] + 0.91) / $resistor_legs}]]
 set resistor_half [expr {($resistor_legs - 1)*0.83/2.0 + [lindex $size(resistor) 0]/2.0}]
 
 proc resistor_cell {name} {
@@ -489,11 +488,11 @@ proc resistor_cell {name} {
 # ==============================================================================
 # Assembly
 # ==============================================================================
-foreach key {tail bleed bleed_s1 rect_tail sink replica} { device $key both }
+foreach key {tail bleed bleed_s1 sense_tail sink replica} { device $key both }
 device pair both
 device pair top
-device rect top
-device rect bottom
+device sense top
+device sense bottom
 foreach key {load mirror wref wide} { device $key bottom }
 unit_cell unit_s1 bleed_s1
 unit_cell unit bleed
@@ -519,10 +518,10 @@ set XE2  [expr {$XR + $RW + 3*$UW}]
 set XT   [expr {$XE2 + $SW}]
 
 proc row {r} {
-    set ::xform [list 0 [expr {$r*$::H}] [expr {$r % 2 == 0}]]
+    set ::transform [list 0 [expr {$r*$::H}] [expr {$r % 2 == 0}]]
 }
-proc absolute {} { set ::xform {0 0 0} }
-proc yat {r track} { row $r; set y [ty $::Y($track)]; absolute; return $y }
+proc absolute {} { set ::transform {0 0 0} }
+proc track_y {r track} { row $r; set y [row_y $::Y($track)]; absolute; return $y }
 
 # place a cell of the row template at x in row r, mirrored across if flip
 proc put {cell r x width {flip 0}} {
@@ -530,7 +529,7 @@ proc put {cell r x width {flip 0}} {
     set orient [lindex {0 h v 180} [expr {$flip + 2*$mirror}]]
     set px [expr {$flip ? $x + $width : $x}]
     set py [expr {$mirror ? ($r+1)*$::H : $r*$::H}]
-    getcell $cell $orient child 0 0 parent [q $px]um [q $py]um
+    getcell $cell $orient child 0 0 parent [on_grid $px]um [on_grid $py]um
     return [expr {$x + $width}]
 }
 
@@ -544,17 +543,17 @@ proc filler {r x0 x1 {tracks {sum vbn vbl}}} {
 # metal2 stub from x0 to a metal3 vertical at x, on one track of row r
 proc stub {r track x0 x} {
     row $r
-    hwire m2 $x0 $x $::Y($track) [track $track]
+    horizontal m2 $x0 $x $::Y($track) [track $track]
     via2 $x $::Y($track)
     absolute
 }
 
 # metal3 vertical through rows, over the span of the listed row and track pairs
-proc vertical {x args} {
+proc bus {x args} {
     set ys {}
-    foreach {r t} $args { lappend ys [yat $r $t] }
+    foreach {r t} $args { lappend ys [track_y $r $t] }
     set ys [lsort -real $ys]
-    vwire m3 $x [lindex $ys 0] [lindex $ys end]
+    vertical m3 $x [lindex $ys 0] [lindex $ys end]
 }
 
 # ------------------------------------------------------------------------------
@@ -578,8 +577,8 @@ for {set r 0} {$r <= 4} {incr r} {
     stub $r inp [expr {$XL + $DW}] $xinp
     stub $r inn [expr {$XL + $DW}] $xinn
 }
-vertical $xinp 0 inp 4 inp
-vertical $xinn 0 inn 4 inn
+bus $xinp 0 inp 4 inp
+bus $xinn 0 inn 4 inn
 
 # S1 output bus
 set xs1p [expr {$XS1 + 0.8}]
@@ -593,8 +592,8 @@ foreach r {3 4} {
     stub $r inp $XR $xs1p
     stub $r inn $XR $xs1n
 }
-vertical $xs1p 1 outp 4 outp 4 inp
-vertical $xs1n 1 outn 4 outn 4 inn
+bus $xs1p 1 outp 4 outp 4 inp
+bus $xs1n 1 outn 4 outn 4 inn
 
 # ------------------------------------------------------------------------------
 # S2 and S3 with their rectifiers
@@ -617,11 +616,11 @@ foreach r {3 4} {
 }
 stub 2 inp $XE2 $xs2p
 stub 2 inn $XE2 $xs2n
-vertical $xs2p 2 inp 4 outp 3 outp
-vertical $xs2n 2 inn 4 outn 3 outn
+bus $xs2p 2 inp 4 outp 3 outp
+bus $xs2n 2 inn 4 outn 3 outn
 row 2
-hwire m2 $XE2 $XT $Y(outp) [track outp]
-hwire m2 $XE2 $XT $Y(outn) [track outn]
+horizontal m2 $XE2 $XT $Y(outp) [track outp]
+horizontal m2 $XE2 $XT $Y(outn) [track outn]
 absolute
 
 # ------------------------------------------------------------------------------
@@ -636,8 +635,8 @@ proc jumper {r x} {
     stub $r outn $x $xn
     stub $r inp $x1 $xp
     stub $r inn $x1 $xn
-    vertical $xp $r outp $r inp
-    vertical $xn $r outn $r inn
+    bus $xp $r outp $r inp
+    bus $xn $r outn $r inn
     return [list $xp $xn]
 }
 set x $XT
@@ -647,7 +646,7 @@ foreach stage {S4 S5 S6} {
     set x [put unit_lean 2 $x $UW]
 }
 set xout [jumper 2 $x]
-set XEND [put rectifier 2 [expr {$x + $SW}] $RW]
+put rectifier 2 [expr {$x + $SW}] $RW
 
 # ------------------------------------------------------------------------------
 # Row 0: R0 and the bleed rail generator
@@ -663,9 +662,9 @@ put bias 0 $XB $BW
 # ------------------------------------------------------------------------------
 array set xstrap {vss 0.6 vdd 1.4 vbn 2.2 vbl 3.0 sum 3.8}
 for {set r 0} {$r <= 4} {incr r} {
-    foreach net {vbn vbl sum} { via2 $xstrap($net) [yat $r $net] }
+    foreach net {vbn vbl sum} { via2 $xstrap($net) [track_y $r $net] }
     foreach net {vss vdd} {
-        set y [yat $r ${net}via]
+        set y [track_y $r ${net}via]
         via1 $xstrap($net) $y
         via2 $xstrap($net) $y
     }
@@ -674,25 +673,25 @@ for {set r 0} {$r <= 4} {incr r} {
 # ------------------------------------------------------------------------------
 # Widlar resistor, in two banks beside the rows
 # ------------------------------------------------------------------------------
-# Segments 10 to 5 lie right of rows 0 and 1 and take ws from the bias cell;
-# segments 4 to 1 lie right of rows 3 and 4, reached over metal4 across row 2,
-# and end on the vdd rail of those rows. Neighbouring snakes are joined at
-# their lower ends. Each bank sits in a substrate ring tied to a vss rail.
+# Segments 10 to 5 lie right of rows 0 and 1 and take ws from the bias cell.
+# Segments 4 to 1 lie right of rows 3 and 4, are reached over metal4 across
+# row 2 and end on the vdd rail of those rows. Neighbouring snakes are joined
+# at their lower ends, and each bank sits in a substrate ring tied to vss.
 proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         if {$b == $d} {
             ptap [expr {$a-0.2}] [expr {$c+0.2}] $b
             rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$c+0.24}] [expr {$b+0.24}]
         } else {
-            at [expr {$a-0.085}] [expr {$b-0.2}] [expr {$a+0.085}] [expr {$d+0.2}]; sky130::subconn_draw
-            at [expr {$a-0.085}] [expr {$b+0.4}] [expr {$a+0.085}] [expr {$d-0.4}]; paint mcon
+            set_box [expr {$a-0.085}] [expr {$b-0.2}] [expr {$a+0.085}] [expr {$d+0.2}]; sky130::subconn_draw
+            set_box [expr {$a-0.085}] [expr {$b+0.4}] [expr {$a+0.085}] [expr {$d-0.4}]; paint mcon
             rect m1 [expr {$a-0.24}] [expr {$b-0.24}] [expr {$a+0.24}] [expr {$d+0.24}]
         }
     }
 }
 
-# a bank of snakes from x0 (outer edge of its ring) to the right, centred on
-# yc; returns the ring's extent and the first and last terminal
+# bank of snakes right of x0, the outer edge of its ring, centred on yc. It
+# returns the ring's extent, its first and last terminal and their height.
 proc bank {x0 yc count} {
     global resistor_half resistor_leg
     set margin 1.24
@@ -702,7 +701,7 @@ proc bank {x0 yc count} {
     set terminals {}
     for {set k 0} {$k < $count} {incr k} {
         set xc [expr {$x0 + $margin + $resistor_half + $k*$pitch}]
-        getcell widlar_r child 0 0 parent [q $xc]um [q $yc]um
+        getcell widlar_r child 0 0 parent [on_grid $xc]um [on_grid $yc]um
         foreach d {-1 1} {
             set xt [expr {$xc + $d*($resistor_half - 0.175)}]
             rect mcon [expr {$xt-0.085}] [expr {$yb+0.2}] [expr {$xt+0.085}] [expr {$yb+1.96}]
@@ -722,19 +721,17 @@ proc bank {x0 yc count} {
     return [list $x0 $y0 $x1 $y1 [lindex $terminals 0] [lindex $terminals end] $yt]
 }
 
-set ygap   [expr {2*$H}]
-set ya     [expr {$ygap/2.0 - 0.7}]
-lassign [bank [expr {$XR + 1.0}] $ya 6] ax0 ay0 ax1 ay1 aws alink ayt
-set yb     [expr {3*$H + 0.36 + 1.24 + $resistor_leg/2.0}]
+lassign [bank [expr {$XR + 1.0}] [expr {$H - 0.7}] 6] ax0 ay0 ax1 ay1 aws alink ayt
+set yb [expr {3*$H + 0.36 + 1.24 + $resistor_leg/2.0}]
 lassign [bank [expr {$XT + 1.0}] $yb 4] bx0 by0 bx1 by1 bvdd blink byt
 
 # ws from the bias cell's strap
 row 0
-set yws [ty [expr {$Y(loadlo) + [w wide] + 0.54}]]
+set yws [row_y [expr {$Y(loadlo) + [w wide] + 0.54}]]
 absolute
 set xws [expr {$XB + $BW - 0.6}]
-hwire m2 $xws $aws $yws
-vwire m2 $aws $yws $ayt
+horizontal m2 $xws $aws $yws
+vertical m2 $aws $yws $ayt
 via1 $aws $ayt
 
 # metal4 across row 2
@@ -744,15 +741,15 @@ foreach {x y} [list $alink $ayt $blink $byt] {
     via3 $x $y
     rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
 }
-vwire m4 $alink $ayt $byt
-hwire m4 [expr {min($alink,$blink)-0.15}] [expr {max($alink,$blink)+0.15}] $byt
+vertical m4 $alink $ayt $byt
+horizontal m4 [expr {min($alink,$blink)-0.15}] [expr {max($alink,$blink)+0.15}] $byt
 
 # segment 1 to the vdd rail of rows 3 and 4
 set yvdd [expr {4*$H}]
 set xvdd [expr {$XT - 0.3}]
 via1 $bvdd $byt
-vwire m2 $bvdd $byt $yvdd
-hwire m2 $xvdd $bvdd $yvdd
+vertical m2 $bvdd $byt $yvdd
+horizontal m2 $xvdd $bvdd $yvdd
 via1 $xvdd $yvdd
 
 # rings to the vss rails of rows 1 and 2
@@ -761,19 +758,19 @@ rect m1 $bx0 [expr {3*$H - 0.2}] $bx1 [expr {$by0 + 0.48}]
 
 foreach net {vss vdd vbn vbl sum} {
     set track [expr {$net in {vss vdd} ? "${net}via" : $net}]
-    vwire m3 $xstrap($net) [yat 0 $track] [yat 4 $track]
+    vertical m3 $xstrap($net) [track_y 0 $track] [track_y 4 $track]
 }
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 proc pin {name layer x y index} {
-    at [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    set_box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     paint $layer
     label $name c $layer
     port make $index
 }
-set ymid [yat 3 vbl]
+set ymid [track_y 3 vbl]
 pin vdd  m3 $xstrap(vdd) $ymid 1
 pin vss  m3 $xstrap(vss) $ymid 2
 pin vbn  m3 $xstrap(vbn) $ymid 3
@@ -781,12 +778,12 @@ pin inp  m3 $xinp $ymid 4
 pin inn  m3 $xinn $ymid 5
 pin s1p  m3 $xs1p $ymid 6
 pin s1n  m3 $xs1n $ymid 7
-set yout [expr {([yat 2 outn] + [yat 2 inp])/2.0}]
+set yout [expr {([track_y 2 outn] + [track_y 2 inp])/2.0}]
 pin outp m3 [lindex $xout 0] $yout 8
 pin outn m3 [lindex $xout 1] $yout 9
 row 0
-set xrssi [tx [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
-set yrssi [ty $Y(outn)]
+set xrssi [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
+set yrssi [row_y $Y(outn)]
 absolute
 pin rssi m2 $xrssi $yrssi 10
 
