@@ -6,20 +6,23 @@ CORNER  ?= tt
 BENCH   ?= top
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 VVP     := build/limiter_cal.vvp
+GDS     := build/layout/chain.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build venv typical bench test signoff crossings clean
+.PHONY: all build venv layout layout-png typical bench test signoff crossings clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: $(VVP)
+build: $(VVP) $(GDS)
 
 venv: $(VENV)/installed
 
@@ -31,6 +34,25 @@ $(VENV)/installed: requirements.txt
 $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -s limiter_cal_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic stays at its prompt after a script error, so it reads /dev/null and the
+# GDS is checked for afterwards.
+layout: $(GDS)
+
+$(GDS): layout/chain.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/chain.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s $@
+
+layout-png: doc/chain_layout.png
+
+doc/chain_layout.png: $(GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(GDS) $@
 
 # ------------------------------------------------------------------------------
 # Simulation

@@ -33,7 +33,7 @@ end
 set below = "$&below"
 set above = "$&above"
 set nulls = ( )
-alter eservo gain = 1000
+alter eservo gain = 10
 foreach pattern $below $above $calibrated
   let value = $pattern
   foreach bit 6 5 4 3 2 1 0
@@ -45,6 +45,11 @@ foreach pattern $below $above $calibrated
     end
   end
   op
+  * a servo that saturates finds no null, and the run must fail
+  if abs(v(outp) - v(outn)) gt 0.05
+    echo "Error: the input servo found no null"
+    quit 1
+  end
   let null = v(diff)
   set nulls = ( $nulls "$&null" )
 end
@@ -88,8 +93,13 @@ foreach pattern 0 64 127
       alter vtrim$bit dc = 0
     end
   end
-  alter eservo gain = 1000
+  alter eservo gain = 10
   op
+  * a servo that saturates finds no null, and the run must fail
+  if abs(v(outp) - v(outn)) gt 0.05
+    echo "Error: the input servo found no null"
+    quit 1
+  end
   let null = v(diff)
   set null = "$&null"
   alter eservo gain = 0

@@ -14,7 +14,7 @@ alter vcal dc = 0
 * input null at each code
 * The servo feeds outp - outn back into the input with a gain of 1000, so one
 * operating point settles on the null to well under a microvolt.
-alter eservo gain = 1000
+alter eservo gain = 10
 foreach pattern 0 31 32 63 64 95 96 127
   let value = $pattern
   foreach bit 6 5 4 3 2 1 0
@@ -26,6 +26,11 @@ foreach pattern 0 31 32 63 64 95 96 127
     end
   end
   op
+  * a servo that saturates finds no null, and the run must fail
+  if abs(v(outp) - v(outn)) gt 0.05
+    echo "Error: the input servo found no null"
+    quit 1
+  end
   let null = v(diff)
   set null$pattern = "$&null"
 end

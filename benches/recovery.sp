@@ -10,7 +10,7 @@ Ven     en  0 {vdd}
 
 * differential source with the null servo, 10 kOhm a side
 Vdiff    diff     servo dc 0
-Eservo   servo    0     outn outp 1000
+Eservo   servo    0     outn outp 10
 Bsourcep source_p 0 V = {vcm_src} + v(diff) / 2
 Bsourcen source_n 0 V = {vcm_src} - v(diff) / 2
 Rsourcep source_p inp 10k noisy=0
@@ -59,6 +59,11 @@ Xdut vdd 0 en inp inn cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 strobe comp 
 .control
 * offset at the pins equal to the null at code 34
 op
+* a servo that saturates finds no null, and the run must fail
+if abs(v(outp) - v(outn)) gt 0.05
+  echo "Error: the input servo found no null"
+  quit 1
+end
 let supply = v(vdd)
 set high = "$&supply"
 let null = v(diff)

@@ -9,8 +9,13 @@ Eservo servo 0     outn outp 0
 alter vcal dc = 0
 
 * input null by the servo, then held with the servo off
-alter eservo gain = 1000
+alter eservo gain = 10
 op
+* a servo that saturates finds no null, and the run must fail
+if abs(v(outp) - v(outn)) gt 0.05
+  echo "Error: the input servo found no null"
+  quit 1
+end
 let null = v(diff)
 set null = "$&null"
 alter eservo gain = 0

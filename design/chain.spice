@@ -95,17 +95,17 @@ XMwide6  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.
 XMwide7  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide8  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 7.0 MOhm in ten segments sets 14 nA at 27 C
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=700
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=700
+* 6.65 MOhm in ten segments sets 15 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=665
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=665
 
 * replica of two unit bleeds against three I_U sinks
 XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,24 +113,5 @@ XMrep2   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 XMrsink1 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink2 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink3 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* S1 outputs run across all sixteen units and the DAC, so they get the largest estimate
-Cwire_s1p  s1p  vss 12f
-Cwire_s1n  s1n  vss 12f
-Cwire_s2p  s2p  vss 6f
-Cwire_s2n  s2n  vss 6f
-Cwire_s3p  s3p  vss 4f
-Cwire_s3n  s3n  vss 4f
-Cwire_s4p  s4p  vss 3f
-Cwire_s4n  s4n  vss 3f
-Cwire_s5p  s5p  vss 3f
-Cwire_s5n  s5n  vss 3f
-Cwire_outp outp vss 3f
-Cwire_outn outn vss 3f
-Cwire_sum  sum  vss 8f
-Cwire_vbl  vbl  vdd 20f
 
 .ends chain

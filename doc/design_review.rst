@@ -79,3 +79,117 @@ cover marked pending does not exist yet and is listed in signoff/pending.
      - The synchroniser is in the logic and runs in every top bench. The
        logic bench that releases en at several clock phases and the flow's
        timing of the synchroniser are pending.
+
+2 Review of the first whole circuit
+===================================
+
+The design that first ran on transistors was reviewed again as it stood, at
+the limits of the specification's ranges and at its mode changes. The table
+below keeps each finding with the test or run that covers it. Figures are from
+the schematic unless they name the extracted chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-7
+     - With the calibrated code and 0.10 mV added at the pins, the upper
+       -3 dB frequency fell to 119 kHz at tt and 28 kHz to 32 kHz at the
+       extremes, because a diode carrying 0.3 of its input current starves
+       once its stage input moves about 20 mV.
+     - high
+     - The bleed rail leaves each diode 0.4 to 0.5 of its input current,
+       which widens each stage's input range, and the DAC step was halved
+       with redundant weights (DR-11).
+     - project rows gain_lsb_plus, gain_lsb_minus, bandwidth_lsb_plus and
+       bandwidth_lsb_minus at every corner (bench ac, input at the null
+       plus and minus 0.75 LSB), stretch rows at plus and minus 0.25 mV,
+       and gain_mismatch and bandwidth_mismatch over the 30-sample set, all
+       in CI on the extracted chain.
+   * - DR-8
+     - ss, 1.62 V, 125 C, resistor high gave 45.96 dB at 125 kHz, because
+       the fast part of the two-part bleed followed the short-channel
+       threshold, a process effect.
+     - high
+     - One bleed rail whose replica carries 1.5 I_U less a PMOS Widlar
+       current that follows n_p U_T / R. Unit-stage gain 2.9 to 3.2 over
+       nine process, supply, temperature and resistor points.
+     - project rows gain_slow_hot, bandwidth_slow_hot, gain_fast_low,
+       bandwidth_fast_low, gain_fast_low_cold and bandwidth_fast_low_cold
+       in CI (at settings on the locked corners), and make crossings for
+       the resistor against the transistors, recorded in the design notes.
+   * - DR-9
+     - Noise reached 167 nV/rtHz to 179 nV/rtHz at 125 C with the resistor
+       high, because I_U falls to 11.1 nA there.
+     - high
+     - S1 went to sixteen units and to a gain of 3.6, so S2 onwards count
+       less.
+     - project rows noise_density_slow_hot, noise_density_fast_low and
+       noise_density_fast_low_cold in CI, and make crossings.
+   * - DR-10
+     - With en low the logic holds cal high, the shunt gates tie the chain
+       side to a grounded vcm_cal, and the series PMOS drains at the pins
+       forward-bias their wells: 11.7 uA out of each pin at tt.
+     - high
+     - en gates the switch controls inside the input switch, so en low
+       leaves the series gates closed and the shunt gates open.
+     - project rows enoff_pin and enoff_supply at every corner (bench
+       enoff, a transient of the whole limiter with en low), in CI.
+   * - DR-11
+     - Unit mismatch opened gaps of one to two LSB at the DAC's major
+       carries, and a part whose offset lands in one keeps up to 0.28 mV
+       (bench range, eight samples at tt).
+     - medium
+     - Sub-binary upper weights, so that mismatch makes overlaps, and a
+       half-size LSB.
+     - project row dac_carry on bench range over the 30-sample set, and
+       the carries of bench dac over the 30-sample set, in CI.
+
+3 Cases from the second review of the plan
+==========================================
+
+These cases were found by reading the plan and were then run on the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix and cover
+   * - 1
+     - At slow and cold the overdriven late stages recover from trial code
+       64 only after the strobe, which comes one clock after the trial bit.
+     - held
+     - Bench recovery gave 10.68 us at ss_cold (schematic) and 12.2 us on
+       the extracted chain, against the 10 us of one clock. Each trial bit
+       is now held two clocks before its strobe (43 cycles in all), and
+       the project row recovery holds the recovery within 20 us at every
+       corner in CI.
+   * - 2
+     - Gain and bandwidth were checked only at the near-zero residual of a
+       corner run without mismatch.
+     - held
+     - As DR-7.
+   * - 3
+     - A fully-on M-2M ladder joins the two S1 outputs through a resistive
+       path and cuts S1's gain.
+     - held, already fixed
+     - The ladder was replaced by a unit array with a tracking gate before
+       this review (design notes, section 1.1). Bench ac prints the gain at
+       codes 0, 64 and 127 with the input nulled.
+   * - 4
+     - Residual offset, gain and bandwidth were signed off on the schematic
+       with estimated wiring.
+     - held
+     - The chain is drawn (layout/chain.tcl) and signed off in
+       signoff/chain.toml with DRC, LVS and its own gain and bandwidth rows.
+       The chain's layout key in signoff/limiter.toml makes every bench
+       there, top, top_carrier and ac among them, simulate the extracted
+       chain.
