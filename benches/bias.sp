@@ -79,5 +79,21 @@ let dac_settle_us = (t_dac - t_en) * 1e6
 let dac_na = idac_final * 1e9
 echo "dac_settle_us = $&dac_settle_us"
 echo "dac_fullscale_na = $&dac_na"
+
+* ------------------------------------------------------------------------------
+* Unit drain headroom at full scale
+* ------------------------------------------------------------------------------
+* Every bit and the half cell drive s1p, whose diode load then carries the
+* least current and sits highest.
+let last = length(v(vdd)) - 1
+let headroom = 10
+foreach node d6 d5 d4 d3 d2 d1 d0 dh
+  let drop = v(xdac.n6)[last] - v(xdac.$node)[last]
+  if drop lt headroom
+    let headroom = drop
+  end
+end
+let dac_headroom_mv = headroom * 1000
+echo "dac_headroom_mv = $&dac_headroom_mv"
 .endc
 .end

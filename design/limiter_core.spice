@@ -10,8 +10,8 @@
 * bias and common mode
 Xbias   vdd vss en vbn vbp iref vcm_cal bias
 
-* input gates
-Xswitch vdd vss cal inp inn vcm_cal chain_inp chain_inn input_switch
+* input gates, shorted only while cal and en are high
+Xswitch vdd vss en cal inp inn vcm_cal chain_inp chain_inn input_switch
 
 * gain and rectifier chain
 Xchain  vdd vss vbn vbp chain_inp chain_inn s1p s1n outp outn rssi chain

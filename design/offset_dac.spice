@@ -1,5 +1,5 @@
 * ==============================================================================
-* offset_dac.spice  7-bit PMOS unit-array offset trim DAC
+* offset_dac.spice  7-bit sub-binary PMOS unit-array offset trim DAC
 * ==============================================================================
 
 .subckt offset_dac vdd vss vbn vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal outp outn
@@ -7,24 +7,38 @@
 * ------------------------------------------------------------------------------
 * Full-scale source
 * ------------------------------------------------------------------------------
-* five W=1.92 L=4 vbp copies, 4.8 I_U = 128 I_u into n6
-XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.92 l=4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.92 l=4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-XMsrc3     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.92 l=4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-XMsrc4     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.92 l=4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-XMsrc5     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.92 l=4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+* two W=2 L=3.7 vbp copies, 2.16 I_U for 115.5 units of about 0.19 nA
+* Lengths set the ratios in this block. The kit's binned pfet models do not
+* scale with width near 2 um, where W=2.63 L=4 carries only 1.10 I_U.
+XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Balance sources
+* ------------------------------------------------------------------------------
+* The halved unit leaves the array 21.7 nA. A fixed copy of 1.36 I_U into each
+* output restores 24 nA a side at mid-scale, so the S1 bleeds stay as they are.
+XMbalp     outp  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Array gate bias
 * ------------------------------------------------------------------------------
-* The array gate vg follows the S1 output common mode, so n6 sits 0.2 V to
-* 0.4 V above the outputs and every unit drain stays saturated at all corners.
+* The array gate vg follows the S1 output common mode, so n6 sits 0.18 V to
+* 0.45 V above the outputs and every unit drain stays saturated at all corners.
 * S1 load replicas, W=4 L=0.5 like the S1 diode loads, near their current density
 XMrep1     cmr   cmr    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrep2     cmr   cmr    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* level shift, W=4 L=1 like the S1 input pair, sets the n6 margin
+* level shift, W=4 L=1 like the S1 input pair, sets the n6 margin. Eight
+* devices rather than two make up for the smaller VSG of the halved unit.
 XMshift1   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift2   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift3   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift4   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift5   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift6   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift7   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshift8   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two stacked vbn references, about I_U/2
 XMsink1    vg    vbn    sink  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink2    sink  vbn    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,11 +47,11 @@ XMsink2    sink  vbn    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 
 * Unit array
 * ------------------------------------------------------------------------------
 * Every unit is the same W=0.42 L=4 PMOS with its source at n6 and its gate at
-* vg, and a bit of weight 2^k has 2^k units on a common drain. The narrow unit
-* lifts n6 for drain headroom and keeps the gate area small.
+* vg. Bits 6 and 5 hold 56 and 28 units instead of 64 and 32, so that unit
+* mismatch at the 31/32, 63/64 and 95/96 carries makes an overlap, never a gap.
 * The bulk is at vdd, not n6. A bulk at n6 drags vg up with n6 during start-up
 * and leaves the array off for tens of microseconds at ss cold.
-* bit 6, 64 units
+* bit 6, 56 units
 XMu6_1     d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu6_2     d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu6_3     d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,15 +108,7 @@ XMu6_53    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.
 XMu6_54    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu6_55    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu6_56    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_57    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_58    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_59    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_60    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_61    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_62    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_63    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_64    d6    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 5, 32 units
+* bit 5, 28 units
 XMu5_1     d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu5_2     d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu5_3     d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,10 +137,6 @@ XMu5_25    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.
 XMu5_26    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu5_27    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu5_28    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu5_29    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu5_30    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu5_31    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu5_32    d5    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4, 16 units
 XMu4_1     d4    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu4_2     d4    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -171,19 +173,19 @@ XMu1_1     d1    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.
 XMu1_2     d1    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 0, 1 unit
 XMu0_1     d0    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Half cell and dummy share one unit. The shared unit is not saturated, so
-* each branch carries about 0.42 I_u rather than I_u/2.
-XMuh       dh    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMhalf     eh    vg     dh    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdummy    ed    vg     dh    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Half cell, two parallel units over two series units. A plain two-unit stack
+* carries 0.59 to 0.62 of a unit in the kit's models, this network 0.50 to 0.53.
+XMhalf1    ha    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhalf2    ha    vg     n6    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhalf3    hb    vg     ha    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhalf4    dh    vg     hb    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Steering pairs
 * ------------------------------------------------------------------------------
-* Bits 6 to 3 repeat the switch with the bit weight, so their group drains sit
-* at one voltage and the array divides exactly even where the switches run in
-* weak inversion (ss cold). Bits 2 to 0 use a single pair, which costs little
-* at their weight.
+* Bits 6 to 2 repeat the switch once every four units, so their group drains
+* sit at one voltage even where the switches run in weak inversion (ss cold).
+* Bits 1 and 0 use a single pair, which costs little at their weight.
 XMsp6_1    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp6_2    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp6_3    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -192,6 +194,12 @@ XMsp6_5    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 XMsp6_6    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp6_7    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp6_8    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_9    outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_10   outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_11   outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_12   outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_13   outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp6_14   outp  tb6    d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn6_1    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn6_2    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn6_3    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -200,20 +208,38 @@ XMsn6_5    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 XMsn6_6    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn6_7    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn6_8    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_9    outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_10   outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_11   outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_12   outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_13   outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn6_14   outn  trim6  d6    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp5_1    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp5_2    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp5_3    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp5_4    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp5_5    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp5_6    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp5_7    outp  tb5    d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn5_1    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn5_2    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn5_3    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn5_4    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn5_5    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn5_6    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn5_7    outn  trim5  d5    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp4_1    outp  tb4    d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp4_2    outp  tb4    d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp4_3    outp  tb4    d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp4_4    outp  tb4    d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn4_1    outn  trim4  d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn4_2    outn  trim4  d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsp3      outp  tb3    d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsn3      outn  trim3  d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn4_3    outn  trim4  d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn4_4    outn  trim4  d4    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp3_1    outp  tb3    d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp3_2    outp  tb3    d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn3_1    outn  trim3  d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn3_2    outn  trim3  d3    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp2      outp  tb2    d2    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn2      outn  trim2  d2    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp1      outp  tb1    d1    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -221,10 +247,8 @@ XMsn1      outn  trim1  d1    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 XMsp0      outp  tb0    d0    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn0      outn  trim0  d0    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half cell to outn while cal is high
-XMsph      outp  cal    eh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsnh      outn  calb   eh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* always-on dummy, balances the half cell at code 64
-XMtsw      outn  vss    ed    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsph      outp  cal    dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsnh      outn  calb   dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Complement inverters
