@@ -48,32 +48,33 @@ XMrxp  xp    clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 a
 
 * Both inverters sit low in reset whatever comp holds, so the latch nodes see
 * the same load every cycle. Gates of the SR latch on the latch nodes would
-* load them according to the last decision.
+* load them according to the last decision. These and the SR gates are L=0.5,
+* because at L=0.15 they leak 360 nA at ff hot while en is low.
 
 * minimum NMOS, sets rise when latn falls
-XMisn  setn  latn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMisn  setn  latn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * W=0.84 for a balanced edge
-XMisp  setn  latn  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMisp  setn  latn  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * matched to XMisn
-XMirn  rstn  latp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMirn  rstn  latp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * matched to XMisp
-XMirp  rstn  latp  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMirp  rstn  latp  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * SR hold latch
 * ------------------------------------------------------------------------------
 
 * NOR comp = !(rstn | compb), series PMOS at W=0.84
-XMpa1  comp  rstn  mida vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpa2  mida  compb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpa1  comp  rstn  mida vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpa2  mida  compb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum size pull-downs
-XMna1  comp  rstn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMna2  comp  compb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMna1  comp  rstn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMna2  comp  compb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NOR compb = !(setn | comp), mirror of the first
-XMpb1  compb setn  midb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpb2  midb  comp  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMnb1  compb setn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb2  compb comp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpb1  compb setn  midb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpb2  midb  comp  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnb1  compb setn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb2  compb comp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends strongarm
