@@ -6,12 +6,12 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-.param t_en=20u        t_stop=400u
-.param t_idle=400u     t_idle_len=64u
-.param t_ramp=464u     t_ramp_len=96u   ramp_v=2m
-.param t_small=660u    t_small_len=64u  small_vpp=4m
-.param t_big=724u      t_big_len=64u    big_vpp=200m
-.param t_end=788u
+.param t_en=20u        t_stop=480u
+.param t_idle=480u     t_idle_len=64u
+.param t_ramp=544u     t_ramp_len=96u   ramp_v=2m
+.param t_small=740u    t_small_len=64u  small_vpp=4m
+.param t_big=804u      t_big_len=64u    big_vpp=200m
+.param t_end=868u
 .param vcm_src={0.9 + 0}
 
 * ------------------------------------------------------------------------------

@@ -55,6 +55,37 @@ settling at ss_cold rose from 57 us to 90 us (bench bias). The wait before bit 6
 was 12 cycles, under twice that. It is now 20 cycles, so ready comes 355 us
 after enable.
 
+**Gaps at the DAC's major carries.** Weak-inversion units of W=0.42 L=4 vary
+by about 9 % each, and with binary weights the 31/32 and 63/64 steps ranged
+from -0.48 LSB to 2.35 LSB over eight samples at tt (bench range, schematic).
+A part whose offset lands in a gap keeps up to the step less half an LSB,
+0.283 mV in sample 7. Bits 6 and 5 now have 56 and 28 units, so every major
+carry is a nominal overlap of 3.3 LSB. Over 30 samples at tt the smallest
+overlap is 1.37 LSB (bench dac, schematic).
+
+**Copies of vbp not scaling with width.** To halve the unit current the array
+source was to be made narrower, but W=2.17 and W=2.63 L=4 pfets carried 1.015
+and 1.10 I_U, because the kit's pfet model is binned by width (W=1 carries
+1.035 times the current of W=2). Every vbp copy is now W=2, and the ratios are
+set by length (L=3.7 for the array source, L=3 for the fixed current that
+keeps the DAC's mean current into each S1 output at 24 nA).
+
+**Half cell at 0.42 to 0.6 of a unit.** A unit shared with a dummy carried
+0.42, a plain two-unit stack 0.59 to 0.62, and a single L=8 device 0.47. Two
+parallel units over two series units carry 0.50, 0.53 and 0.53 at tt, ss_cold
+and ff_hot (bench dac). The ratio comes from how the kit's model treats
+devices in series, so it is checked at every corner rather than trusted.
+
+**Unit drains near the edge at ff_hot.** Halving the unit current lowered n6,
+and the mid-scale drain headroom at ff_hot fell from 177 mV to 144 mV. Eight
+level-shift devices instead of two bring it to 183 mV (bench bias prints it
+as dac_headroom_mv).
+
+**Switch leakage at ff_hot, not mended.** About 0.03 nA a switch leaks from n6
+through the switch junctions at 125 C and follows the steered current, so bit
+0 reads about 11 % above a unit at ff_hot. It moves the carries further into
+overlap.
+
 1.2 Gain chain
 --------------
 
@@ -151,6 +182,32 @@ the regeneration wrongly and flipped 2 mV decisions. The configuration sets
 Gear integration with reltol 1e-4, the latch nodes drive the hold latch
 through inverters, and the tail is weaker.
 
+**Pins forward-biasing the series gates with en low.** en low holds the logic
+in reset, which keeps cal high, so the shunt gates tied the chain side to
+vcm_cal, which the bias grounded while off. The series PMOS drains at the
+pins then forward-biased their n-wells (tied to the chain side), and one
+operating point with 10 kOhm sources gave 11.7 uA out of each pin at tt and
+19.9 uA at ff_hot. The switch controls are now the NAND of cal and en, so en
+low keeps the series gates closed and the shunt gates open, and vcm_cal is
+never grounded. Bench enoff, a transient of the whole limiter with en low,
+gives 0.005 nA a pin at tt and 0.96 nA at ff_hot, which is the reverse
+leakage of the W=20 NMOS switch diffusions.
+
+**78 uA from vdd with en low at ff_hot.** This came from the operating point,
+which solved the latch's SR stage at its midpoint with both NOR gates
+conducting. A transient settles it. The transient then showed 404 nA at
+ff_hot, of which the latch's L=0.15 isolation inverters and SR gates leaked
+362 nA and the 18 buffers 32 nA. Those latch devices are now L=0.5, which
+gives 43 nA (bench enoff).
+
+**Strobe before the late stages recovered at ss_cold.** After trial code 64
+is replaced by 32 for a part whose null needs code 34, the overdriven stages
+recover one after another (S3 about 2 us after the switch, S6 at 6.6 us at
+tt). At ss_cold the output took 10.68 us on the schematic and 12.2 us on the
+extracted chain to reach its final sign with a 25 mV margin (bench recovery),
+against one 10 us clock from trial bit to strobe. The logic now holds each
+trial bit two clocks before its strobe, which adds six cycles to the search.
+
 **Logic dead after a reset of the simulator.** d_cosim does not survive
 reset, so every logic run is a separate simulation.
 
@@ -162,8 +219,19 @@ One threshold is used.
 -----------
 
 **Offset sweeps too slow.** A DC sweep of the input needed gmin stepping at
-every point and ran over 13 minutes. The null is found by bisection with 14
-operating points, which resolves 5 uV.
+every point and ran over 13 minutes. A 14-step bisection of operating points
+took 2.4 minutes a range run. The null is now found in one operating point by
+a servo that belongs to the bench, a controlled source from outp - outn back
+into the input source, which is then set to zero gain while the input is held
+at the null. It agrees with the bisection within its 2.4 uV resolution at tt
+and ss_cold, and range went from 65 s to 9 s of CPU at tt.
+
+**False nulls with a servo gain of 1000.** In mismatch sample 3 at ss_cold
+the servo's operating point settled with the chain saturated, and the gain at
+code 64 read -53 dB. With a servo gain of 10 the loop gain is still about
+10,000, the null error under 1 uV, and the same sample gives 52.4 dB. Every
+servo null is now checked, and a run whose output sits more than 50 mV from
+zero stops with an error, so a false null fails the run.
 
 **Residual offset 0.59 mV in half of the mismatch set.** The output sits on
 one side before the ramp, and after the step onto the first ramp it crossed zero
