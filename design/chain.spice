@@ -76,42 +76,61 @@ XMrssi rssi sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 * The diode current a stage needs for a gain of 3 is its input current times
 * n_p / 3 n_n, and the kit's pfet slope factor n_p falls by a third from
 * -40 C to 125 C at every process. The rail replica carries 1.5 I_U less the
-* output of a PMOS Widlar source built from diode-size devices, whose current
+* output of a PMOS Widlar source built from W=4 L=1 devices, whose current
 * is n_p U_T ln(K I_U / I_P) / R, so each bleed leaves its diode a current
-* that follows n_p and the stage gain stays within 2.9 to 3.2.
+* that follows n_p and the stage gain stays within 2.7 to 3.0.
 
-* Widlar reference, I_U into a W=2 L=0.5 diode
-XMwref   wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwsink  wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Widlar reference, 2 I_U into two W=4 L=1 diodes. L=1 has the same slope
+* factor against temperature as the L=0.5 loads, with four times the gate area
+* for matching.
+XMwref1  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwref2  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwsink1 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwsink2 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* eight W=4 L=0.5 units, K=16. The well is tied to ws, so that the drop across
+* sixteen W=4 L=1 units, K=8. The well is tied to ws, so that the drop across
 * the resistor is read against n_p U_T and not U_T.
-XMwide1  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide2  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide3  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide4  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide5  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide6  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide7  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMwide8  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide1  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide2  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide3  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide4  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide5  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide6  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide7  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide8  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide9  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide10 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide11 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide12 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide13 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide14 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide15 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide16 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 6.65 MOhm in ten segments sets 15 nA at 27 C
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=665
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=665
+* 2.95 MOhm in ten segments sets 29 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=295
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=295
 
-* replica of two unit bleeds against three I_U sinks
+* Replica of four unit bleeds against six I_U sinks. The sinks' mismatch is
+* common to every stage, so the rail runs four bleeds' worth of current to
+* halve the spread of the chain gain over the mismatch set.
 XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrep2   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep3   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep4   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink1 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink2 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink3 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink4 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink5 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink6 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends chain
