@@ -38,6 +38,7 @@ Riref iref iref_held 1
 * ------------------------------------------------------------------------------
 Xdut vdd 0 en clk inp inn rssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0 limiter
 Cready ready 0 10f
+
 Ctrim6 trim6 0 5f
 Ctrim5 trim5 0 5f
 Ctrim4 trim4 0 5f

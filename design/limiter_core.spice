@@ -20,7 +20,7 @@ Xchain  vdd vss vbn chain_inp chain_inn s1p s1n outp outn rssi chain
 Xdac    vdd vss vbn vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal s1p s1n offset_dac
 
 * polarity latch
-Xlatch  vdd vss strobe outp outn comp strongarm
+Xlatch  vdd vss en strobe outp outn comp strongarm
 
 * wire estimates between blocks
 Cwire_chain_inp chain_inp vss 4f

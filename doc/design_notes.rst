@@ -200,6 +200,15 @@ ff_hot, of which the latch's L=0.15 isolation inverters and SR gates leaked
 362 nA and the 18 buffers 32 nA. Those latch devices are now L=0.5, which
 gives 43 nA (bench enoff).
 
+**Latch hold stage at its midpoint with en low.** With the L=0.5 SR gates the
+transient at ss_cold still drew 85 nA, because the operating point had left
+the hold stage's cross-coupled NOR gates at their common midpoint (comp and
+compb at 0.64 V), which a noiseless transient never leaves. A nodeset on comp
+in the bench only moved the problem (3.25 uA at tt in one run), so the latch
+now has an en input that pulls compb high while en is low. The hold stage then
+powers up with comp low, and bench enoff gives 0.55 nA, 0.72 nA and 43 nA at
+ss_cold, tt and ff_hot.
+
 **Strobe before the late stages recovered at ss_cold.** After trial code 64
 is replaced by 32 for a part whose null needs code 34, the overdriven stages
 recover one after another (S3 about 2 us after the switch, S6 at 6.6 us at
