@@ -14,14 +14,14 @@ set size(bleed_s1)   {pfet  2     4.2}
 set size(sense)       {nfet  0.5   1}
 set size(sense_tail)  {nfet  2     4}
 set size(mirror)     {pfet  4     2}
-set size(wref)       {pfet  2     0.5}
-set size(wide)       {pfet  4     0.5}
+set size(wref)       {pfet  4     1}
+set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     4}
-set size(resistor)   {0.35  665}
+set size(resistor)   {0.35  295}
 
-# legs of one resistor snake
-set resistor_legs    26
+# legs of one resistor snake, an even count so both ends are at the bottom
+set resistor_legs    10
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -373,29 +373,40 @@ proc rectifier_cell {name} {
 # Bleed rail generator and RSSI mirror
 # ------------------------------------------------------------------------------
 # The sinks sit on the tail row. The p side holds the RSSI mirror, the replica,
-# the Widlar reference and the eight Widlar devices, which have a well of their
-# own tied to ws.
-set mirror_pitch [expr {[l mirror] + 1.0}]
-set wide_pitch   [expr {[l wide] + 1.1}]
-set x_rep        [expr {2*$mirror_pitch + 0.2 + ([w replica] + 1.2)/2.0}]
-set x_wref       [expr {$x_rep + 2*([w replica] + 1.2) - 0.2}]
-set x_vddwell    [expr {$x_wref + [l wref]/2.0 + 0.9}]
-set x_wswell     [expr {$x_vddwell + 1.4}]
-set x_wide       [expr {$x_wswell + 1.0}]
-set BW [round_up [expr {$x_wide + 7*$wide_pitch + [l wide]/2.0 + 1.0}]]
+# the Widlar reference and the sixteen Widlar devices, which have a well of
+# their own tied to ws.
+set replicas      4
+set replica_sinks 6
+set wrefs         2
+set wref_sinks    2
+set wides         16
+
+set mirror_pitch  [expr {[l mirror] + 1.0}]
+set replica_pitch [expr {[w replica] + 1.2}]
+set wide_pitch    [expr {[l wide] + 1.1}]
+set x_rep         [expr {2*$mirror_pitch + 0.2 + $replica_pitch/2.0}]
+set x_wref        [expr {$x_rep + ($replicas - 1)*$replica_pitch + 2.6 + [stripe wref]}]
+set x_vddwell     [expr {$x_wref + ($wrefs - 1)*$wide_pitch + [l wref]/2.0 + 0.9}]
+set x_wswell      [expr {$x_vddwell + 1.4}]
+set x_wide        [expr {$x_wswell + 1.0}]
+set BW [round_up [expr {$x_wide + ($wides - 1)*$wide_pitch + [l wide]/2.0 + 1.0}]]
 
 proc bias_cell {name} {
-    global Y H BW tail_pitch mirror_pitch wide_pitch x_rep x_wref x_vddwell x_wswell x_wide
+    global Y H BW tail_pitch mirror_pitch replica_pitch wide_pitch
+    global x_rep x_wref x_vddwell x_wswell x_wide replicas replica_sinks wrefs wref_sinks wides
     load $name
-    template 0 $BW {sum vbn vbl} 0
+    template 0 $BW {vbn vbl} 0
     rect nwell 0 $Y(well) $x_vddwell $H
     ntap 0.4 [expr {$x_vddwell-0.4}] $Y(vdd)
     rect nwell $x_wswell $Y(well) $BW $H
 
-    # three sinks for the replica, one for the reference
+    # sinks for the replica, then, one pitch on, those for the reference
     set st [stripe sink]
     set xs {}
-    foreach k {0 1 2 4} {
+    set ks {}
+    for {set k 0} {$k < $replica_sinks} {incr k} { lappend ks $k }
+    for {set k 0} {$k < $wref_sinks} {incr k} { lappend ks [expr {$replica_sinks + 1 + $k}] }
+    foreach k $ks {
         set x [expr {$tail_pitch/2.0 + $k*$tail_pitch}]
         lappend xs $x
         place sink $x $Y(vbn) both 1
@@ -403,10 +414,13 @@ proc bias_cell {name} {
         via1 [expr {$x-[gate sink]}] $Y(vbn)
         via1 $x $Y(tailA)
     }
-    lassign $xs x1 x2 x3 x4
-    horizontal m2 $x1 [expr {$x3+0.6}] $Y(tailA)
-    riser [expr {$x3+0.6}] $Y(tailA) $Y(vbl)
-    horizontal m2 $x4 [expr {$x4+0.6}] $Y(tailA)
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs [expr {$replica_sinks - 1}]]
+    set x3 [lindex $xs $replica_sinks]
+    set x4 [lindex $xs end]
+    horizontal m2 $x1 [expr {$x2+0.6}] $Y(tailA)
+    riser [expr {$x2+0.6}] $Y(tailA) $Y(vbl)
+    horizontal m2 $x3 [expr {$x4+0.6}] $Y(tailA)
     riser [expr {$x4+0.6}] $Y(tailA) $Y(wg)
 
     # RSSI mirror, gates on a sum segment that drops to the sum track
@@ -424,12 +438,16 @@ proc bias_cell {name} {
     rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $xsum [expr {$Y(wg)+0.13}]
     horizontal m2 $xsum $xrssi $Y(wg)
     riser [expr {($xsum+$xrssi)/2.0}] $Y(wg) $Y(sum)
+
+    # The sum track stops at the mirror, to keep the RSSI node light.
+    horizontal m2 0 [expr {($xsum+$xrssi)/2.0 + 0.3}] $Y(sum)
     via1 [expr {$xrssi-$sm}] $Y(outn)
 
     # replica, drain tied to its gate
     set g [gate replica]
     set s [stripe replica]
-    foreach x [list $x_rep [expr {$x_rep + [w replica] + 1.2}]] {
+    for {set k 0} {$k < $replicas} {incr k} {
+        set x [expr {$x_rep + $k*$replica_pitch}]
         place replica $x $Y(bleed) both 1
         rect m1 [expr {$x-0.5}] [expr {$Y(bleed)+$s-0.05}] [expr {$x+0.5}] [expr {$H-0.4}]
         rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$Y(bleed)}]
@@ -437,21 +455,25 @@ proc bias_cell {name} {
         via1 [expr {$x-$g}] $Y(vbl)
     }
 
-    # Widlar reference diode
+    # Widlar reference diodes, drains outward, sources up to vdd
     set sr [stripe wref]
-    set xd [expr {$x_wref-$sr}]
-    set xsrc [expr {$x_wref+$sr}]
-    place wref $x_wref [expr {$Y(loadlo) + [w wref]/2.0}] bottom
-    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
-    rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $x_wref [expr {$Y(wg)+0.13}]
-    rect m1 [expr {$xsrc-0.115}] [expr {$Y(loadlo)+[w wref]-0.1}] [expr {$xsrc+0.115}] [expr {$H-0.4}]
-    via1 $x_wref $Y(wg)
+    for {set k 0} {$k < $wrefs} {incr k} {
+        set x [expr {$x_wref + $k*$wide_pitch}]
+        set d [expr {$k % 2 ? 1 : -1}]
+        set xd [expr {$x+$d*$sr}]
+        set xsrc [expr {$x-$d*$sr}]
+        place wref $x [expr {$Y(loadlo) + [w wref]/2.0}] bottom
+        rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
+        rect m1 [expr {min($xd,$x)-0.115}] [expr {$Y(wg)-0.13}] [expr {max($xd,$x)+0.115}] [expr {$Y(wg)+0.13}]
+        rect m1 [expr {$xsrc-0.115}] [expr {$Y(loadlo)+[w wref]-0.1}] [expr {$xsrc+0.115}] [expr {$H-0.4}]
+        via1 $x $Y(wg)
+    }
 
     # Widlar devices in the ws well, drains on vbl, sources up to the ws strap
     set sw [stripe wide]
     set top [expr {$Y(loadlo) + [w wide]}]
     set yws [expr {$top + 0.54}]
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < $wides} {incr k} {
         set x [expr {$x_wide + $k*$wide_pitch}]
         set d [expr {$k % 2 ? 1 : -1}]
         place wide $x [expr {$Y(loadlo) + [w wide]/2.0}] bottom
@@ -459,7 +481,7 @@ proc bias_cell {name} {
         via1 [expr {$x+$d*$sw}] $Y(vbl)
         rect m1 [expr {$x-$d*$sw-0.115}] [expr {$top-0.1}] [expr {$x-$d*$sw+0.115}] $yws
     }
-    set xlast [expr {$x_wide + 7*$wide_pitch}]
+    set xlast [expr {$x_wide + ($wides - 1)*$wide_pitch}]
     horizontal m2 $x_wref [expr {max($xlast, $x4+0.6)}] $Y(wg)
     ntap [expr {$x_wswell+0.6}] [expr {$BW-0.6}] $yws
     rect m1 [expr {$x_wswell+0.3}] [expr {$yws-0.24}] [expr {$BW-0.3}] [expr {$yws+0.24}]
@@ -469,9 +491,9 @@ proc bias_cell {name} {
 # ------------------------------------------------------------------------------
 # Widlar resistor segment
 # ------------------------------------------------------------------------------
-# A snake of 26 legs extracts 0.91 um shorter than its drawn legs add up to.
+# A snake of 10 legs extracts 3.0 um shorter than its drawn legs add up to.
 # The generator spaces the legs 0.83 apart.
-set resistor_leg  [on_grid [expr {([lindex $size(resistor) 1] + 0.91) / $resistor_legs}]]
+set resistor_leg  [on_grid [expr {([lindex $size(resistor) 1] + 3.0) / $resistor_legs}]]
 set resistor_half [expr {($resistor_legs - 1)*0.83/2.0 + [lindex $size(resistor) 0]/2.0}]
 
 proc resistor_cell {name} {
@@ -671,12 +693,11 @@ for {set r 0} {$r <= 4} {incr r} {
 }
 
 # ------------------------------------------------------------------------------
-# Widlar resistor, in two banks beside the rows
+# Widlar resistor, in one bank beside rows 0 and 1
 # ------------------------------------------------------------------------------
-# Segments 10 to 5 lie right of rows 0 and 1 and take ws from the bias cell.
-# Segments 4 to 1 lie right of rows 3 and 4, are reached over metal4 across
-# row 2 and end on the vdd rail of those rows. Neighbouring snakes are joined
-# at their lower ends, and each bank sits in a substrate ring tied to vss.
+# Segment 10 takes ws from the bias cell at the bank's left end, and segment 1
+# ends on the vdd rail that rows 1 and 2 share. Neighbouring snakes are joined
+# at their lower ends, and the bank sits in a substrate ring tied to vss.
 proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         if {$b == $d} {
@@ -721,9 +742,7 @@ proc bank {x0 yc count} {
     return [list $x0 $y0 $x1 $y1 [lindex $terminals 0] [lindex $terminals end] $yt]
 }
 
-lassign [bank [expr {$XR + 1.0}] [expr {$H - 0.7}] 6] ax0 ay0 ax1 ay1 aws alink ayt
-set yb [expr {3*$H + 0.36 + 1.24 + $resistor_leg/2.0}]
-lassign [bank [expr {$XT + 1.0}] $yb 4] bx0 by0 bx1 by1 bvdd blink byt
+lassign [bank [expr {$XB + $BW + 1.0}] [expr {$H - 0.2}] 10] ax0 ay0 ax1 ay1 aws avdd ayt
 
 # ws from the bias cell's strap
 row 0
@@ -734,27 +753,14 @@ horizontal m2 $xws $aws $yws
 vertical m2 $aws $yws $ayt
 via1 $aws $ayt
 
-# metal4 across row 2
-foreach {x y} [list $alink $ayt $blink $byt] {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
-    rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-}
-vertical m4 $alink $ayt $byt
-horizontal m4 [expr {min($alink,$blink)-0.15}] [expr {max($alink,$blink)+0.15}] $byt
+# segment 1 up to the vdd rail under row 2
+set yvdd [expr {2*$H + 0.24}]
+via1 $avdd $ayt
+vertical m2 $avdd $ayt $yvdd
+via1 $avdd $yvdd
 
-# segment 1 to the vdd rail of rows 3 and 4
-set yvdd [expr {4*$H}]
-set xvdd [expr {$XT - 0.3}]
-via1 $bvdd $byt
-vertical m2 $bvdd $byt $yvdd
-horizontal m2 $xvdd $bvdd $yvdd
-via1 $xvdd $yvdd
-
-# rings to the vss rails of rows 1 and 2
-rect m1 [expr {$XR - 0.1}] $H [expr {$ax0 + 0.48}] [expr {$H + 0.48}]
-rect m1 $bx0 [expr {3*$H - 0.2}] $bx1 [expr {$by0 + 0.48}]
+# ring to the vss rail of row 0
+rect m1 [expr {$XB + $BW - 0.1}] [expr {$H - 0.48}] [expr {$ax0 + 0.48}] $H
 
 foreach net {vss vdd vbn vbl sum} {
     set track [expr {$net in {vss vdd} ? "${net}via" : $net}]
