@@ -18,7 +18,7 @@ set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     4}
-set size(resistor)   {0.35  295}
+set size(resistor)   {0.35  316}
 
 # legs of one resistor snake, an even count so both ends are at the bottom
 set resistor_legs    10
