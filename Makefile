@@ -64,7 +64,8 @@ bench: build venv
 	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: build venv
-	$(RUN) signoff run $(CONFIG)
+	$(RUN) signoff run signoff/chain.toml -j $(JOBS)
+	$(RUN) signoff run signoff/limiter.toml -j $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Tests
