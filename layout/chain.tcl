@@ -20,8 +20,8 @@ set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     4}
 set size(resistor)   {0.35  316}
 
-# legs of one resistor snake, an even count so both ends are at the bottom
-set resistor_legs    10
+# legs of one resistor snake
+set resistor_legs    11
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -491,9 +491,11 @@ proc bias_cell {name} {
 # ------------------------------------------------------------------------------
 # Widlar resistor segment
 # ------------------------------------------------------------------------------
-# A snake of 10 legs extracts 3.0 um shorter than its drawn legs add up to.
-# The generator spaces the legs 0.83 apart.
-set resistor_leg  [on_grid [expr {([lindex $size(resistor) 1] + 3.0) / $resistor_legs}]]
+# A snake of 11 legs extracts 2.86 um shorter than its drawn legs add up to.
+# The generator spaces the legs 0.83 apart. The leg is rounded to 0.01 um,
+# because the generator snaps its poly there but extracts a finer l as drawn
+# plus about 0.8 um.
+set resistor_leg  [format %.2f [expr {([lindex $size(resistor) 1] + 2.86) / $resistor_legs}]]
 set resistor_half [expr {($resistor_legs - 1)*0.83/2.0 + [lindex $size(resistor) 0]/2.0}]
 
 proc resistor_cell {name} {
@@ -696,8 +698,8 @@ for {set r 0} {$r <= 4} {incr r} {
 # Widlar resistor, in one bank beside rows 0 and 1
 # ------------------------------------------------------------------------------
 # Segment 10 takes ws from the bias cell at the bank's left end, and segment 1
-# ends on the vdd rail that rows 1 and 2 share. Neighbouring snakes are joined
-# at their lower ends, and the bank sits in a substrate ring tied to vss.
+# ends on the vdd rail that rows 1 and 2 share. Both ends are at the bottom of
+# the bank, and the bank sits in a substrate ring tied to vss.
 proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         if {$b == $d} {
@@ -713,26 +715,33 @@ proc ring {x1 y1 x2 y2} {
 
 # bank of snakes right of x0, the outer edge of its ring, centred on yc. It
 # returns the ring's extent, its first and last terminal and their height.
+# An odd snake ends at its top right, so every second one is drawn upside
+# down and neighbours are joined at their top and bottom ends in turn.
 proc bank {x0 yc count} {
-    global resistor_half resistor_leg
+    global resistor_half resistor_leg resistor_legs
     set margin 1.24
     set pitch [expr {2*$resistor_half + 2.0}]
     set yb [expr {$yc - $resistor_leg/2.0}]
     set yt [expr {$yb + 1.08}]
+    set odd [expr {$resistor_legs % 2}]
     set terminals {}
     for {set k 0} {$k < $count} {incr k} {
         set xc [expr {$x0 + $margin + $resistor_half + $k*$pitch}]
-        getcell widlar_r child 0 0 parent [on_grid $xc]um [on_grid $yc]um
+        set flip [expr {$odd && $k % 2}]
+        getcell widlar_r [expr {$flip ? "v" : "0"}] child 0 0 parent [on_grid $xc]um [on_grid $yc]um
         foreach d {-1 1} {
             set xt [expr {$xc + $d*($resistor_half - 0.175)}]
-            rect mcon [expr {$xt-0.085}] [expr {$yb+0.2}] [expr {$xt+0.085}] [expr {$yb+1.96}]
-            rect m1 [expr {$xt-0.145}] [expr {$yb+0.14}] [expr {$xt+0.145}] [expr {$yb+2.02}]
+            set top [expr {$odd && ($d > 0) != $flip}]
+            terminal $xt $yb $yc $top mcon 0.085 0.2 1.96
+            terminal $xt $yb $yc $top m1 0.145 0.14 2.02
             lappend terminals $xt
         }
         if {$k > 0} {
             set xl [lindex $terminals end-2]
             set xr [lindex $terminals end-1]
-            rect m1 [expr {$xl-0.145}] [expr {$yb+0.6}] [expr {$xr+0.145}] [expr {$yb+1.56}]
+            set top [expr {$odd && $k % 2}]
+            set_terminal_box [expr {$xl-0.145}] [expr {$xr+0.145}] $yb $yc $top 0.6 1.56
+            paint m1
         }
     }
     set x1 [expr {[lindex $terminals end] + 0.175 + $margin}]
@@ -740,6 +749,19 @@ proc bank {x0 yc count} {
     set y1 [expr {$yc + $resistor_leg/2.0 + $margin}]
     ring [expr {$x0+0.24}] [expr {$y0+0.24}] [expr {$x1-0.24}] [expr {$y1-0.24}]
     return [list $x0 $y0 $x1 $y1 [lindex $terminals 0] [lindex $terminals end] $yt]
+}
+
+# box from x1 to x2 between heights a and b above the snake's lower end, or
+# as far below its upper end
+proc set_terminal_box {x1 x2 yb yc top a b} {
+    set ya [expr {$yb + $a}]
+    set yz [expr {$yb + $b}]
+    if {$top} { lassign [list [expr {2*$yc - $yz}] [expr {2*$yc - $ya}]] ya yz }
+    set_box $x1 $ya $x2 $yz
+}
+proc terminal {xt yb yc top layer half a b} {
+    set_terminal_box [expr {$xt-$half}] [expr {$xt+$half}] $yb $yc $top $a $b
+    paint $layer
 }
 
 lassign [bank [expr {$XB + $BW + 1.0}] [expr {$H - 0.2}] 10] ax0 ay0 ax1 ay1 aws avdd ayt
