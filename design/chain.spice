@@ -107,17 +107,17 @@ XMwide14 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16
 XMwide15 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide16 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 3.16 MOhm in ten segments sets 27 nA at 27 C
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=316
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=316
+* 3.05 MOhm in ten segments sets 28 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=305
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=305
 
 * Replica of four unit bleeds against six I_U sinks. The sinks' mismatch is
 * common to every stage, so the rail runs four bleeds' worth of current to

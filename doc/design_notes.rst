@@ -158,6 +158,33 @@ The rail settles with the bias, because its sinks sit on vbn, which the
 start-up kick pre-charges. It costs 40 nA, and the vbs rail it replaces cost
 10 nA.
 
+**Chain gain spread over the mismatch set.** The bleed rail's errors are
+common to every stage, and each diode carries the difference of its side
+current (about 15 nA at tt) and its bleed (about 8 nA), so a few percent of
+rail error becomes about ten percent of diode current in all six stages at
+once. The W=2 L=4 nfet unit mismatches by about 8.6 % in current (a
+development deck of the rail on the bias, 24 seeds at tt), and other sizes of
+the same W/L carry different currents (W=4 L=8 carries 1.30 to 1.65 times a
+W=2 L=4 unit over the corners, and a 2 by 2 series-parallel array 1.03 to
+1.09 times), so area can only be added by adding units and current. The
+attempts, gain at 125 kHz with the calibrated code over the 30-sample set at
+tt (bench ac, limit 50 dB):
+
+- Rail of two bleeds' worth (three sinks) with a single W=2 L=0.5 Widlar
+  reference: 45.7 dB to 64.7 dB, three samples under 50 dB (extracted chain).
+- Rail of four bleeds' worth (six sinks, 40 nA more supply) with two W=4 L=1
+  Widlar references and sixteen W=4 L=1 units: 47.3 dB to 61.5 dB, sample 12
+  under 50 dB (schematic). In sample 12 every stage gives about 1.8 dB less
+  than nominal (bench stages), so the error is the rail's.
+- The same with the rail resistor raised from 2.95 MOhm to 3.16 MOhm for
+  about 2 dB more nominal gain: 49.1 dB to 67.4 dB, sample 12 still under
+  (schematic). The spread grows with the gain, so gain alone does not close
+  it.
+
+The row stays open. A rail whose sink current does not subtract from the
+side current, or a trim of the rail itself at start-up, would be the next
+steps.
+
 **Noise above the limit at 125 C with the resistor high.** I_U falls to
 11.1 nA there, and the density follows I^-1/2, so bench noise gave 179 nV/rtHz
 at ss, 125 C, resistor high, and 173 at tt. A point-frequency .noise at
@@ -224,7 +251,25 @@ reset, so every logic run is a separate simulation.
 would give the logic a 0-x-1 clock, which Verilog counts as two rising edges.
 One threshold is used.
 
-1.4 Benches
+1.4 Chain layout
+----------------
+
+**Bandwidth lost to wiring.** The first extracted chain met its gain but gave
+156 kHz at ss_cold against 225 kHz for the schematic (bench chain_ac, input
+nulled), because full-width tracks lay next to each other and to vbl, about
+12.4 fF on each output of the single-unit stages. Narrower tracks spread
+apart, bleed drains joined to their loads on metal1, and a unit for S4 to S6
+whose tracks stop where they are last used brought it to 165 kHz, and the
+later rail and S1 changes to 173 kHz to 178 kHz.
+
+**Resistor snakes extracting the wrong length.** The res_high_po generator
+snaps its poly to 0.01 um but extracts a finer leg length as drawn, so a leg
+of 28.985 um extracted 316.86 um against 316.03 um for 28.99 um. Legs are
+rounded to 0.01 um, and an 11-leg snake needs 2.86 um more drawn length than
+the sum of its legs. Every segment now extracts within 0.01 % of its
+schematic length.
+
+1.5 Benches
 -----------
 
 **Offset sweeps too slow.** A DC sweep of the input needed gmin stepping at

@@ -18,7 +18,7 @@ set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     4}
-set size(resistor)   {0.35  316}
+set size(resistor)   {0.35  305}
 
 # legs of one resistor snake
 set resistor_legs    11
