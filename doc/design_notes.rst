@@ -155,7 +155,10 @@ deck, schematic):
   at tt, ss_cold and ff_hot).
 
 The rail settles with the bias, because its sinks sit on vbn, which the
-start-up kick pre-charges. It costs 40 nA, and the vbs rail it replaces cost
+start-up kick pre-charges. The mismatch note below moved it to four bleeds'
+worth of current with K=8 from W=4 L=1 devices (L=1 has the same slope factor
+against temperature as L=0.5), which gives 2.71 to 3.02 a stage over the same
+nine points at 3.0 MOhm. It costs 80 nA, and the vbs rail it replaces cost
 10 nA.
 
 **Chain gain spread over the mismatch set.** The bleed rail's errors are
@@ -177,13 +180,22 @@ tt (bench ac, limit 50 dB):
   under 50 dB (schematic). In sample 12 every stage gives about 1.8 dB less
   than nominal (bench stages), so the error is the rail's.
 - The same with the rail resistor raised from 2.95 MOhm to 3.16 MOhm for
-  about 2 dB more nominal gain: 49.1 dB to 67.4 dB, sample 12 still under
-  (schematic). The spread grows with the gain, so gain alone does not close
-  it.
+  about 2 dB more nominal gain: 49.1 dB to 67.4 dB in the schematic draw,
+  sample 12 still under, because the spread grows with the gain. The sign-off
+  run of the same seeds on the extracted chain, whose devices are numbered
+  and so drawn differently, gave 53.2 dB to 64.2 dB, but the ripple on the
+  input null servo's bandwidth rows then left 157.5 kHz at ss_cold against
+  160 kHz (bandwidth_lsb_plus and bandwidth_lsb_minus).
 
-The row stays open. A rail whose sink current does not subtract from the
-side current, or a trim of the rail itself at start-up, would be the next
-steps.
+The resistor is now 3.05 MOhm, between the two: 163.7 kHz at ss_cold with the
+input 0.75 LSB off its null (bench ac, extracted chain). Every change of the
+drawn resistor also renumbers the extracted devices and so redraws the
+mismatch set. In the sign-off run at 3.05 MOhm the gain over the set runs from
+51.4 dB to 75.8 dB, and sample 15, at the high end, gives 140 kHz, under the
+160 kHz of bandwidth_mismatch. Both ends of the spread miss in a few percent of
+parts, so bandwidth_mismatch and the gain spread stay listed in
+signoff/pending. A rail whose sink current does not subtract from the side
+current, or a trim of the rail itself at start-up, would be the next steps.
 
 **Noise above the limit at 125 C with the resistor high.** I_U falls to
 11.1 nA there, and the density follows I^-1/2, so bench noise gave 179 nV/rtHz
@@ -259,8 +271,9 @@ One threshold is used.
 nulled), because full-width tracks lay next to each other and to vbl, about
 12.4 fF on each output of the single-unit stages. Narrower tracks spread
 apart, bleed drains joined to their loads on metal1, and a unit for S4 to S6
-whose tracks stop where they are last used brought it to 165 kHz, and the
-later rail and S1 changes to 173 kHz to 178 kHz.
+whose tracks stop where they are last used brought it to 165 kHz. With the
+final rail it is 169 kHz, and raising S1's diode current (bleed L=4.6) did not
+move it (166 kHz), so the late stages set the pole.
 
 **Resistor snakes extracting the wrong length.** The res_high_po generator
 snaps its poly to 0.01 um but extracts a finer leg length as drawn, so a leg

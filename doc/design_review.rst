@@ -30,7 +30,7 @@ cover marked pending does not exist yet and is listed in signoff/pending.
        gate follows the S1 common mode, because the ladder loaded S1. The
        bias pre-charges its rails. The wait before bit 6 is at least twice
        the DAC full-scale settling time at slow and cold (20 cycles against
-       90 us).
+       36 us since the bleed left vbp).
      - bench bias (dac_settle_us, printed at every corner) and the row
        residual_offset at ss_cold, both run in CI.
    * - DR-2
@@ -39,8 +39,9 @@ cover marked pending does not exist yet and is listed in signoff/pending.
        125 C with the resistor at its high corner.
      - high
      - 12 units in S1 and 6 in S2, DAC full scale kept at 48 nA.
-     - row noise_density at every corner in CI. The crossing run at 125 C
-       with the resistor high is pending.
+     - row noise_density at every corner in CI, noise_density_slow_hot in
+       CI, and make crossings for tt and ff at 125 C with the resistor high
+       (DR-9).
    * - DR-3
      - The stage gain is 3(n_p/n_n), and a sinking DAC adds its mid-scale
        current to the S1 diodes, which puts the chain under 50 dB at slow
@@ -110,14 +111,16 @@ the schematic unless they name the extracted chain.
        bandwidth_lsb_minus at every corner (bench ac, input at the null
        plus and minus 0.75 LSB), stretch rows at plus and minus 0.25 mV,
        and gain_mismatch and bandwidth_mismatch over the 30-sample set, all
-       in CI on the extracted chain.
+       in CI on the extracted chain. bandwidth_mismatch is still missed in
+       one sample (140 kHz), because the bleed rail's common error spreads
+       the chain gain from 51 dB to 76 dB, and stays in signoff/pending.
    * - DR-8
      - ss, 1.62 V, 125 C, resistor high gave 45.96 dB at 125 kHz, because
        the fast part of the two-part bleed followed the short-channel
        threshold, a process effect.
      - high
      - One bleed rail whose replica carries 1.5 I_U less a PMOS Widlar
-       current that follows n_p U_T / R. Unit-stage gain 2.9 to 3.2 over
+       current that follows n_p U_T / R. Unit-stage gain 2.7 to 3.0 over
        nine process, supply, temperature and resistor points.
      - project rows gain_slow_hot, bandwidth_slow_hot, gain_fast_low,
        bandwidth_fast_low, gain_fast_low_cold and bandwidth_fast_low_cold
@@ -137,7 +140,8 @@ the schematic unless they name the extracted chain.
        forward-bias their wells: 11.7 uA out of each pin at tt.
      - high
      - en gates the switch controls inside the input switch, so en low
-       leaves the series gates closed and the shunt gates open.
+       leaves the series gates closed and the shunt gates open, vcm_cal is
+       never grounded, and en low clears the latch's hold stage.
      - project rows enoff_pin and enoff_supply at every corner (bench
        enoff, a transient of the whole limiter with en low), in CI.
    * - DR-11
@@ -169,9 +173,10 @@ These cases were found by reading the plan and were then run on the design.
      - held
      - Bench recovery gave 10.68 us at ss_cold (schematic) and 12.2 us on
        the extracted chain, against the 10 us of one clock. Each trial bit
-       is now held two clocks before its strobe (43 cycles in all), and
-       the project row recovery holds the recovery within 20 us at every
-       corner in CI.
+       is now held two clocks before its strobe (ready 415 us after en),
+       and the project row recovery holds the recovery within 20 us at
+       every corner in CI (13.9 us at ss_cold on the final extracted
+       chain).
    * - 2
      - Gain and bandwidth were checked only at the near-zero residual of a
        corner run without mismatch.

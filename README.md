@@ -5,8 +5,11 @@ receiver of a tire pressure monitor, on SKY130, from 1.62 V to 1.98 V and
 -40 C to 125 C, at about 1 uA. A PTAT constant-gm bias runs six weak-inversion
 gain stages and seven rectifiers, so the stage clipping levels and the rectifier
 range track each other and the RSSI, read as a ratio to the bias unit current,
-stays flat over temperature. At enable a successive-approximation search sets a
-7-bit trim DAC at the first stage output while the chain input is shorted to a
+stays flat over temperature. The diode loads are shunted by bleeds from one rail
+that a PMOS Widlar source sets, so each diode keeps a current that follows its
+own slope factor and the stage gain holds near 3 over process, supply and
+temperature. At enable a successive-approximation search sets a
+redundant 7-bit trim DAC at the first stage output while the chain input is shorted to a
 local common mode. There is no continuous offset loop and no large filter
 capacitor, and the code is then held while the receiver listens.
 
@@ -17,7 +20,7 @@ The signal path, the trim and the RSSI sum are shown below.
 ```
  inp,inn --[ series gates ]--+--[ shunt gates to vcm_cal ]            iref <-- bias (PTAT, start-up)
                              |
-                             +--> S1 (12 units) --> S2 (6) --> S3 (2) --> S4 --> S5 --> S6 --+--> outp,outn
+                             +--> S1 (16 units) --> S2 (6) --> S3 (2) --> S4 --> S5 --> S6 --+--> outp,outn
                              |       ^ trim DAC, 7 bit + half LSB                           |
                              R0      R1           R2          R3        R4     R5     R6   StrongARM --> comp
                              |       |            |           |         |      |      |
@@ -31,77 +34,116 @@ The blocks are given in the following table.
 | Block | File | Function |
 |---|---|---|
 | bias | design/bias.spice | beta multiplier, K = 8, start-up, enable, iref copy, vcm_cal |
-| gain_stage | design/gain_stage.spice | unit stage, NMOS pair, PMOS diode loads with two-part bleeds |
+| gain_stage | design/gain_stage.spice | unit stage, NMOS pair, PMOS diode loads with bleeds from the rail vbl |
 | rectifier | design/rectifier.spice | unbalanced-pair full-wave rectifier into the RSSI sum |
-| chain | design/chain.spice | six stages of 12, 6, 2, 1, 1 and 1 units, seven rectifiers, bleed rail |
-| offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array current-steering DAC into the S1 outputs, half-LSB cell |
-| strongarm | design/strongarm.spice | clocked latch with SR output |
-| input_switch | design/input_switch.spice | series gates from the pins, shunt gates to vcm_cal |
+| chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, seven rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
+| offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell |
+| strongarm | design/strongarm.spice | clocked latch with SR output, cleared while en is low |
+| input_switch | design/input_switch.spice | series gates from the pins, shunt gates to vcm_cal, both gated by en |
 | limiter_core | design/limiter_core.spice | analog top |
 | limiter | design/limiter.spice | analog top with the logic in co-simulation and its buffers |
 | limiter_cal | rtl/limiter_cal.sv | calibration state machine with reset synchroniser |
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/limiter.toml`, on
-the schematic with estimated wire loads and no extracted layout. Each names its
-bench. The typical column is the tt corner (1.8 V, 27 C); the worst column
-takes tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), or the 30-sample
-mismatch set at tt where it says so.
+The figures below come from one run of `signoff run signoff/limiter.toml` on
+commit 3dd7fca, 16 minutes on 8 cores and 125 CPU-minutes. Every bench there
+simulates the chain's extracted layout (capacitance only) with the other blocks
+as schematics with estimated wire loads. The typical column is the tt corner
+(1.8 V, 27 C). The worst column takes tt, ss_cold (1.62 V, -40 C, resistor
+high) and ff_hot (1.98 V, 125 C, resistor low), or the 30-sample mismatch set
+at tt (ss_cold for the DAC reach) where it says so.
 
-| Figure | Typical | Worst | Limit | Bench, source |
+| Figure | Typical | Worst | Limit | Bench |
 |---|---|---|---|---|
-| whole circuit calibrates and responds (works) | 1 | 1 | 1 | top, schematic |
-| residual offset after calibration | 0.079 mV | 0.094 mV (ff_hot) | 0.25 mV | top, schematic |
-| residual offset, mismatch set | | 0.131 mV (sample 12) | 0.25 mV | top, schematic |
-| residual offset, 10 mVpp carrier during calibration | 0.079 mV | | 0.25 mV | top_carrier, schematic |
-| enable to ready | 355 us | 355 us | 500 us | top, schematic |
-| supply current, receive mode | 1.022 uA | | 1.8 uA | top, schematic |
-| untrimmed offset, sigma of the mismatch set | 0.97 mV | | reported | range, schematic |
-| DAC reach over untrimmed offset, mismatch set | | 3.79 (ss_cold, sample 28) | at least 1 | range, schematic |
-| gain at 125 kHz, calibrated code | 54.2 dB | 54.2 dB (tt) | 50 dB | ac, schematic |
-| upper -3 dB frequency, calibrated code | 268 kHz | 196 kHz (ss_cold) | 160 kHz | ac, schematic |
-| input noise density at 125 kHz | 132 nV/rtHz | 146 nV/rtHz (ff_hot) | 150 nV/rtHz | noise, schematic |
-| decision spread, estimated from .noise | 81 uV | 94 uV (ff_hot) | reported | noise, schematic |
-| RSSI over PTAT unit current, 10 mVpp | 4.91 | 5.5 % from typical | 15 % | rssi, schematic |
-| bias start-up (started) | 1 | 1 | 1 | bias, schematic |
-| DAC full-scale settling to 1 % | 72 us | 90 us (ss_cold) | half the 200 us wait | bias, schematic |
+| whole circuit calibrates and responds (works) | 1 | 1 | 1 | top |
+| residual offset after calibration | 0.015 mV | 0.015 mV (tt) | 0.25 mV | top |
+| residual offset, mismatch set | | 0.063 mV (sample 30) | 0.25 mV | top |
+| residual offset, 10 mVpp carrier during calibration | 0.015 mV | | 0.25 mV | top_carrier |
+| enable to ready | 415 us | 415 us | 500 us | top |
+| supply current, receive mode | 1.221 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
+| untrimmed offset, sigma of the mismatch set | 0.92 mV | | reported | range |
+| DAC reach over untrimmed offset, mismatch set | | 1.12 (ss_cold, sample 11) | at least 1 | range |
+| residual left at the widest DAC carry, mismatch set | | 0.027 mV | 0.25 mV | range |
+| gain at 125 kHz, calibrated code | 57.1 dB | 57.1 dB (tt) | 50 dB | ac |
+| upper -3 dB frequency, calibrated code | 212 kHz | 170 kHz (ss_cold) | 160 kHz | ac |
+| gain, input at the null plus or minus 0.75 LSB | 58.0 dB | 58.0 dB (tt) | 50 dB | ac |
+| bandwidth, input at the null plus or minus 0.75 LSB | 204 kHz | 163.7 kHz (ss_cold) | 160 kHz | ac |
+| gain, calibrated code, mismatch set | | 51.4 dB (sample 3), up to 75.8 dB | 50 dB | ac |
+| bandwidth, calibrated code, mismatch set | | 140 kHz (sample 15), missed | 160 kHz | ac |
+| input noise density at 125 kHz | 111 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
+| noise density, ss at 125 C with the resistor high | | 142 nV/rtHz | 150 nV/rtHz | noise |
+| decision spread, estimated from .noise | 64 uV | 74 uV | reported | noise |
+| RSSI over PTAT unit current, 10 mVpp | 5.11 | 8.0 % from typical | 15 % | rssi |
+| search recovery before the strobe | 8.1 us | 13.9 us (ss_cold) | 20 us | recovery |
+| pin current with en low | 0.007 nA | 0.96 nA (ff_hot) | 1 nA | enoff |
+| supply current with en low | 0.73 nA | 43.7 nA (ff_hot) | 50 nA | enoff |
+| bias start-up (started) | 1 | 1 | 1 | bias |
+| DAC full-scale settling to 1 % | 34 us | 36 us (ss_cold) | half the 200 us wait | bias |
 
-The real-number model, the logic's self-checking bench and flow, and the chain
-layout are not built yet, so the run ends SIGNOFF OPEN with those items in
-signoff/pending.
+The crossings that the locked corners express with `at` settings are rows of
+the same run: ss at 125 C gives 53.4 dB, 204 kHz and 142 nV/rtHz, ff at 1.62 V
+gives 53.7 dB, 260 kHz and 128 nV/rtHz, and ff at 1.62 V and -40 C gives
+58.4 dB, 217 kHz and 90 nV/rtHz. The crossings of the resistor against the
+transistors were run by `make crossings` on the same commit, also with the
+extracted chain, and are given in the following table.
+
+| Crossing | Gain at 125 kHz | Upper -3 dB | Noise at 125 kHz | RSSI ratio |
+|---|---|---|---|---|
+| tt, 1.8 V, 125 C, resistor high | 55.3 dB | 200 kHz | 141 nV/rtHz | 5.16 |
+| ff, 1.98 V, 125 C, resistor high | 57.1 dB | 197 kHz | 139 nV/rtHz | 5.38 |
+| ss, 1.62 V, -40 C, resistor low | 58.0 dB | 223 kHz | 89 nV/rtHz | 4.74 |
+
+The chain is drawn in layout/chain.tcl, 195 um by 84 um (16,376 um2), and
+`signoff run signoff/chain.toml` gives zero DRC errors, an LVS match and, on
+its own extracted netlist with the input nulled, 54.7 dB (ff_hot) and 169 kHz
+(ss_cold) at worst. The plot is doc/chain_layout.png.
+
+The run ends SIGNOFF OPEN. The real-number model, the logic's self-checking
+bench and flow, and the datasheet are not built yet, and the chain gain spreads
+over the mismatch set so that one sample misses its bandwidth. Each is listed
+in signoff/pending.
 
 ## 3 Set-up and use
 
-The machine needs ngspice, Icarus Verilog, make, Python 3 with venv, the SKY130
-kit under PDK_ROOT and the sign-off command `signoff`. The project needs
-`signoff` as a tool: it runs the benches at every corner and judges each figure
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, make,
+Python 3 with venv, the SKY130 kit under PDK_ROOT and the sign-off command
+`signoff`. The project needs `signoff` as a tool: it runs the benches at every
+corner, checks the drawn chain (DRC, LVS, extraction) and judges each figure
 against the specification. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending.
 
 On a fresh machine two commands do the whole set-up. The first runs the main
-job, the whole-circuit calibration and receive run at typical, and prints its
-figures. The second runs the tests.
+job, the whole-circuit calibration and receive run at typical with the
+extracted chain, and prints its figures. The second runs the tests.
 
 ```
 make typical
 make test
 ```
 
-Both build the logic and a Python environment in build/ first. Other targets
-are `make bench BENCH=ac CORNER=ss_cold` for one bench at one corner and
-`make signoff` for the whole sign-off run, which takes about 20 minutes on
-8 cores.
+Both first build the logic, the chain's layout and a Python environment in
+build/. Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=ac CORNER=ss_cold` | one bench at one corner |
+| `make signoff` | `signoff run` on signoff/chain.toml and signoff/limiter.toml |
+| `make crossings` | benches ac, noise and rssi at the resistor-against-transistor crossings (sweeps/crossings.toml), outside CI |
+| `make layout` | the chain's GDS in build/layout |
+| `make layout-png` | doc/chain_layout.png from that GDS |
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design | one SPICE subcircuit a block |
+| layout | Magic Tcl script of the chain and its plot script |
 | rtl | calibration logic and its co-simulation wrapper |
 | benches | ngspice decks, one a figure group |
 | measure | Python measurements of the whole-circuit run |
-| tests | pytest tests of the measurements, inputs in tests/cases |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| tests | pytest tests of the measurements (inputs in tests/cases) and planted faults (tests/faults) |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| sweeps | configurations run by make targets outside CI |
+| doc | design review, design notes and the layout plot |
