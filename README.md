@@ -47,7 +47,9 @@ The blocks are given in the following table.
 ## 2 Results
 
 The figures below come from one run of `signoff run signoff/limiter.toml` on
-commit 3dd7fca, 16 minutes on 8 cores and 125 CPU-minutes. Every bench there
+commit 3dd7fca, 16 minutes on 8 cores and 125 CPU-minutes. The whole of
+.ci/run, which adds the build, the tests and signoff/chain.toml, took
+17 minutes on 8 cores and 127 CPU-minutes on a fresh clone. Every bench there
 simulates the chain's extracted layout (capacitance only) with the other blocks
 as schematics with estimated wire loads. The typical column is the tt corner
 (1.8 V, 27 C). The worst column takes tt, ss_cold (1.62 V, -40 C, resistor
