@@ -12,7 +12,7 @@ set high = "$&supply"
 alter vcal dc = 0
 
 * input null at each code
-* The servo feeds outp - outn back into the input with a gain of 1000, so one
+* The servo feeds outp - outn back into the input with a gain of 10, so one
 * operating point settles on the null to well under a microvolt.
 alter eservo gain = 10
 foreach pattern 0 31 32 63 64 95 96 127
