@@ -1,0 +1,35 @@
+model_rectifier: one rectifier's output current against input, for the model
+* ==============================================================================
+* model_rectifier.sp  rectifier transfer for the chain model
+* ==============================================================================
+.include header.spice
+.include cells.spice
+
+* ------------------------------------------------------------------------------
+* Supply, bias and held output
+* ------------------------------------------------------------------------------
+Vsupply vdd  0 {vdd}
+Ven     en   0 {vdd}
+Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Viref   iref 0 {0.6 + 0}
+
+* The RSSI sum node sits one PMOS diode below the supply.
+Vout    out  0 {vdd - 0.65}
+
+* ------------------------------------------------------------------------------
+* Input at a stage output common mode
+* ------------------------------------------------------------------------------
+Vin     in   0 dc 0
+Binp    inp  0 V = {vdd - 0.68} + v(in) / 2
+Binn    inn  0 V = {vdd - 0.68} - v(in) / 2
+
+Xrect   vdd 0 vbn inp inn out rectifier
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin -0.4 0.4 2m
+let current = -i(vout)
+wrdata rectifier.dat current
+.endc
+.end
