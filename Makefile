@@ -15,7 +15,7 @@ RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build venv layout layout-png typical bench test signoff crossings clean
+.PHONY: all build venv layout layout-png flow typical bench test signoff crossings clean
 
 all: build
 
@@ -53,6 +53,12 @@ layout-png: doc/chain_layout.png
 
 doc/chain_layout.png: $(GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(GDS) $@
+
+# ------------------------------------------------------------------------------
+# Calibration logic through OpenROAD
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) -B -m measure.flow build/flow
 
 # ------------------------------------------------------------------------------
 # Simulation
