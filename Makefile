@@ -14,8 +14,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+PLOTS   := build/plots
 
-.PHONY: all build venv layout layout-png typical bench test signoff crossings clean
+.PHONY: all build venv layout layout-png typical bench test signoff crossings plots plots-only clean
 
 all: build
 
@@ -82,3 +83,22 @@ clean:
 crossings: build venv
 	mkdir -p build
 	$(RUN) signoff run sweeps/crossings.toml -j $(JOBS) | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+PLOT_FLAGS := --samples 0 -j 1
+
+plots: build venv doc/chain_layout.png
+	$(RUN) signoff sim $(CONFIG) top   --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/top
+	$(RUN) signoff sim $(CONFIG) ac    --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/ac_tt
+	$(RUN) signoff sim $(CONFIG) ac    --corner ss_cold $(PLOT_FLAGS) --out $(PLOTS)/ac_ss_cold
+	$(RUN) signoff sim $(CONFIG) ac    --corner ff_hot  $(PLOT_FLAGS) --out $(PLOTS)/ac_ff_hot
+	$(RUN) signoff sim $(CONFIG) model --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/model
+	$(MAKE) plots-only
+
+plots-only: venv
+	$(VENV)/bin/python -m doc.plots --out doc \
+		--top   $(PLOTS)/top/spec/top/tt \
+		--ac    $(PLOTS)/ac_tt/spec/ac/tt $(PLOTS)/ac_ss_cold/spec/ac/ss_cold $(PLOTS)/ac_ff_hot/spec/ac/ff_hot \
+		--model $(PLOTS)/model/spec/model/tt

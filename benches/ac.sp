@@ -19,6 +19,9 @@ let corner = gain_low_db - 3
 meas ac f3db_hz when gain=corner fall=last
 let f3db_khz = f3db_hz / 1000
 print gain_db f3db_khz
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat gain
 
 * nulls at the neighbouring codes, then at the calibrated code
 * At either end of the range the one neighbour inside stands for both.
@@ -54,6 +57,13 @@ foreach pattern $below $above $calibrated
   set nulls = ( $nulls "$&null" )
 end
 alter eservo gain = 0
+
+* calibrated code with the input at its null
+alter vdiff dc = $nulls[3]
+ac dec 40 1k 10meg
+let gain = vdb(outp, outn) - vdb(inp, inn)
+wrdata gain_nulled.dat gain
+alter vdiff dc = 0
 
 let null = $nulls[3]
 let lsb = (abs($nulls[1] - null) + abs($nulls[2] - null)) / 2
