@@ -13,8 +13,9 @@ Ven     en   0 {vdd}
 Xbias   vdd 0 en vbn vbp iref vcm_cal bias
 Viref   iref 0 {0.6 + 0}
 
-* The RSSI sum node sits one PMOS diode below the supply.
-Vout    out  0 {vdd - 0.65}
+* The RSSI sum node sits one PMOS diode below the supply, 0.89 V at tt. The
+* narrow drains see only about 0.3 V there, which lowers their share.
+Vout    out  0 {vdd - 0.89}
 
 * ------------------------------------------------------------------------------
 * Input at a stage output common mode

@@ -278,11 +278,10 @@ def fit_model(folder):
         parameters += [("gain", k, gain), ("clip", k, stage["clip"]), ("pair_v", k, stage["pair_v"]),
                        ("bleed", k, stage["bleed"]), ("pole_hz", k, pole), ("offset", k, stage["offset"])]
 
-    # The seven rectifiers sit at other common modes than the block run's, and
-    # the sum node moves with the current, so the mirror ratio and a floor
-    # current are fitted to the chain's own RSSI.
+    # Only the mirror ratio is fitted to the chain's own RSSI, so the law of
+    # the rectifier block stays what the model sees.
     total = law["tail_a"] * np.sum([rectify(tap) for tap in taps], axis=0)
-    mirror, floor = float(np.sum(total * rssi) / np.sum(total * total)), 0.0
+    mirror = float(np.sum(total * rssi) / np.sum(total * total))
     if mirror <= 0:
         raise MeasureError("RSSI does not follow the rectifier sum")
 
@@ -290,7 +289,7 @@ def fit_model(folder):
     parameters += [("half", 0, half), ("unit_v", 0, unit_v),
                    ("mid_units", 0, weights[6] + half),
                    ("tail_a", 0, law["tail_a"]), ("ratio", 0, law["ratio"]),
-                   ("slope_v", 0, law["slope_v"]), ("mirror", 0, mirror), ("floor_a", 0, floor)]
+                   ("slope_v", 0, law["slope_v"]), ("mirror", 0, mirror)]
     return parameters
 
 
@@ -343,8 +342,11 @@ def main():
     root = Path.cwd()
     folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "model")).resolve()
     prepare(root, folder)
+    # Each deck runs as a copy in the run folder. Run through the linked
+    # benches folder, the DC sweeps fell back to gmin stepping at every point.
     for deck in DECKS:
-        run(["ngspice", "-b", f"benches/{deck}"], folder, deck.replace(".sp", ".log"))
+        shutil.copyfile(root / "benches" / deck, folder / deck)
+        run(["ngspice", "-b", deck], folder, deck.replace(".sp", ".log"))
 
     write_parameters(folder / "model_parameters.txt", fit_model(folder))
     code = read_pairs(folder / "rssi_code.txt")["code"]

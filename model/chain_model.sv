@@ -37,7 +37,6 @@ module chain_model #(
   real ratio;                  // rectifier wide-to-narrow ratio K
   real slope_v;                // rectifier slope voltage n U_T, V
   real mirror;                 // RSSI mirror ratio
-  real floor_a;                // RSSI floor current, A
 
   initial begin
     for (int k = 1; k <= STAGES; k++) begin
@@ -59,7 +58,6 @@ module chain_model #(
     ratio      = 4.0;
     slope_v    = 0.04;
     mirror     = 1.0;
-    floor_a    = 0.0;
     load_parameters();
   end
 
@@ -90,7 +88,6 @@ module chain_model #(
         "ratio":     ratio          = value;
         "slope_v":   slope_v        = value;
         "mirror":    mirror         = value;
-        "floor_a":   floor_a        = value;
         default:     $fatal(1, "chain_model: unknown parameter %s", name);
       endcase
     end
@@ -169,7 +166,7 @@ module chain_model #(
       sum = 0.0;
       for (int k = 0; k <= STAGES; k++) sum += rectifier(tap[k]);
       vout = tap[STAGES];
-      rssi = mirror * sum + floor_a;
+      rssi = mirror * sum;
     end
   end
 
