@@ -67,21 +67,21 @@ module chain_model #(
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %d %f\n", name, index, value);
       if (count != 3) $fatal(1, "chain_model: unreadable line in %s", path);
-      case (name)
-        "gain":      gain[index]    = value;
-        "clip":      clip[index]    = value;
-        "pole_hz":   pole_hz[index] = value;
-        "offset":    offset[index]  = value;
-        "weight":    weight[index]  = value;
-        "half":      half           = value;
-        "unit_v":    unit_v         = value;
-        "mid_units": mid_units      = value;
-        "tail_a":    tail_a         = value;
-        "ratio":     ratio          = value;
-        "slope_v":   slope_v        = value;
-        "mirror":    mirror         = value;
-        default:     $fatal(1, "chain_model: unknown parameter %s", name);
-      endcase
+      // Icarus 13 miscompares a case on a string and sets nothing, so the
+      // names are tested one by one.
+      if      (name == "gain")      gain[index]    = value;
+      else if (name == "clip")      clip[index]    = value;
+      else if (name == "pole_hz")   pole_hz[index] = value;
+      else if (name == "offset")    offset[index]  = value;
+      else if (name == "weight")    weight[index]  = value;
+      else if (name == "half")      half           = value;
+      else if (name == "unit_v")    unit_v         = value;
+      else if (name == "mid_units") mid_units      = value;
+      else if (name == "tail_a")    tail_a         = value;
+      else if (name == "ratio")     ratio          = value;
+      else if (name == "slope_v")   slope_v        = value;
+      else if (name == "mirror")    mirror         = value;
+      else $fatal(1, "chain_model: unknown parameter %s", name);
     end
     $fclose(file);
   endtask
