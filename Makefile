@@ -4,6 +4,7 @@
 CONFIG  ?= signoff/limiter.toml
 CORNER  ?= tt
 BENCH   ?= top
+PARAMS  ?=
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= python3
@@ -15,7 +16,7 @@ RTL     := rtl/limiter_cal.sv rtl/limiter_cal_cosim.sv
 VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build venv layout layout-png typical bench test signoff crossings clean
+.PHONY: all build venv layout layout-png typical bench test signoff crossings calibration-sweep clean
 
 all: build
 
@@ -82,3 +83,12 @@ clean:
 crossings: build venv
 	mkdir -p build
 	$(RUN) signoff run sweeps/crossings.toml -j $(JOBS) | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Offset sweep of the calibration logic, outside CI
+# ------------------------------------------------------------------------------
+# PARAMS names a model parameter file, for a sweep around fitted values.
+calibration-sweep:
+	mkdir -p build
+	$(PYTHON) -m measure.fsm --sweep 5000 --draws 4 --draw-offsets 1000 --seed 20261 \
+		$(if $(PARAMS),--params $(PARAMS)) --out build/fsm_sweep --results build/calibration_sweep.txt
