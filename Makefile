@@ -4,6 +4,7 @@
 CONFIG  ?= signoff/limiter.toml
 CORNER  ?= tt
 BENCH   ?= top
+PARAMS  ?=
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= python3
@@ -16,7 +17,7 @@ VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 PLOTS   := build/plots
 
-.PHONY: all build venv layout layout-png flow typical bench test signoff crossings plots plots-only clean
+.PHONY: all build venv layout layout-png flow typical bench test signoff crossings plots plots-only calibration-sweep clean
 
 all: build
 
@@ -108,3 +109,12 @@ plots-only: venv
 		--top   $(PLOTS)/top/spec/top/tt \
 		--ac    $(PLOTS)/ac_tt/spec/ac/tt $(PLOTS)/ac_ss_cold/spec/ac/ss_cold $(PLOTS)/ac_ff_hot/spec/ac/ff_hot \
 		--model $(PLOTS)/model/spec/model/tt
+
+# ------------------------------------------------------------------------------
+# Offset sweep of the calibration logic, outside CI
+# ------------------------------------------------------------------------------
+# PARAMS names a model parameter file, for a sweep around fitted values.
+calibration-sweep:
+	mkdir -p build
+	$(PYTHON) -m measure.fsm --sweep 5000 --draws 4 --draw-offsets 1000 --seed 20261 \
+		$(if $(PARAMS),--params $(PARAMS)) --out build/fsm_sweep --results build/calibration_sweep.txt

@@ -129,11 +129,28 @@ module chain_model #(
     return gain[k] * pair_v[k] * (1.0 - bleed[k]) / 2.0;
   endfunction
 
-  function automatic real settle(int k, real drop, real target);
+  function automatic real drop(int k, real share);
+    real level = (share > 0.0) ? diode_slope(k) * $ln(share) : -clip[k];
+    return (level < -clip[k]) ? -clip[k] : level;
+  endfunction
+
+  // steady state of stage k
+  function automatic real stage(int k, real x);
+    return clip[k] * $tanh((drop(k, need(k, x, 1.0)) - drop(k, need(k, x, -1.0))) / clip[k]);
+  endfunction
+
+  // One time step of a side, in sub-steps of at most a tenth of the pole's
+  // time constant, so that long steps stay stable.
+  function automatic real settle(int k, real level, real share);
     real slope = diode_slope(k);
-    real rate  = 2.0 * PI * pole_hz[k] * STEP_NS * 1.0e-9;
-    real next  = drop + rate * slope * (target - $exp(drop / slope));
-    return (next < -clip[k]) ? -clip[k] : next;
+    real span  = 2.0 * PI * pole_hz[k] * STEP_NS * 1.0e-9;
+    int  count = $rtoi(span / 0.1) + 1;
+    real next  = level;
+    for (int step = 0; step < count; step++) begin
+      next += (span / count) * slope * (share - $exp(next / slope));
+      if (next < -clip[k]) next = -clip[k];
+    end
+    return next;
   endfunction
 
   // ----------------------------------------------------------------------------
