@@ -57,7 +57,10 @@ XS6_1  vdd vss vbn vbl s5p s5n outp outn gain_stage
 * ------------------------------------------------------------------------------
 * Rectifiers and RSSI mirror
 * ------------------------------------------------------------------------------
-XR0 vdd vss vbn inp  inn  sum rectifier
+* Two rectifiers on the chain input carry the RSSI on to 200 mVpp, where every
+* later tap is already limiting.
+XR0  vdd vss vbn inp  inn  sum rectifier
+XR0B vdd vss vbn inp  inn  sum rectifier
 XR1 vdd vss vbn s1p  s1n  sum rectifier
 XR2 vdd vss vbn s2p  s2n  sum rectifier
 XR3 vdd vss vbn s3p  s3n  sum rectifier

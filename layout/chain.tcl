@@ -670,14 +670,15 @@ foreach stage {S4 S5 S6} {
     set x [put unit_lean 2 $x $UW]
 }
 set xout [jumper 2 $x]
-put rectifier 2 [expr {$x + $SW}] $RW
+set XEND2 [put rectifier 2 [expr {$x + $SW}] $RW]
 
 # ------------------------------------------------------------------------------
-# Row 0: R0 and the bleed rail generator
+# Row 0: the two input rectifiers and the bleed rail generator
 # ------------------------------------------------------------------------------
 filler 0 0 $XL
 filler 0 $XL [expr {$XL + $DW}]
 set x [put rectifier 0 [expr {$XL + $DW}] $RW]
+set x [put rectifier 0 $x $RW]
 set XB $x
 put bias 0 $XB $BW
 
@@ -775,11 +776,15 @@ horizontal m2 $xws $aws $yws
 vertical m2 $aws $yws $ayt
 via1 $aws $ayt
 
-# segment 1 up to the vdd rail under row 2
+# segment 1 up to the vdd rail under row 2. The bank reaches past the end of
+# row 2, so the rail is drawn on over it, a micron clear of the ring.
 set yvdd [expr {2*$H + 0.24}]
 via1 $avdd $ayt
 vertical m2 $avdd $ayt $yvdd
 via1 $avdd $yvdd
+if {$avdd + 0.3 > $XEND2} {
+    rect m1 [expr {$XEND2 - 0.1}] [expr {2*$H - 0.48}] [expr {$avdd + 0.3}] [expr {2*$H + 0.48}]
+}
 
 # ring to the vss rail of row 0
 rect m1 [expr {$XB + $BW - 0.1}] [expr {$H - 0.48}] [expr {$ax0 + 0.48}] $H

@@ -13,6 +13,7 @@ from scipy.optimize import curve_fit, least_squares
 from measure.waveform import MeasureError, read_wrdata
 
 STAGES = 6
+INPUT_RECTIFIERS = 2            # R0 and R0B on the chain input
 DAC_UNITS = 115                 # 56 + 28 + 16 + 8 + 4 + 2 + 1
 CARRIER_HZ = 125e3
 MODEL_AMPLITUDES = np.round(np.logspace(0, np.log10(200), 25), 3)
@@ -280,7 +281,8 @@ def fit_model(folder):
 
     # Only the mirror ratio is fitted to the chain's own RSSI, so the law of
     # the rectifier block stays what the model sees.
-    total = law["tail_a"] * np.sum([rectify(tap) for tap in taps], axis=0)
+    total = law["tail_a"] * (np.sum([rectify(tap) for tap in taps], axis=0)
+                             + (INPUT_RECTIFIERS - 1) * rectify(taps[0]))
     mirror = float(np.sum(total * rssi) / np.sum(total * total))
     if mirror <= 0:
         raise MeasureError("RSSI does not follow the rectifier sum")

@@ -15,6 +15,7 @@ module chain_model #(
 );
 
   localparam int STAGES = 6;
+  localparam int INPUT_RECTIFIERS = 2;   // R0 and R0B share the chain input
   localparam real PI    = 3.14159265358979;
 
   // ----------------------------------------------------------------------------
@@ -180,7 +181,7 @@ module chain_model #(
         drop_pos[k] = settle(k, drop_pos[k], need(k, drive, -1.0));
         tap[k]      = clip[k] * $tanh((drop_neg[k] - drop_pos[k]) / clip[k]);
       end
-      sum = 0.0;
+      sum = (INPUT_RECTIFIERS - 1) * rectifier(tap[0]);
       for (int k = 0; k <= STAGES; k++) sum += rectifier(tap[k]);
       vout = tap[STAGES];
       rssi = mirror * sum;
