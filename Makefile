@@ -17,7 +17,7 @@ VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 PLOTS   := build/plots
 
-.PHONY: all build venv layout layout-png flow typical bench test signoff crossings plots plots-only calibration-sweep clean
+.PHONY: all build venv layout layout-png flow typical bench test signoff crossings plots plots-only calibration-sweep model-corners clean
 
 all: build
 
@@ -118,3 +118,20 @@ calibration-sweep:
 	mkdir -p build
 	$(PYTHON) -m measure.fsm --sweep 5000 --draws 4 --draw-offsets 1000 --seed 20261 \
 		$(if $(PARAMS),--params $(PARAMS)) --out build/fsm_sweep --results build/calibration_sweep.txt
+
+# ------------------------------------------------------------------------------
+# Model RSSI at every corner, outside CI
+# ------------------------------------------------------------------------------
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-corners: build venv
+	mkdir -p build/model_corners
+	rm -f build/model_corners/results.txt
+	for corner in $(MODEL_CORNERS); do \
+		$(RUN) signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 \
+			--out build/model_corners/$$corner > build/model_corners/$$corner.log 2>&1; \
+		echo "$$corner: exit $$?" >> build/model_corners/results.txt; \
+		grep "^model $$corner:" build/model_corners/$$corner.log >> build/model_corners/results.txt || \
+			echo "$$corner: no figures" >> build/model_corners/results.txt; \
+	done
+	cat build/model_corners/results.txt

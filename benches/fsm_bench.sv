@@ -44,7 +44,9 @@ endmodule
 
 module fsm_bench;
 
-  parameter real STEP_NS = 20.0;
+  // The latch samples the model 20 us after each trial code, long after the
+  // chain has settled, so a coarser step than the RSSI bench's serves.
+  parameter real STEP_NS = 100.0;
 
   localparam real PERIOD_NS = 10000.0;
 

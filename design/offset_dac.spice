@@ -7,19 +7,19 @@
 * ------------------------------------------------------------------------------
 * Full-scale source
 * ------------------------------------------------------------------------------
-* two W=2 L=3.7 vbp copies, 2.16 I_U for 115.5 units of about 0.19 nA
+* two W=2 L=3.5 vbp copies, 2.32 I_U for 115.5 units of about 0.2 nA
 * Lengths set the ratios in this block. The kit's binned pfet models do not
 * scale with width near 2 um, where W=2.63 L=4 carries only 1.10 I_U.
-XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.7 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Balance sources
 * ------------------------------------------------------------------------------
-* The halved unit leaves the array 21.7 nA. A fixed copy of 1.36 I_U into each
+* The halved unit leaves the array 23.2 nA. A fixed copy of 1.30 I_U into each
 * output restores 24 nA a side at mid-scale, so the S1 bleeds stay as they are.
-XMbalp     outp  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbalp     outp  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Array gate bias

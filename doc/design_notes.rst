@@ -316,3 +316,94 @@ cut from 24 to 14 steps. At tt the run then took 114 s with the same figures to
 **Noise plots not found.** ngspice numbers noise plots from a counter shared
 with other analyses. The deck steps back from the integrated plot to the
 spectrum, with 125 kHz placed exactly on a point of the sweep.
+
+1.6 Chain model and RSSI range
+------------------------------
+
+**Stage transfer is not a tanh.** A plain tanh with the small-signal gain from
+the AC run missed the transistor RSSI by 2 nA to 3 nA from 3 to 30 mVpp
+(agreement 3.3 dB at tt, extracted chain). The stage output grows faster than
+its input once a diode starves, and then jumps to about 0.75 V. The model now
+splits the tail by the pair's tanh, takes the bleed share from each half and
+turns the rest into a diode drop, and clips the output with a tanh. Its fit is
+weighted by the next rectifier's law, because the turn-off is too steep to fit
+in volts alone, and the fit is judged by its error rather than by the search's
+own convergence, which stops on its evaluation count at the kink.
+
+**Late stages too fast in the model.** With one pole a stage the model's S5
+output reached 0.73 V at 1 mVpp where the transistors reached 0.21 V, because
+a starved diode's node is charged by its bleed alone. Each side of a stage is
+now a diode drop that follows its current at the pole's rate, and a starved
+side rises by its bleed current, which the same parameters give. The rectifier
+currents of every tap then matched within 0.2 nA at 1 and 100 mVpp.
+
+**Rectifier block read high at small inputs.** The RSSI at the chain's null
+was 4.7 % below the standalone rectifier's law. The sum node sits 0.89 V below
+the supply at tt, so the narrow drains see only 0.3 V, and the block run held
+them at 0.65 V. The block run now holds them at the sum node's voltage, and
+only the mirror ratio is fitted to the chain (1.02). A fit of mirror and floor
+together gave 0.72 dB of agreement, but it also absorbed a rectifier built
+with three wide units (0.74 dB), so that fit was dropped.
+
+**RSSI compressed above 100 mVpp.** On the model at tt the log-conformity
+error was 2.47 dB at 200 mVpp, against 2 dB, because every tap but R0 is
+limiting there and R0 saturates near 150 mV peak. A second rectifier on the
+chain input (R0B) was tried on the model first, at weights of 0.5 to 3 and
+slope voltages of 1 to 6 times R0's. One more copy of R0 gave 0.49 dB. R0B was
+added to chain.spice and drawn beside R0 in row 0, which moves the bias cell
+and the Widlar bank right by one rectifier. The bank then reached past row 2,
+so segment 1 lost its vdd rail (LVS), and the rail is now drawn on over the
+bank, 1 um clear of its ring. Bench model then gave 0.56 dB of conformity and
+0.93 dB of agreement (tt, extracted chain), and the chain is 17,105 um2.
+
+**Decks slow from the linked benches folder.** Run as benches/model_chain.sp
+through the run folder's link under signoff's start-up file, every point of
+the DC sweeps fell back to gmin stepping, and the deck took over 7 minutes
+against 25 s for a copy in the run folder. The cause was not found. Each deck
+is now copied into the run folder before it runs.
+
+**Icarus and the parameter file.** A case on a string set nothing and printed
+a VVP ERROR with exit status 0, so the model ran on its design values. The
+name is now read into a vector, and both the model bench and the logic bench
+runner fail on any VVP ERROR line.
+
+1.7 Logic bench and flow
+------------------------
+
+**Bench races in Icarus.** The logic bench cleared its counts on the rising
+edge of en in a block that had not run when the case waited on them, and its
+mid-period sampler read stale counts when en moved on a falling clock edge.
+Both now act 1 ps after the edge. $isunknown on a concatenation returned 1 for
+known values, so the reset test reduces the outputs with ^ and compares with x.
+
+**Setup slack overstated.** The flow script first took the worst path of one
+path group and read 9997 ns. It now takes the least slack over every group
+(1000 ns on the en bound). OpenSTA 3.1.0 has no all_fanout, so the
+synchroniser flops are found as the endpoints of the paths from en, and the
+script stops unless there are exactly two.
+
+**Kit cell with DRC errors.** Magic found two licon.8a errors in each of the
+12 clkdlybuf4s15_1 cells that the resizer placed. The cell is on the flow's
+don't-use list, and the routed block has no Magic error.
+
+**Slow Liberty.** At 1.60 V the cells are slower cold than hot
+(ss_n40C_1v60 against ss_100C_1v60 on the same netlist), so the cold file is
+the slow corner. The kit has no view at 125 C or 1.62 V.
+
+**DAC reach short at ss_cold after R0B.** Adding R0B renumbered the extracted
+devices and so redrew the mismatch set. Sample 15 then had -2.67 mV of
+untrimmed offset at ss_cold against 2.65 mV of reach (cover 0.986, bench
+range). The full-scale source went from L=3.7 to L=3.5 (2.32 I_U) and the
+balance sources from L=3 to L=3.15, so the mean current into each S1 output
+stays at 24 nA (24.2 nA, bench dac at tt). The same sample now gives a cover of
+1.04, and the bandwidth at plus or minus 0.75 LSB at ss_cold went from
+163.7 kHz to 162.9 kHz (bench ac). Both margins are thin. The same redraw met
+bandwidth_mismatch (188 kHz, against 140 kHz in the old draw), which says more
+about the draw than about the design (gain_spread in signoff/pending).
+
+**Logic bench past its time limit.** With the two-sided stage model the
+self-checking bench ran over 15 minutes at the 20 ns step. The model's stage
+update now computes the pair's tanh once for both sides and sub-steps only
+where a step exceeds half a pole time constant, and the logic bench runs the
+model at 100 ns, because the latch samples it 20 us after each trial code. The
+bench takes 3 minutes with the same checks.

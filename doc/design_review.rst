@@ -7,8 +7,7 @@
 
 The architecture was reviewed before design work by working concrete cases
 through it at the worst corner. The table below keeps each finding with its
-failing case, its severity, the fix and the test or run that covers it. A
-cover marked pending does not exist yet and is listed in signoff/pending.
+failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -69,17 +68,23 @@ cover marked pending does not exist yet and is listed in signoff/pending.
      - medium
      - Half-LSB cell steered by cal. DAC differential error under
        0.25 LSB, latch offset over chain gain under 0.02 mV.
-     - rows residual_offset and residual_offset_mismatch in CI. The logic
-       test that sweeps the offset across several steps is pending with the
-       self-checking bench.
+     - rows residual_offset and residual_offset_mismatch in CI, and the
+       row logic_bench on bench fsm, whose self-checking testbench sweeps
+       the offset of the chain model across the DAC range and both signs
+       and holds each code to half an LSB plus the carry error of its
+       weight draw, in CI. make calibration-sweep repeats it over
+       8,000 offsets.
    * - DR-6
      - en rising inside a recovery window lets part of the state leave
        reset a cycle early, so ready may never rise.
      - medium
      - Reset asserted by en low and released through two flip-flops on clk.
      - The synchroniser is in the logic and runs in every top bench. The
-       logic bench that releases en at several clock phases and the flow's
-       timing of the synchroniser are pending.
+       row logic_bench releases en at ten phases of clk and drops it
+       during a search, and checks every sequence against its reference.
+       Bench flow times the paths from en to the synchroniser and from it
+       to the state at the slow and fast Liberty (sync_slack_slow_ns and
+       sync_slack_fast_ns). Both run in CI.
 
 2 Review of the first whole circuit
 ===================================

@@ -67,12 +67,13 @@ def zero_crossing(x, y):
     x, y = _pair(x, y)
     order = np.argsort(x)
     x, y = x[order], y[order]
-    sign = np.sign(y)
-    change = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    change = np.nonzero((y[:-1] == 0) | (y[:-1] * y[1:] < 0))[0]
     if change.size == 0:
         raise MeasureError("the transfer never crosses zero")
     # the crossing nearest the middle of the sweep
     k = change[np.argmin(np.abs(change - x.size / 2))]
+    if y[k] == 0:
+        return float(x[k])
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 

@@ -140,12 +140,12 @@ module chain_model #(
     return clip[k] * $tanh((drop(k, need(k, x, 1.0)) - drop(k, need(k, x, -1.0))) / clip[k]);
   endfunction
 
-  // One time step of a side, in sub-steps of at most a tenth of the pole's
+  // One time step of a side, in sub-steps of at most half the pole's
   // time constant, so that long steps stay stable.
   function automatic real settle(int k, real level, real share);
     real slope = diode_slope(k);
     real span  = 2.0 * PI * pole_hz[k] * STEP_NS * 1.0e-9;
-    int  count = $rtoi(span / 0.1) + 1;
+    int  count = $rtoi(span / 0.5) + 1;
     real next  = level;
     for (int step = 0; step < count; step++) begin
       next += (span / count) * slope * (share - $exp(next / slope));
@@ -164,6 +164,7 @@ module chain_model #(
   real drop_pos  [1:STAGES];
   real drop_neg  [1:STAGES];
   real drive;
+  real split;
   real sum;
 
   initial begin
@@ -177,8 +178,9 @@ module chain_model #(
       tap[0] = cal ? 0.0 : vin;
       for (int k = 1; k <= STAGES; k++) begin
         drive       = (k == 1) ? tap[0] + dac_v(trim, cal) : tap[k - 1];
-        drop_neg[k] = settle(k, drop_neg[k], need(k, drive, 1.0));
-        drop_pos[k] = settle(k, drop_pos[k], need(k, drive, -1.0));
+        split       = $tanh((drive - offset[k]) / pair_v[k]);
+        drop_neg[k] = settle(k, drop_neg[k], (1.0 + split - bleed[k]) / (1.0 - bleed[k]));
+        drop_pos[k] = settle(k, drop_pos[k], (1.0 - split - bleed[k]) / (1.0 - bleed[k]));
         tap[k]      = clip[k] * $tanh((drop_neg[k] - drop_pos[k]) / clip[k]);
       end
       sum = (INPUT_RECTIFIERS - 1) * rectifier(tap[0]);

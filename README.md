@@ -3,7 +3,7 @@
 A self-calibrating limiting amplifier and RSSI for the 125 kHz ASK wake-up
 receiver of a tire pressure monitor, on SKY130, from 1.62 V to 1.98 V and
 -40 C to 125 C, at about 1 uA. A PTAT constant-gm bias runs six weak-inversion
-gain stages and seven rectifiers, so the stage clipping levels and the rectifier
+gain stages and eight rectifiers, so the stage clipping levels and the rectifier
 range track each other and the RSSI, read as a ratio to the bias unit current,
 stays flat over temperature. The diode loads are shunted by bleeds from one rail
 that a PMOS Widlar source sets, so each diode keeps a current that follows its
@@ -22,7 +22,7 @@ The signal path, the trim and the RSSI sum are shown below.
                              |
                              +--> S1 (16 units) --> S2 (6) --> S3 (2) --> S4 --> S5 --> S6 --+--> outp,outn
                              |       ^ trim DAC, 7 bit + half LSB                           |
-                             R0      R1           R2          R3        R4     R5     R6   StrongARM --> comp
+                          R0,R0B     R1           R2          R3        R4     R5     R6   StrongARM --> comp
                              |       |            |           |         |      |      |
                              +-------+------------+-----------+---------+------+------+--> rssi (sum)
 
@@ -36,13 +36,14 @@ The blocks are given in the following table.
 | bias | design/bias.spice | beta multiplier, K = 8, start-up, enable, iref copy, vcm_cal |
 | gain_stage | design/gain_stage.spice | unit stage, NMOS pair, PMOS diode loads with bleeds from the rail vbl |
 | rectifier | design/rectifier.spice | unbalanced-pair full-wave rectifier into the RSSI sum |
-| chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, seven rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
+| chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, eight rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
 | offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell |
 | strongarm | design/strongarm.spice | clocked latch with SR output, cleared while en is low |
 | input_switch | design/input_switch.spice | series gates from the pins, shunt gates to vcm_cal, both gated by en |
 | limiter_core | design/limiter_core.spice | analog top |
 | limiter | design/limiter.spice | analog top with the logic in co-simulation and its buffers |
 | limiter_cal | rtl/limiter_cal.sv | calibration state machine with reset synchroniser |
+| chain_model | model/chain_model.sv | real-number model of the chain, fitted from block runs by bench model |
 
 ## 2 Results
 
@@ -135,6 +136,10 @@ build/. Other targets are listed below.
 | `make crossings` | benches ac, noise and rssi at the resistor-against-transistor crossings (sweeps/crossings.toml), outside CI |
 | `make layout` | the chain's GDS in build/layout |
 | `make layout-png` | doc/chain_layout.png from that GDS |
+| `make flow` | the calibration logic through the OpenROAD flow into build/flow |
+| `make plots` | the datasheet's plots in doc/, from runs into build/plots (`make plots-only` redraws) |
+| `make calibration-sweep` | the logic around the model over 8,000 offsets and four DAC weight draws, outside CI |
+| `make model-corners` | the model bench at tt, ss_cold and ff_hot, outside CI |
 
 ## 4 Layout of the repository
 
@@ -143,9 +148,11 @@ build/. Other targets are listed below.
 | design | one SPICE subcircuit a block |
 | layout | Magic Tcl script of the chain and its plot script |
 | rtl | calibration logic and its co-simulation wrapper |
-| benches | ngspice decks, one a figure group |
-| measure | Python measurements of the whole-circuit run |
+| model | real-number SystemVerilog model of the chain |
+| flow | OpenROAD flow settings, constraints and timing script of the logic |
+| benches | ngspice decks, one a figure group, and the SystemVerilog testbenches |
+| measure | Python measurements, the model fit and the bench runners |
 | tests | pytest tests of the measurements (inputs in tests/cases) and planted faults (tests/faults) |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | sweeps | configurations run by make targets outside CI |
-| doc | design review, design notes and the layout plot |
+| doc | datasheet, design review, design notes, plots and their script |
