@@ -45,12 +45,15 @@ foreach pattern 32 96 64
   set nulls = ( $nulls "$&null" )
   let common = (v(xdut.s1p) + v(xdut.s1n)) / 2
   set s1_common = "$&common"
+  let drop = v(vdd) - v(xdut.xchain.sum)
+  set sum_drop = "$&drop"
 end
 alter eservo gain = 0
 echo "null32 $nulls[1]" > nulls.txt
 echo "null96 $nulls[2]" >> nulls.txt
 echo "null64 $nulls[3]" >> nulls.txt
 echo "s1_common $s1_common" >> nulls.txt
+echo "sum_drop $sum_drop" >> nulls.txt
 
 * ------------------------------------------------------------------------------
 * Stage transfers at code 64, wide and near the null

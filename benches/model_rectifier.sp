@@ -13,9 +13,12 @@ Ven     en   0 {vdd}
 Xbias   vdd 0 en vbn vbp iref vcm_cal bias
 Viref   iref 0 {0.6 + 0}
 
-* The RSSI sum node sits one PMOS diode below the supply, 0.89 V at tt. The
-* narrow drains see only about 0.3 V there, which lowers their share.
-Vout    out  0 {vdd - 0.89}
+* The output is held where the chain's sum node sits at its null, one PMOS
+* diode below the supply (0.89 V at tt). The narrow drains see only about
+* 0.3 V there, which lowers their share. The model bench writes sum_drop from
+* the chain run.
+.include sum_node.inc
+Vout    out  0 {vdd - sum_drop}
 
 * ------------------------------------------------------------------------------
 * Input at a stage output common mode

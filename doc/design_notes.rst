@@ -356,6 +356,22 @@ so segment 1 lost its vdd rail (LVS), and the rail is now drawn on over the
 bank, 1 um clear of its ring. Bench model then gave 0.56 dB of conformity and
 0.93 dB of agreement (tt, extracted chain), and the chain is 17,105 um2.
 
+**Pair slope and bleed share not identified apart.** With the rectifier block
+at the sum node's voltage, the fits of S2, S3, S5 and S6 stop at the bound of
+the pair slope (0.5 V) with a bleed share of 0.93 (bench model, tt, extracted
+chain). The DC transfer fixes where the starved diode turns off, and many
+pairs of the two parameters put it there. The RSSI agreement is the same, so
+the bound was left and the datasheet says so.
+
+**Model at the other corners.** With the rectifier block held 0.89 V below
+the supply, the sum node's voltage at tt, make model-corners gave 2.41 dB of
+agreement at ss_cold, where the sum node sits 1.03 V below the supply. The
+chain run now measures that drop at its null and the rectifier block uses it,
+which gives 1.68 dB at ss_cold and leaves tt at 0.92 dB. At ff_hot the fit of
+S1 still misses its tolerance (0.052 of the rectifier's tail against 0.03),
+with several starting points tried. The model is judged at tt only, where the
+specification sets it.
+
 **Decks slow from the linked benches folder.** Run as benches/model_chain.sp
 through the run folder's link under signoff's start-up file, every point of
 the DC sweeps fell back to gmin stepping, and the deck took over 7 minutes

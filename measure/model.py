@@ -20,7 +20,7 @@ MODEL_AMPLITUDES = np.round(np.logspace(0, np.log10(200), 25), 3)
 CONFORMITY_SPAN = (1.0, 200.0)  # mVpp
 FIT_TOLERANCE = 0.03            # share of the next rectifier's tail
 
-DECKS = ["model_dac.sp", "model_rectifier.sp", "model_chain.sp", "model_rssi.sp"]
+DECKS = ["model_dac.sp", "model_chain.sp", "model_rectifier.sp", "model_rssi.sp"]
 MODEL_SOURCES = ["model/chain_model.sv", "benches/model_rssi_tb.sv"]
 
 
@@ -348,6 +348,11 @@ def main():
     # Each deck runs as a copy in the run folder. Run through the linked
     # benches folder, the DC sweeps fell back to gmin stepping at every point.
     for deck in DECKS:
+        if deck == "model_rectifier.sp":
+            drop = read_pairs(folder / "nulls.txt")["sum_drop"]
+            if not 0.2 < drop < 1.5:
+                raise MeasureError(f"sum node {drop:.3f} V below the supply is not a diode drop")
+            (folder / "sum_node.inc").write_text(f".param sum_drop = {drop:.6f}\n")
         shutil.copyfile(root / "benches" / deck, folder / deck)
         run(["ngspice", "-b", deck], folder, deck.replace(".sp", ".log"))
 

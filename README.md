@@ -47,42 +47,48 @@ The blocks are given in the following table.
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/limiter.toml` on
-commit 3dd7fca, 16 minutes on 8 cores and 125 CPU-minutes. The whole of
-.ci/run, which adds the build, the tests and signoff/chain.toml, took
-17 minutes on 8 cores and 127 CPU-minutes on a fresh clone. Every bench there
-simulates the chain's extracted layout (capacitance only) with the other blocks
-as schematics with estimated wire loads. The typical column is the tt corner
-(1.8 V, 27 C). The worst column takes tt, ss_cold (1.62 V, -40 C, resistor
-high) and ff_hot (1.98 V, 125 C, resistor low), or the 30-sample mismatch set
-at tt (ss_cold for the DAC reach) where it says so.
+The figures below come from one run of `signoff run signoff/limiter.toml` in
+.ci/run on a fresh clone of commit bbd6d50. The whole of .ci/run, which adds
+the build, the tests and signoff/chain.toml, took 20 minutes on 8 cores and
+135 CPU-minutes. Every bench there simulates the chain's extracted layout
+(capacitance only) with the other blocks as schematics with estimated wire
+loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
+takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
+resistor low), or the 30-sample mismatch set at tt (ss_cold for the DAC reach)
+where it says so. Both configurations end SIGNOFF PASS. The datasheet,
+doc/datasheet.rst, gives every figure with its conditions.
 
 | Figure | Typical | Worst | Limit | Bench |
 |---|---|---|---|---|
 | whole circuit calibrates and responds (works) | 1 | 1 | 1 | top |
-| residual offset after calibration | 0.015 mV | 0.015 mV (tt) | 0.25 mV | top |
-| residual offset, mismatch set | | 0.063 mV (sample 30) | 0.25 mV | top |
-| residual offset, 10 mVpp carrier during calibration | 0.015 mV | | 0.25 mV | top_carrier |
+| residual offset after calibration | 0.016 mV | 0.016 mV (ff_hot) | 0.25 mV | top |
+| residual offset, mismatch set | | 0.039 mV (sample 13) | 0.25 mV | top |
+| residual offset, 10 mVpp carrier during calibration | 0.016 mV | | 0.25 mV | top_carrier |
 | enable to ready | 415 us | 415 us | 500 us | top |
-| supply current, receive mode | 1.221 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
-| untrimmed offset, sigma of the mismatch set | 0.92 mV | | reported | range |
-| DAC reach over untrimmed offset, mismatch set | | 1.12 (ss_cold, sample 11) | at least 1 | range |
-| residual left at the widest DAC carry, mismatch set | | 0.027 mV | 0.25 mV | range |
+| supply current, receive mode | 1.247 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
+| untrimmed offset, sigma of the mismatch set | 0.99 mV | | reported | range |
+| DAC reach over untrimmed offset, mismatch set | | 1.04 (ss_cold, sample 15) | at least 1 | range |
+| residual left at the widest DAC carry, mismatch set | | 0.030 mV | 0.25 mV | range |
 | gain at 125 kHz, calibrated code | 57.1 dB | 57.1 dB (tt) | 50 dB | ac |
 | upper -3 dB frequency, calibrated code | 212 kHz | 170 kHz (ss_cold) | 160 kHz | ac |
-| gain, input at the null plus or minus 0.75 LSB | 58.0 dB | 58.0 dB (tt) | 50 dB | ac |
-| bandwidth, input at the null plus or minus 0.75 LSB | 204 kHz | 163.7 kHz (ss_cold) | 160 kHz | ac |
-| gain, calibrated code, mismatch set | | 51.4 dB (sample 3), up to 75.8 dB | 50 dB | ac |
-| bandwidth, calibrated code, mismatch set | | 140 kHz (sample 15), missed | 160 kHz | ac |
+| gain, input at the null plus or minus 0.75 LSB | 58.1 dB | 58.1 dB (tt) | 50 dB | ac |
+| bandwidth, input at the null plus or minus 0.75 LSB | 203 kHz | 162.9 kHz (ss_cold) | 160 kHz | ac |
+| gain, calibrated code, mismatch set | | 52.1 dB (sample 27), up to 65.9 dB | 50 dB | ac |
+| bandwidth, calibrated code, mismatch set | | 183 kHz (sample 15) | 160 kHz | ac |
 | input noise density at 125 kHz | 111 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
 | noise density, ss at 125 C with the resistor high | | 142 nV/rtHz | 150 nV/rtHz | noise |
-| decision spread, estimated from .noise | 64 uV | 74 uV | reported | noise |
-| RSSI over PTAT unit current, 10 mVpp | 5.11 | 8.0 % from typical | 15 % | rssi |
+| RSSI over PTAT unit current, 10 mVpp | 5.45 | 8.2 % from typical | 15 % | rssi |
+| RSSI log-conformity error, 1 to 200 mVpp (model) | 0.50 dB | | 2 dB | model |
+| model against transistors, RSSI against amplitude | 0.95 dB | | 1.5 dB | model |
 | search recovery before the strobe | 8.1 us | 13.9 us (ss_cold) | 20 us | recovery |
 | pin current with en low | 0.007 nA | 0.96 nA (ff_hot) | 1 nA | enoff |
-| supply current with en low | 0.73 nA | 43.7 nA (ff_hot) | 50 nA | enoff |
+| supply current with en low | 0.76 nA | 44.0 nA (ff_hot) | 50 nA | enoff |
 | bias start-up (started) | 1 | 1 | 1 | bias |
-| DAC full-scale settling to 1 % | 34 us | 36 us (ss_cold) | half the 200 us wait | bias |
+| DAC full-scale settling to 1 % | 35 us | 37 us (ss_cold) | half the 200 us wait | bias |
+| failed checks of the logic's self-checking bench | 0 | | 0 | fsm |
+| unknown outputs after reset | 0 | | 0 | fsm |
+| routing and DRC violations of the logic after the flow | 0 | | 0 | flow |
+| worst slack, slow and fast Liberty, 5 % derate | | 0.73 ns and 0.09 ns (hold) | at least 0 | flow |
 
 The crossings that the locked corners express with `at` settings are rows of
 the same run: ss at 125 C gives 53.4 dB, 204 kHz and 142 nV/rtHz, ff at 1.62 V
@@ -93,25 +99,24 @@ extracted chain, and are given in the following table.
 
 | Crossing | Gain at 125 kHz | Upper -3 dB | Noise at 125 kHz | RSSI ratio |
 |---|---|---|---|---|
-| tt, 1.8 V, 125 C, resistor high | 55.3 dB | 200 kHz | 141 nV/rtHz | 5.16 |
-| ff, 1.98 V, 125 C, resistor high | 57.1 dB | 197 kHz | 139 nV/rtHz | 5.38 |
-| ss, 1.62 V, -40 C, resistor low | 58.0 dB | 223 kHz | 89 nV/rtHz | 4.74 |
+| tt, 1.8 V, 125 C, resistor high | 55.3 dB | 200 kHz | 141 nV/rtHz | 5.53 |
+| ff, 1.98 V, 125 C, resistor high | 57.2 dB | 196 kHz | 139 nV/rtHz | 5.76 |
+| ss, 1.62 V, -40 C, resistor low | 58.1 dB | 223 kHz | 89 nV/rtHz | 5.04 |
 
-The chain is drawn in layout/chain.tcl, 195 um by 84 um (16,376 um2), and
-`signoff run signoff/chain.toml` gives zero DRC errors, an LVS match and, on
-its own extracted netlist with the input nulled, 54.7 dB (ff_hot) and 169 kHz
+The chain is drawn in layout/chain.tcl, 17,105 um2, and `signoff run
+signoff/chain.toml` gives zero DRC errors, an LVS match and, on its own
+extracted netlist with the input nulled, 54.7 dB (ff_hot) and 169 kHz
 (ss_cold) at worst. The plot is doc/chain_layout.png.
 
-The run ends SIGNOFF OPEN. The real-number model, the logic's self-checking
-bench and flow, and the datasheet are not built yet, and the chain gain spreads
-over the mismatch set so that one sample misses its bandwidth. Each is listed
-in signoff/pending.
+Open items stand in signoff/pending. The chain gain still spreads over the
+mismatch set because of the bleed rail's common error (gain_spread), although
+this draw meets its rows.
 
 ## 3 Set-up and use
 
-The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, make,
-Python 3 with venv, the SKY130 kit under PDK_ROOT and the sign-off command
-`signoff`. The project needs `signoff` as a tool: it runs the benches at every
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD
+with OpenSTA, Yosys, OpenROAD-flow-scripts under FLOW_HOME, make, Python 3
+with venv, the SKY130 kit under PDK_ROOT and the sign-off command `signoff`. The project needs `signoff` as a tool: it runs the benches at every
 corner, checks the drawn chain (DRC, LVS, extraction) and judges each figure
 against the specification. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is listed in
