@@ -116,9 +116,12 @@ the schematic unless they name the extracted chain.
        bandwidth_lsb_minus at every corner (bench ac, input at the null
        plus and minus 0.75 LSB), stretch rows at plus and minus 0.25 mV,
        and gain_mismatch and bandwidth_mismatch over the 30-sample set, all
-       in CI on the extracted chain. bandwidth_mismatch is still missed in
-       one sample (140 kHz), because the bleed rail's common error spreads
-       the chain gain from 51 dB to 76 dB, and stays in signoff/pending.
+       in CI on the extracted chain. The present draw meets every one of
+       them (183 kHz and 52.1 dB at worst over the mismatch set). The draw
+       before the second input rectifier renumbered the extracted devices
+       missed bandwidth_mismatch at 140 kHz, because the bleed rail's common
+       error spreads the chain gain, and that spread is kept as an open item
+       (gain_spread in signoff/pending).
    * - DR-8
      - ss, 1.62 V, 125 C, resistor high gave 45.96 dB at 125 kHz, because
        the fast part of the two-part bleed followed the short-channel
@@ -203,3 +206,52 @@ These cases were found by reading the plan and were then run on the design.
        The chain's layout key in signoff/limiter.toml makes every bench
        there, top, top_carrier and ac among them, simulate the extracted
        chain.
+
+4 Review of the second input rectifier
+======================================
+
+A second rectifier (R0B) on the chain input changed the RSSI architecture, so
+its cases were worked through the design before sign-off. Each is given in the
+following table with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix and cover
+   * - 5
+     - Without R0B the RSSI compressed above 100 mVpp, where every later tap
+       limits, and the model's log-conformity error was 2.47 dB at tt.
+     - held
+     - R0B doubles the weight of the input tap. Row log_conformity on bench
+       model in CI (0.50 dB at tt).
+   * - 6
+     - R0B adds gate load at the chain input and 10 nA of tail current.
+     - closed
+     - The rows gain, bandwidth, noise_density and supply_current run at
+       every corner in CI on the extracted chain with R0B (57.1 dB,
+       170 kHz, 122 nV/rtHz and 1.247 uA at worst).
+   * - 7
+     - The RSSI ratio to the unit current moves with the extra flat part of
+       R0B's current at small inputs.
+     - closed
+     - Bench rssi at every corner in CI gives 8.2 % from typical against
+       15 %.
+   * - 8
+     - Drawing R0B beside R0 moves the bias cell and the Widlar bank, which
+       then reaches past the end of row 2.
+     - held
+     - LVS in signoff/chain.toml found segment 1 off its vdd rail, and the
+       rail is now drawn on over the bank. DRC and LVS of the chain run in
+       CI.
+   * - 9
+     - The added devices renumber the extracted chain and redraw the
+       mismatch set.
+     - held
+     - The redrawn set put one sample's offset past the DAC's reach at
+       ss_cold (cover 0.986). The DAC's full-scale current was raised by
+       7 %, and the row dac_range_cold over the 30-sample set in CI gives
+       1.04.

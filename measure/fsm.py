@@ -16,9 +16,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 # vvp reports some run-time errors, and $error, with a zero exit status.
 RUN_ERROR = re.compile(r"VVP ERROR|^ERROR:|^FATAL:|%\S+ error:")
 
-# The sweep runs the model at 500 ns rather than 20 ns. Each stage update is the
-# exact step of its pole, so the settled output that the latch samples 20 us
-# after a trial code is the same, and the sweep runs 25 times faster.
+# The sweep runs the model at 500 ns rather than the bench's 100 ns. The model
+# sub-steps long steps, so the latch still samples a settled output 20 us after
+# each trial code.
 SWEEP_STEP_NS = 500
 
 

@@ -1,0 +1,622 @@
+.. ==============================================================================
+.. datasheet.rst  datasheet of the self-calibrating limiter and RSSI
+.. ==============================================================================
+
+=====================================================
+hoist-limiter: self-calibrating limiter and RSSI
+=====================================================
+
+1 Design
+========
+
+The limiter amplifies the 125 kHz ASK carrier of a tire pressure monitor's
+wake-up receiver into a limited output for its comparator and reports the
+carrier level as an RSSI current. It is built on SKY130 for a supply of
+1.62 V to 1.98 V and -40 C to 125 C.
+
+A beta-multiplier bias with a PTAT unit current of about 10 nA runs six
+weak-inversion gain stages of 16, 6, 2, 1, 1 and 1 units. Each unit is an NMOS
+pair with PMOS diode loads, and bleeds from one rail take a share of each half
+of its tail so that the stage gain holds near 3. A PMOS Widlar source sets the
+bleed rail, so each diode keeps a current that follows the pfet slope factor
+over temperature. Eight unbalanced-pair rectifiers, two on the chain input and
+one on each stage output, sum into one RSSI current, and the RSSI is read as a
+ratio to the unit current.
+
+At enable the logic searches a 7-bit trim DAC at the first stage output by
+successive approximation while the chain input is shorted to a local common
+mode. The DAC is an array of identical PMOS units with sub-binary upper weights
+(56, 28, 16, 8, 4, 2 and 1 units) and a half-unit cell that cal moves, so that
+the search leaves half an LSB. There is no continuous offset loop and no large
+filter capacitor. The code is held while the receiver listens.
+
+The chain, its rectifiers and its bleed rail are drawn and signed off with
+their extracted capacitance. The bias, DAC, switches and latch are schematics
+with estimated wire loads, and the logic is synthesisable SystemVerilog.
+
+2 Pins
+======
+
+The pins of the limiter subcircuit (design/limiter.spice) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - en
+     - input
+     - enable. Low clears the logic and the latch and turns the bias off.
+       Its rise starts a calibration. en must be low while the supply
+       ramps, because the logic has no power-on reset of its own.
+   * - clk
+     - input
+     - 100 kHz calibration clock. It may be stopped once ready is high.
+   * - inp, inn
+     - input
+     - differential input at a common mode of 0.9 V
+   * - rssi
+     - output
+     - RSSI current, sourced into a node near 0.6 V
+   * - iref
+     - output
+     - copy of the PTAT unit current, for the RSSI ratio
+   * - ready
+     - output
+     - high once the code is held
+   * - trim6 to trim0
+     - output
+     - held code, for read-back
+
+3 Calibration sequence
+======================
+
+The rise of en is taken into the logic through two flip-flops on clk, so the
+state never leaves reset inside a flip-flop's recovery window. The logic then
+holds cal high and the code at 64 for 20 clocks, twice the DAC's full-scale
+settling at slow and cold. With cal high the series gates from the pins are
+open and the chain input is tied to vcm_cal.
+
+Each bit from 6 down to 0 is set, the chain is given time to recover, and the
+latch is strobed. A high comparator output clears the bit. Bit 6 is strobed
+one clock after it is set, and every later bit two clocks after, because the
+overdriven late stages take up to 14 us to recover at slow and cold. After
+bit 0 the logic lowers cal and raises ready together. The states are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - State
+     - Clocks
+     - Action
+   * - reset
+     - 2
+     - en high, released through the synchroniser
+   * - SETTLE
+     - 20
+     - cal high, code 64
+   * - TRIAL, DECIDE
+     - 2
+     - strobe for bit 6, then clear it if comp is high and set bit 5
+   * - HOLD, TRIAL, DECIDE
+     - 3 for each of bits 5 to 0
+     - hold the trial bit, strobe, decide
+   * - DONE
+     - until en falls
+     - cal low, ready high, code held
+
+Ready therefore rises on the 42nd rising clk edge after en, 410 us to 420 us
+at 100 kHz by the phase of en.
+
+4 Electrical characteristics
+============================
+
+The figures in this section come from one run of `signoff run
+signoff/limiter.toml` in CI on commit c0b5fa9 (19.5 minutes on 8 cores and
+124 CPU-minutes for the whole of .ci/run). Every bench there simulates the chain's
+extracted layout (capacitance only), with the bias, DAC, switches and latch as
+schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 125 C, low). The mismatch set is 30 fixed-seed samples at tt, or at
+ss_cold for the DAC reach.
+
+4.1 Calibration and offset
+--------------------------
+
+The calibration figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Parameter
+     - tt
+     - Worst
+     - Limit
+   * - residual offset after calibration
+     - 0.016 mV
+     - 0.016 mV (ff_hot)
+     - 0.25 mV
+   * - residual offset, mismatch set
+     -
+     - 0.039 mV (sample 13)
+     - 0.25 mV
+   * - residual offset, 10 mVpp carrier during calibration
+     - 0.016 mV
+     -
+     - 0.25 mV
+   * - untrimmed offset, sigma of the mismatch set
+     - 0.99 mV
+     -
+     - reported
+   * - DAC reach over untrimmed offset, mismatch set at ss_cold
+     -
+     - 1.04 (sample 15)
+     - at least 1
+   * - input-referred DAC step (one unit)
+     - 60.5 uV
+     - 49.8 uV (ss_cold) to 80.5 uV (ff_hot)
+     - reported
+   * - residual left at the widest DAC carry, mismatch set
+     -
+     - 0.030 mV (sample 26)
+     - 0.25 mV
+   * - smallest DAC overlap at a major carry, mismatch set
+     -
+     - 1.38 LSB (sample 21)
+     - at least 0
+   * - enable to ready
+     - 415 us
+     - 415 us
+     - 500 us
+   * - search recovery before the strobe
+     - 8.1 us
+     - 13.9 us (ss_cold)
+     - 20 us
+   * - DAC full-scale settling to 1 %
+     - 34.9 us
+     - 36.7 us (ss_cold)
+     - half the 200 us wait
+
+4.2 Gain, bandwidth and noise
+-----------------------------
+
+The small-signal figures of the calibrated chain are given in the following
+table. The input is at the null that the bench's servo finds, or held off it
+by 0.75 LSB of the DAC to either side, which covers the residual that the
+search can leave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Parameter
+     - tt
+     - Worst
+     - Limit
+   * - gain at 125 kHz
+     - 57.1 dB
+     - 57.1 dB (tt)
+     - 50 dB
+   * - upper -3 dB frequency
+     - 212 kHz
+     - 170 kHz (ss_cold)
+     - 160 kHz
+   * - gain, input at the null plus or minus 0.75 LSB
+     - 58.1 dB
+     - 58.1 dB (tt)
+     - 50 dB
+   * - bandwidth, input at the null plus or minus 0.75 LSB
+     - 203 kHz
+     - 162.9 kHz (ss_cold)
+     - 160 kHz
+   * - gain, input at the null plus or minus 0.25 mV
+     - 47.2 dB
+     - 41.1 dB (ss_cold)
+     - 50 dB, stretch, missed
+   * - bandwidth, input at the null plus or minus 0.25 mV
+     - 152 kHz
+     - 108 kHz (ss_cold)
+     - 160 kHz, stretch, missed
+   * - gain, mismatch set
+     -
+     - 52.1 dB (sample 27), up to 65.9 dB
+     - 50 dB
+   * - bandwidth, mismatch set
+     -
+     - 183 kHz (sample 15)
+     - 160 kHz
+   * - input noise density at 125 kHz
+     - 111 nV/rtHz
+     - 122 nV/rtHz (ff_hot)
+     - 150 nV/rtHz
+   * - decision spread, estimated from .noise
+     - 64 uV
+     - 74 uV
+     - reported
+
+The chain alone, on its own extracted netlist in signoff/chain.toml with the
+input nulled, gives 54.7 dB (ff_hot) and 169 kHz (ss_cold) at worst.
+
+4.3 RSSI, supply and enable
+---------------------------
+
+The RSSI, supply and enable figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Parameter
+     - tt
+     - Worst
+     - Limit
+   * - RSSI over PTAT unit current, 10 mVpp at 125 kHz
+     - 5.45
+     - 8.2 % from tt (5.00 at ss_cold, 5.74 at ff_hot)
+     - 15 %
+   * - log-conformity error, 1 to 200 mVpp, model
+     - 0.50 dB
+     -
+     - 2 dB
+   * - model against transistors, RSSI against amplitude
+     - 0.92 dB
+     -
+     - 1.5 dB
+   * - supply current, receive mode, clock stopped
+     - 1.247 uA
+     -
+     - 1.8 uA (stretch 1.2 uA, missed)
+   * - pin current with en low
+     - 0.007 nA
+     - 0.96 nA (ff_hot)
+     - 1 nA
+   * - supply current with en low
+     - 0.76 nA
+     - 44.0 nA (ff_hot)
+     - 50 nA
+   * - bias start-up from a supply ramp
+     - started
+     - started at every corner
+     - starts
+
+The calibration transient of the whole circuit at tt is shown below (bench
+top, extracted chain).
+
+.. image:: calibration.png
+   :width: 100%
+
+The gain of the calibrated chain against frequency at the three corners is
+shown below (bench ac, extracted chain).
+
+.. image:: gain.png
+   :width: 100%
+
+5 Crossings of the ranges
+=========================
+
+The locked corners pair slow with cold and fast with hot. The crossings that
+keep a locked corner's process and passives are rows of the run of section 4,
+and the crossings that pair the resistor against the transistors were run by
+`make crossings` (sweeps/crossings.toml) on commit bbd6d50, whose circuits
+and benches other than bench model are those of c0b5fa9, also with the
+extracted chain. Both are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Crossing
+     - Gain at 125 kHz
+     - Upper -3 dB
+     - Noise at 125 kHz
+     - RSSI ratio
+   * - ss, 1.62 V, 125 C, resistor high
+     - 53.4 dB
+     - 204 kHz
+     - 142 nV/rtHz
+     -
+   * - ff, 1.62 V, 125 C, resistor low
+     - 53.7 dB
+     - 260 kHz
+     - 128 nV/rtHz
+     -
+   * - ff, 1.62 V, -40 C, resistor low
+     - 58.4 dB
+     - 217 kHz
+     - 90 nV/rtHz
+     -
+   * - tt, 1.8 V, 125 C, resistor high
+     - 55.3 dB
+     - 200 kHz
+     - 141 nV/rtHz
+     - 5.53
+   * - ff, 1.98 V, 125 C, resistor high
+     - 57.2 dB
+     - 196 kHz
+     - 139 nV/rtHz
+     - 5.76
+   * - ss, 1.62 V, -40 C, resistor low
+     - 58.1 dB
+     - 223 kHz
+     - 89 nV/rtHz
+     - 5.04
+
+Every crossing meets the limits of the specification (50 dB, 160 kHz and
+150 nV/rtHz).
+
+6 Layout
+========
+
+The chain is drawn by layout/chain.tcl from the kit's device generators in
+five rows. S1's sixteen units form a four by four common-centroid array with a
+dummy column on each side, and the two input rectifiers and the bleed rail
+generator share the row below it. The Widlar resistor is one bank of ten
+res_high_po snakes in a substrate ring. The extracted chain holds 405 devices,
+dummies included, on 17,105 um2. signoff/chain.toml finds no DRC error and an LVS match, and a
+patched copy with one S1 drain left open is caught by LVS.
+
+.. image:: chain_layout.png
+   :width: 100%
+
+7 Model
+=======
+
+The model (model/chain_model.sv) is a real-number SystemVerilog module that
+steps the chain every 20 ns. Its equations follow the circuit. The DAC is
+referred to the S1 input as
+
+.. math::
+
+   v_{dac} = v_{unit} \left( \sum_i b_i w_i + h \, \overline{cal} - m \right)
+
+where the weights w and the half cell h come in units of the DAC's own run,
+v_unit is the input-referred volts of one unit and m the units at the fitted
+null. Stage k splits its tail by the pair's tanh, the bleeds take a share b of
+each half, and each diode must carry the share
+
+.. math::
+
+   s_\pm = \frac{1 \pm \tanh\left((x - o_k)/v_{pair}\right) - b}{1 - b}
+
+of its quiescent current. Each side's extra drop D follows its share through
+the diode law at the rate of the stage's pole,
+``dD/dt = 2 pi f_p a (s - exp(D/a))``, with the diode slope
+``a = g v_pair (1 - b) / 2``
+set by the small-signal gain g. A starved side (s below zero) is charged by
+its bleed alone and stops at the clipping level L, and the stage output is
+``L tanh((D_neg - D_pos) / L)``, where D_neg belongs to the side that the
+positive input drives harder. The rectifier law for a tap voltage v is
+
+.. math::
+
+   I(v) = I_T \left( \frac{1}{1 + K e^{v/v_s}} + \frac{1}{1 + K e^{-v/v_s}} \right)
+
+and the RSSI is the mirror ratio times the sum over R0, R0B and the six stage
+outputs.
+
+Bench model fits every parameter from block runs that it makes at the same
+corner through the signoff header and netlist: the DAC alone with its outputs
+held (bit weights, half cell), one rectifier with its output held at the sum
+node's voltage at the chain's null (I_T, K, v_s), and the limiter core with the extracted chain
+(servo nulls at codes 32 and 96 for v_unit, DC sweeps of every tap for the
+offsets, pair slopes, bleed shares and clipping levels, an AC run at the null
+for the gains and poles, and the mirror ratio). It then runs the model in
+Icarus and compares it with short transients of the limiter core at the
+calibrated code.
+
+The fitted parameters and figures of the CI run on commit c0b5fa9 (tt,
+extracted chain) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - S1
+     - S2 to S6
+   * - small-signal gain
+     - 3.53
+     - 2.96
+   * - pole
+     - 611 kHz
+     - 515 kHz to 949 kHz
+   * - clipping level
+     - 0.55 V
+     - 0.91 V to 0.96 V
+
+For S2, S3, S5 and S6 the fit stops at the bound of the pair slope (0.5 V)
+with a bleed share of 0.93, where S1 and S4 give 0.24 V and 0.06 V. The DC
+transfer fixes where the starved diode turns off but not how the pair and the
+bleed share that point, so the two are not identified apart, and the RSSI
+does not depend on the split. The rectifier law has K = 4.95 and
+v_s = 38.8 mV at I_T = 10.3 nA, the mirror ratio is 1.017, and one DAC unit is
+60.5 uV at the input with a half cell of 0.503 units.
+
+The RSSI of the transistors and of the model is given in the following table
+and shown below. The log-conformity error is taken over 29 amplitudes of the
+model from 1 to 200 mVpp against its least-squares line in dB, and the
+agreement is the largest difference at the transistor amplitudes, divided by
+the transistors' own slope (0.74 nA/dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Amplitude
+     - Transistors
+     - Model
+   * - 1 mVpp
+     - 39.5 nA
+     - 40.2 nA
+   * - 10 mVpp
+     - 54.5 nA
+     - 55.1 nA
+   * - 100 mVpp
+     - 69.4 nA
+     - 69.6 nA
+   * - 200 mVpp
+     - 73.3 nA
+     - 73.6 nA
+   * - log-conformity error (model)
+     -
+     - 0.50 dB
+   * - agreement
+     -
+     - 0.92 dB
+
+.. image:: rssi.png
+   :width: 100%
+
+The longer records use the model outside CI and are kept here with their
+failures. `make model-corners` ran bench model at ss_cold and ff_hot with the
+model bench of c0b5fa9. At ss_cold the model gives 0.66 dB of log-conformity error and
+agrees with the transistors within 1.68 dB, outside the 1.5 dB that the
+specification sets at tt. At ff_hot the fit of S1 missed its tolerance (0.052
+of the rectifier's tail against 0.03), and the bench stopped without
+figures.
+
+`make calibration-sweep` ran the logic around the model with its design
+values at a 500 ns step for 8,000 offsets (seed 20261) in 32 CPU-minutes on
+commit bbd6d50, whose model and logic bench are those of c0b5fa9. Its results are given in the following table. The 382
+offsets beyond the DAC's reach held code 0 or 127 and are not counted as
+failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 20 20
+
+   * - Weights
+     - Offsets
+     - Carry error
+     - Bound
+     - Worst residual
+   * - design
+     - 5,000
+     - 0
+     - 0.500 LSB
+     - 0.500 LSB
+   * - draw 1, up to 0.2 unit off
+     - 1,000
+     - 0.297 LSB
+     - 0.797 LSB
+     - 0.783 LSB
+   * - draw 2
+     - 1,000
+     - 0.169 LSB
+     - 0.669 LSB
+     - 0.666 LSB
+   * - draw 3
+     - 1,000
+     - 0.343 LSB
+     - 0.843 LSB
+     - 0.834 LSB
+
+No held code failed its bound.
+
+8 Calibration logic
+===================
+
+The logic (rtl/limiter_cal.sv) is checked by bench fsm in Icarus. Its
+self-checking testbench runs the logic around the chain model and a model of
+the latch, and compares every search with a reference sequence built from the
+same decisions. It sweeps the model's offset over the DAC range in both signs,
+dense across the carries, and over three draws of the bit weights with up to
+0.2 unit of error. Each held code must leave a residual within half an LSB plus
+the widest carry error of its draw, and ready must rise on the 42nd clock
+edge. en is released at ten phases of clk, within 50 ps of an edge on either
+side among them, and dropped in the middle of a search. The reset test starts
+18 copies of the logic from unknown states and fails on any unknown output
+from the fall of en to 50 clocks after its release.
+
+Bench flow takes the logic through the kit's stock OpenROAD flow with
+sky130_fd_sc_hd at 100 kHz (flow/config.mk, flow/constraint.sdc) and times
+the routed block with OpenSTA at the slow (ss, -40 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty one at a time, with a 5 % derate. comp is constrained
+to settle within half a period of the strobe edge, en is asynchronous and
+bounded to 10 % of the period into the synchroniser, and the outputs leave
+10 % of the period to their analog loads. The flow's own LVS is not run, because
+it fails as installed. The figures of both benches from the CI run on commit c0b5fa9 are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - cases of the self-checking bench
+     - 278
+     -
+   * - offsets beyond the DAC's reach (held at code 0 or 127, listed apart)
+     - 14
+     -
+   * - worst residual of a held code
+     - 0.50 LSB
+     - 0.5 LSB plus carry error
+   * - failed checks
+     - 0
+     - 0
+   * - samples with an unknown output after reset
+     - 0 of 13,458
+     - 0
+   * - routing DRC and antenna violations
+     - 0
+     - 0
+   * - worst slack, slow Liberty (hold)
+     - 0.73 ns
+     - at least 0
+   * - worst slack, fast Liberty (hold)
+     - 0.09 ns
+     - at least 0
+   * - setup slack, slow and fast Liberty (en bound)
+     - 999.9 ns
+     - at least 0
+   * - slack of the synchroniser paths, slow and fast Liberty
+     - 0.79 ns and 0.23 ns
+     - at least 0
+   * - max slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - core area, cells without taps and fill
+     - 3,363 um2, 98
+     - reported
+
+The bench keeps the flow's reports in its run folder, the synchroniser's
+paths in sync_slow.rpt and sync_fast.rpt among them. The fast hold margin is
+thin but repeatable. The kit's Liberty stops at 100 C and 1.60 V, so the flow
+cannot time the logic at 125 C or 1.62 V.
+
+9 Open items
+============
+
+The rows of the specification are met in the run of section 4. The items
+that remain open are listed in signoff/pending and below.
+
+- The chain gain spreads over the mismatch set, because the bleed rail's
+  error is common to every stage and each diode current is a difference of
+  two currents. The draw of this run gives 52.1 dB to 65.9 dB and 183 kHz at
+  worst. The draw before the second input rectifier renumbered the extracted
+  devices gave 51.4 dB to 75.8 dB and missed the bandwidth row at 140 kHz,
+  so a few percent of parts can miss until the bleed rail is made more
+  accurate.
+- Three stretch rows are missed: the supply current (1.247 uA against
+  1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
+  null (41.1 dB and 108 kHz at ss_cold).
+- Several margins are thin: the DAC reach at ss_cold (1.04), the bandwidth at
+  plus or minus 0.75 LSB at ss_cold (162.9 kHz), the pin current with en low
+  at ff_hot (0.96 nA, from the junctions of the series switches) and the
+  fast hold slack of the logic (0.09 ns).
+- The logic uses five of its eight state encodings and holds any other. Only
+  en low resets it, hence the power-up rule in section 2.
+- The noise of the clocked latch is an estimate from .noise, because ngspice
+  has no periodic noise analysis and its devices are silent in transient.

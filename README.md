@@ -48,9 +48,9 @@ The blocks are given in the following table.
 ## 2 Results
 
 The figures below come from one run of `signoff run signoff/limiter.toml` in
-.ci/run on a fresh clone of commit bbd6d50. The whole of .ci/run, which adds
-the build, the tests and signoff/chain.toml, took 20 minutes on 8 cores and
-135 CPU-minutes. Every bench there simulates the chain's extracted layout
+.ci/run on a fresh clone of commit c0b5fa9. The whole of .ci/run, which adds
+the build, the tests and signoff/chain.toml, took 19.5 minutes on 8 cores and
+124 CPU-minutes. Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
@@ -79,7 +79,7 @@ doc/datasheet.rst, gives every figure with its conditions.
 | noise density, ss at 125 C with the resistor high | | 142 nV/rtHz | 150 nV/rtHz | noise |
 | RSSI over PTAT unit current, 10 mVpp | 5.45 | 8.2 % from typical | 15 % | rssi |
 | RSSI log-conformity error, 1 to 200 mVpp (model) | 0.50 dB | | 2 dB | model |
-| model against transistors, RSSI against amplitude | 0.95 dB | | 1.5 dB | model |
+| model against transistors, RSSI against amplitude | 0.92 dB | | 1.5 dB | model |
 | search recovery before the strobe | 8.1 us | 13.9 us (ss_cold) | 20 us | recovery |
 | pin current with en low | 0.007 nA | 0.96 nA (ff_hot) | 1 nA | enoff |
 | supply current with en low | 0.76 nA | 44.0 nA (ff_hot) | 50 nA | enoff |
@@ -94,8 +94,9 @@ The crossings that the locked corners express with `at` settings are rows of
 the same run: ss at 125 C gives 53.4 dB, 204 kHz and 142 nV/rtHz, ff at 1.62 V
 gives 53.7 dB, 260 kHz and 128 nV/rtHz, and ff at 1.62 V and -40 C gives
 58.4 dB, 217 kHz and 90 nV/rtHz. The crossings of the resistor against the
-transistors were run by `make crossings` on the same commit, also with the
-extracted chain, and are given in the following table.
+transistors were run by `make crossings` on commit bbd6d50, whose circuits and
+benches other than bench model are those of c0b5fa9, also with the extracted
+chain, and are given in the following table.
 
 | Crossing | Gain at 125 kHz | Upper -3 dB | Noise at 125 kHz | RSSI ratio |
 |---|---|---|---|---|
