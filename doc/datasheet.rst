@@ -79,8 +79,8 @@ following table.
 
 The rise of en is taken into the logic through two flip-flops on clk, so the
 state never leaves reset inside a flip-flop's recovery window. The logic then
-holds cal high and the code at 64 for 20 clocks, twice the DAC's full-scale
-settling at slow and cold. With cal high the series gates from the pins are
+holds cal high and the code at 64 for 20 clocks (200 us), more than five
+times the DAC's full-scale settling at slow and cold (37 us). With cal high the series gates from the pins are
 open and the chain input is tied to vcm_cal.
 
 Each bit from 6 down to 0 is set, the chain is given time to recover, and the
@@ -121,11 +121,11 @@ at 100 kHz by the phase of en.
 
 The figures in this section come from one run of `signoff run
 signoff/limiter.toml` in CI on commit c0b5fa9 (19.5 minutes on 8 cores and
-124 CPU-minutes for the whole of .ci/run). Every bench there simulates the chain's
-extracted layout (capacitance only), with the bias, DAC, switches and latch as
-schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
-1.98 V, 125 C, low). The mismatch set is 30 fixed-seed samples at tt, or at
+124 CPU-minutes for the whole of .ci/run). Every bench there simulates the
+chain's extracted layout (capacitance only), with the bias, DAC, switches and
+latch as schematics with estimated wire loads. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 125 C, low). The mismatch set is 30 fixed-seed samples at tt, or at
 ss_cold for the DAC reach.
 
 4.1 Calibration and offset
@@ -360,9 +360,10 @@ The chain is drawn by layout/chain.tcl from the kit's device generators in
 five rows. S1's sixteen units form a four by four common-centroid array with a
 dummy column on each side, and the two input rectifiers and the bleed rail
 generator share the row below it. The Widlar resistor is one bank of ten
-res_high_po snakes in a substrate ring. The extracted chain holds 405 devices,
-dummies included, on 17,105 um2. signoff/chain.toml finds no DRC error and an LVS match, and a
-patched copy with one S1 drain left open is caught by LVS.
+res_high_po snakes in a substrate ring. The extracted chain holds 405
+devices, dummies included, on 17,105 um2. signoff/chain.toml finds no DRC
+error and an LVS match, and a patched copy with one S1 drain left open is
+caught by LVS.
 
 .. image:: chain_layout.png
    :width: 100%
@@ -406,8 +407,8 @@ outputs.
 Bench model fits every parameter from block runs that it makes at the same
 corner through the signoff header and netlist: the DAC alone with its outputs
 held (bit weights, half cell), one rectifier with its output held at the sum
-node's voltage at the chain's null (I_T, K, v_s), and the limiter core with the extracted chain
-(servo nulls at codes 32 and 96 for v_unit, DC sweeps of every tap for the
+node's voltage at the chain's null (I_T, K, v_s), and the limiter core with
+the extracted chain (servo nulls at codes 32 and 96 for v_unit, DC sweeps of every tap for the
 offsets, pair slopes, bleed shares and clipping levels, an AC run at the null
 for the gains and poles, and the mirror ratio). It then runs the model in
 Icarus and compares it with short transients of the limiter core at the
@@ -477,18 +478,18 @@ the transistors' own slope (0.74 nA/dB).
    :width: 100%
 
 The longer records use the model outside CI and are kept here with their
-failures. `make model-corners` ran bench model at ss_cold and ff_hot with the
-model bench of c0b5fa9. At ss_cold the model gives 0.66 dB of log-conformity error and
-agrees with the transistors within 1.68 dB, outside the 1.5 dB that the
-specification sets at tt. At ff_hot the fit of S1 missed its tolerance (0.052
-of the rectifier's tail against 0.03), and the bench stopped without
-figures.
+failures. Bench model was run at ss_cold and ff_hot, the runs that
+`make model-corners` makes, with the model bench of c0b5fa9. At ss_cold the
+model gives 0.66 dB of log-conformity error and agrees with the transistors
+within 1.68 dB, outside the 1.5 dB that the specification sets at tt. At
+ff_hot the fit of S1 missed its tolerance (0.052 of the rectifier's tail
+against 0.03), and the bench stopped without figures.
 
 `make calibration-sweep` ran the logic around the model with its design
 values at a 500 ns step for 8,000 offsets (seed 20261) in 32 CPU-minutes on
-commit bbd6d50, whose model and logic bench are those of c0b5fa9. Its results are given in the following table. The 382
-offsets beyond the DAC's reach held code 0 or 127 and are not counted as
-failures.
+commit bbd6d50, whose model and logic bench are those of c0b5fa9. Its
+results are given in the following table. The 382 offsets beyond the DAC's
+reach held code 0 or 127 and are not counted as failures.
 
 .. list-table::
    :header-rows: 1
@@ -543,9 +544,9 @@ the routed block with OpenSTA at the slow (ss, -40 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) Liberty one at a time, with a 5 % derate. comp is constrained
 to settle within half a period of the strobe edge, en is asynchronous and
 bounded to 10 % of the period into the synchroniser, and the outputs leave
-10 % of the period to their analog loads. The flow's own LVS is not run, because
-it fails as installed. The figures of both benches from the CI run on commit c0b5fa9 are given in
-the following table.
+10 % of the period to their analog loads. The flow's own LVS is not run,
+because it fails as installed. The figures of both benches from the CI run on
+commit c0b5fa9 are given in the following table.
 
 .. list-table::
    :header-rows: 1
