@@ -52,8 +52,8 @@ took 81.6 us. The array bulk is at vdd.
 **Calibration wait too short after the bleed change.** The longer PTAT bleed
 devices put about three times the gate area on vbp, and the DAC full-scale
 settling at ss_cold rose from 57 us to 90 us (bench bias). The wait before bit 6
-was 12 cycles, under twice that. It is now 20 cycles, so ready comes 355 us
-after enable.
+was 12 cycles, under twice that. It is now 20 cycles, so ready came 355 us
+after enable, and 415 us once each trial bit was held two clocks.
 
 **Gaps at the DAC's major carries.** Weak-inversion units of W=0.42 L=4 vary
 by about 9 % each, and with binary weights the 31/32 and 63/64 steps ranged

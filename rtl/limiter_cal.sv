@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module limiter_cal #(
-  // 200 us at 100 kHz, twice the DAC full-scale settling at ss cold
+  // 200 us at 100 kHz, over five times the DAC full-scale settling at ss cold
   parameter int WAIT = 20
 ) (
   input  logic       clk,
