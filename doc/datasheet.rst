@@ -437,10 +437,11 @@ extracted chain) are given in the following table.
 For S2, S3, S5 and S6 the fit stops at the bound of the pair slope (0.5 V)
 with a bleed share of 0.93, where S1 and S4 give 0.24 V and 0.06 V. The DC
 transfer fixes where the starved diode turns off but not how the pair and the
-bleed share that point, so the two are not identified apart, and the RSSI
-does not depend on the split. The rectifier law has K = 4.95 and
-v_s = 38.8 mV at I_T = 10.3 nA, the mirror ratio is 1.017, and one DAC unit is
-60.5 uV at the input with a half cell of 0.503 units.
+bleed share that point, so the two are not identified apart. The agreement
+below is taken with the fit as it stands, and no fit with the two held apart
+was compared. The rectifier law has K = 4.95 and v_s = 38.8 mV at
+I_T = 10.3 nA, the mirror ratio is 1.017, and one DAC unit is 60.5 uV at the
+input with a half cell of 0.503 units.
 
 The RSSI of the transistors and of the model is given in the following table
 and shown below. The log-conformity error is taken over 29 amplitudes of the

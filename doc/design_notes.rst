@@ -360,8 +360,8 @@ bank, 1 um clear of its ring. Bench model then gave 0.56 dB of conformity and
 at the sum node's voltage, the fits of S2, S3, S5 and S6 stop at the bound of
 the pair slope (0.5 V) with a bleed share of 0.93 (bench model, tt, extracted
 chain). The DC transfer fixes where the starved diode turns off, and many
-pairs of the two parameters put it there. The RSSI agreement is the same, so
-the bound was left and the datasheet says so.
+pairs of the two parameters put it there. The bound was left, the agreement
+of 0.92 dB is taken with it, and no fit with the two held apart was compared.
 
 **Model at the other corners.** With the rectifier block held 0.89 V below
 the supply, the sum node's voltage at tt, make model-corners gave 2.41 dB of
