@@ -19,10 +19,11 @@ set high = "$&supply"
 alter vcal dc = 0
 
 * ------------------------------------------------------------------------------
-* Nulls at codes 32 and 96
+* Nulls at codes 32, 96 and 64
 * ------------------------------------------------------------------------------
-* The two nulls give the input-referred volts of one DAC unit, which the DAC
-* run turns into per-bit weights. A servo that saturates finds no null, and
+* The nulls at 32 and 96 give the input-referred volts of one DAC unit, which
+* the DAC run turns into per-bit weights. The null at 64 centres the sweeps
+* below, and the sum node's drop there holds the rectifier run. A servo that saturates finds no null, and
 * the run must fail.
 set nulls = ( )
 foreach pattern 32 96 64
@@ -43,8 +44,6 @@ foreach pattern 32 96 64
   end
   let null = v(diff)
   set nulls = ( $nulls "$&null" )
-  let common = (v(xdut.s1p) + v(xdut.s1n)) / 2
-  set s1_common = "$&common"
   let drop = v(vdd) - v(xdut.xchain.sum)
   set sum_drop = "$&drop"
 end
@@ -52,7 +51,6 @@ alter eservo gain = 0
 echo "null32 $nulls[1]" > nulls.txt
 echo "null96 $nulls[2]" >> nulls.txt
 echo "null64 $nulls[3]" >> nulls.txt
-echo "s1_common $s1_common" >> nulls.txt
 echo "sum_drop $sum_drop" >> nulls.txt
 
 * ------------------------------------------------------------------------------

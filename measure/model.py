@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
+from measure.fsm import RUN_ERROR
 from measure.waveform import MeasureError, read_wrdata
 
 STAGES = 6
 INPUT_RECTIFIERS = 2            # R0 and R0B on the chain input
 DAC_UNITS = 115                 # 56 + 28 + 16 + 8 + 4 + 2 + 1
-CARRIER_HZ = 125e3
 MODEL_AMPLITUDES = np.round(np.logspace(0, np.log10(200), 25), 3)
 CONFORMITY_SPAN = (1.0, 200.0)  # mVpp
 FIT_TOLERANCE = 0.03            # share of the next rectifier's tail
@@ -88,8 +88,7 @@ def fit_stage(x, y, gain, weigh=None):
     if gain <= 0:
         raise MeasureError(f"stage gain {gain} is not positive")
     offset = zero_crossing(x, y)
-    order = np.argsort(x)
-    if np.polyfit(x[order], y[order], 1)[0] <= 0:
+    if np.polyfit(x, y, 1)[0] <= 0:
         raise MeasureError("stage output falls as its input rises")
     swing = float(np.max(np.abs(y)))
     if swing <= 0:
@@ -208,15 +207,14 @@ def _pair(x, y):
 def read_pairs(path):
     """Lines of 'name value'; the first line may be a header."""
     found = {}
-    lines = Path(path).read_text().splitlines()
-    for line in lines:
+    for number, line in enumerate(Path(path).read_text().splitlines()):
         words = line.split()
         if len(words) != 2:
             raise MeasureError(f"{path}: unreadable line '{line}'")
         try:
             found[words[0]] = float(words[1])
         except ValueError:
-            if line is not lines[0]:
+            if number > 0:
                 raise MeasureError(f"{path}: unreadable line '{line}'") from None
     if not found:
         raise MeasureError(f"{path}: no values")
@@ -282,8 +280,8 @@ def fit_model(folder):
 
     # Only the mirror ratio is fitted to the chain's own RSSI, so the law of
     # the rectifier block stays what the model sees.
-    total = law["tail_a"] * (np.sum([rectify(tap) for tap in taps], axis=0)
-                             + (INPUT_RECTIFIERS - 1) * rectify(taps[0]))
+    total = law["tail_a"] * (INPUT_RECTIFIERS * rectify(taps[0])
+                             + np.sum([rectify(tap) for tap in taps[1:]], axis=0))
     mirror = float(np.sum(total * rssi) / np.sum(total * total))
     if mirror <= 0:
         raise MeasureError("RSSI does not follow the rectifier sum")
@@ -306,7 +304,8 @@ def run(command, folder, log):
     text = (Path(folder) / log).read_text()
     if result.returncode != 0:
         raise MeasureError(f"{' '.join(command)} exited with {result.returncode} (see {log})")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    # ngspice reports errors in its log, and vvp some of its own with status 0
+    errors = [line for line in text.splitlines() if line.lower().startswith("error") or RUN_ERROR.search(line)]
     if errors:
         raise MeasureError(f"{' '.join(command)}: {errors[0]}")
     return text

@@ -22,8 +22,9 @@ module chain_model #(
   // Parameters
   // ----------------------------------------------------------------------------
 
-  // Design values. model/fit writes a file of fitted values from the block runs
-  // of one corner, which +model_parameters=FILE loads at time zero.
+  // Design values. Bench model (measure/model.py) writes a file of fitted values
+  // from the block runs of one corner, which +model_parameters=FILE loads at
+  // time zero.
   real gain      [1:STAGES];   // small-signal gain
   real clip      [1:STAGES];   // tanh clipping level, V
   real pair_v    [1:STAGES];   // input pair slope voltage 2 n U_T, V
@@ -117,13 +118,19 @@ module chain_model #(
   endfunction
 
   // Stage k. The pair splits its tail by tanh and the bleeds take a share of
-  // each half, so each diode must carry a current that is a share 'need' of
-  // its quiescent one. Its extra drop follows need through the slope of the
-  // diode law, at the pole's rate. A starved side (need below zero) is charged
-  // by its bleed alone and rises slowly until the supply stops it at -clip.
-  // The output clips at the tanh level.
-  function automatic real need(int k, real x, real sign);
-    return (1.0 + sign * $tanh((x - offset[k]) / pair_v[k]) - bleed[k]) / (1.0 - bleed[k]);
+  // each half, so each diode must carry a share of its quiescent current.
+  // Its extra drop follows that share through the slope of the diode law, at
+  // the pole's rate. A starved side (share below zero) is charged by its bleed
+  // alone and rises slowly until the supply stops it at -clip. The output
+  // clips at the tanh level.
+  function automatic real split(int k, real x);
+    return $tanh((x - offset[k]) / pair_v[k]);
+  endfunction
+
+  // diode current over its quiescent value, split positive for the side
+  // that the positive input drives harder
+  function automatic real share(int k, real part);
+    return (1.0 + part - bleed[k]) / (1.0 - bleed[k]);
   endfunction
 
   function automatic real diode_slope(int k);
@@ -137,7 +144,8 @@ module chain_model #(
 
   // steady state of stage k
   function automatic real stage(int k, real x);
-    return clip[k] * $tanh((drop(k, need(k, x, 1.0)) - drop(k, need(k, x, -1.0))) / clip[k]);
+    real part = split(k, x);
+    return clip[k] * $tanh((drop(k, share(k, part)) - drop(k, share(k, -part))) / clip[k]);
   endfunction
 
   // One time step of a side, in sub-steps of at most half the pole's
@@ -164,7 +172,7 @@ module chain_model #(
   real drop_pos  [1:STAGES];
   real drop_neg  [1:STAGES];
   real drive;
-  real split;
+  real part;
   real sum;
 
   initial begin
@@ -178,13 +186,13 @@ module chain_model #(
       tap[0] = cal ? 0.0 : vin;
       for (int k = 1; k <= STAGES; k++) begin
         drive       = (k == 1) ? tap[0] + dac_v(trim, cal) : tap[k - 1];
-        split       = $tanh((drive - offset[k]) / pair_v[k]);
-        drop_neg[k] = settle(k, drop_neg[k], (1.0 + split - bleed[k]) / (1.0 - bleed[k]));
-        drop_pos[k] = settle(k, drop_pos[k], (1.0 - split - bleed[k]) / (1.0 - bleed[k]));
+        part        = split(k, drive);
+        drop_neg[k] = settle(k, drop_neg[k], share(k, part));
+        drop_pos[k] = settle(k, drop_pos[k], share(k, -part));
         tap[k]      = clip[k] * $tanh((drop_neg[k] - drop_pos[k]) / clip[k]);
       end
-      sum = (INPUT_RECTIFIERS - 1) * rectifier(tap[0]);
-      for (int k = 0; k <= STAGES; k++) sum += rectifier(tap[k]);
+      sum = INPUT_RECTIFIERS * rectifier(tap[0]);
+      for (int k = 1; k <= STAGES; k++) sum += rectifier(tap[k]);
       vout = tap[STAGES];
       rssi = mirror * sum;
     end
