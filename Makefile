@@ -17,7 +17,7 @@ VENV    := build/venv
 RUN     := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 PLOTS   := build/plots
 
-.PHONY: all build venv layout layout-png flow typical bench test signoff crossings plots plots-only calibration-sweep model-corners clean
+.PHONY: all build venv layout layout-png flow typical bench test signoff crossings budget yield plots plots-only calibration-sweep model-corners clean
 
 all: build
 
@@ -90,6 +90,41 @@ clean:
 crossings: build venv
 	mkdir -p build
 	$(RUN) signoff run sweeps/crossings.toml -j $(JOBS) | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Mismatch budget of the chain gain, outside CI
+# ------------------------------------------------------------------------------
+# Scratch copies of the blocks carry a series gate source on each device group,
+# and the bench prints the nulled gain's slope against each (schematic).
+BUDGET_CORNERS := tt ss_cold ff_hot
+
+budget: build venv
+	$(RUN) $(PYTHON) -m measure.budget scratch build/budget
+	for corner in $(BUDGET_CORNERS); do \
+		$(RUN) signoff sim sweeps/budget.toml budget --corner $$corner --samples 0 -j 1 \
+			--out build/budget_$$corner > build/budget_$$corner.log 2>&1 & \
+	done; wait
+	$(RUN) $(PYTHON) -m measure.budget table $(foreach corner,$(BUDGET_CORNERS),build/budget_$(corner)/spec/budget/$(corner)/run.log) \
+		| tee build/budget.txt
+
+# ------------------------------------------------------------------------------
+# Yield over longer mismatch sets, outside CI
+# ------------------------------------------------------------------------------
+# Each run keeps its log, and a run that fails is recorded as such.
+YIELD := ac:ss_cold:100 ac:ff_hot:100 range:ss_cold:100 top:ss_cold:30
+
+yield: build venv
+	mkdir -p build/yield
+	rm -f build/yield/results.txt
+	for item in $(YIELD); do \
+		bench=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+		$(RUN) signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j $(JOBS) \
+			--out build/yield/$${bench}_$$corner > build/yield/$${bench}_$$corner.log 2>&1; \
+		echo "$$bench $$corner $$samples samples: exit $$?" >> build/yield/results.txt; \
+		grep "^$$bench $$corner mismatch:" build/yield/$${bench}_$$corner.log >> build/yield/results.txt || \
+			echo "$$bench $$corner: no figures" >> build/yield/results.txt; \
+	done
+	cat build/yield/results.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

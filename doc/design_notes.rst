@@ -423,3 +423,137 @@ update now computes the pair's tanh once for both sides and sub-steps only
 where a step exceeds half a pole time constant, and the logic bench runs the
 model at 100 ns, because the latch samples it 20 us after each trial code. The
 bench takes 3 minutes with the same checks.
+
+1.8 Gain spread over mismatch
+-----------------------------
+
+**Mismatch budget of the chain gain.** The chain gain spread over the
+mismatch set at every corner, not only at tt: over 30 samples at ss_cold the
+nulled chain gave 52.8 dB to 66.8 dB, a sigma of 3.83 dB (bench stages,
+schematic, default seed), and the six stages of each sample moved together.
+make budget writes scratch copies of the blocks with a series gate source on
+every device of a group, and bench budget prints the slope of the nulled gain
+at 125 kHz against each source (plus and minus 1 mV, schematic). The kit's
+threshold sigma of one device is 3.36 mV um over the root of its area for the
+nfet (times the kit's size factor, 1.10 for W=2 L=4) and 5.86 mV um for the
+pfet. A group of N devices with one slope is taken with that sigma over the
+root of N, and each stage group is summed over the stages in root sum square.
+The table below gives the budget at ss_cold (make budget, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 18 18
+
+   * - Group
+     - Devices
+     - Slope (dB/mV)
+     - Sigma (mV)
+     - Product (dB)
+   * - stage tails
+     - 3 W=2 L=4 a unit
+     - -0.21 to -0.29
+     - 0.19 (S1) to 0.76 (S4 to S6)
+     - 0.32
+   * - loads
+     - 2 W=4 L=0.5 a unit
+     - 0.001
+     - 0.73 to 2.93
+     - 0.00
+   * - bleeds
+     - 2 W=2 L=4 a unit
+     - -0.16 to -0.17
+     - 0.36 to 1.46
+     - 0.46
+   * - rail sinks
+     - 6 W=2 L=4
+     - 2.97
+     - 0.53
+     - 1.59
+   * - rail replicas
+     - 4 W=2 L=4
+     - 0.96
+     - 1.04
+     - 1.00
+   * - Widlar reference
+     - 2 W=4 L=1
+     - -0.43
+     - 2.07
+     - 0.90
+   * - Widlar reference sinks
+     - 2 W=2 L=4
+     - -0.63
+     - 0.93
+     - 0.58
+   * - Widlar wide devices
+     - 16 W=4 L=1
+     - 0.44
+     - 0.73
+     - 0.32
+   * - Widlar resistor
+     - 10 segments of 305 um
+     - 0.0033 a percent
+     - 0.063 %
+     - 0.02
+   * - DAC balance sources
+     - 2 W=2 L=3.15
+     - -0.02
+     - 1.65
+     - 0.03
+   * - bias diode
+     - 3 W=2 L=4
+     - -1.45
+     - 0.76
+     - 1.10
+   * - bias degeneration
+     - 24 W=2 L=4
+     - 0.51
+     - 0.27
+     - 0.14
+   * - bias PMOS mirror
+     - 3 and 3 W=2 L=4
+     - -1.00 and 1.03
+     - 1.20 each
+     - 1.71
+
+The root sum square is 3.04 dB at ss_cold, 2.69 dB at tt and 2.52 dB at
+ff_hot, against the simulated 3.83 dB at ss_cold. The rest is mostly the
+curvature of the gain, which rises faster than linearly as the diode current
+falls, so the high side of the set spreads further than the slopes say. The
+bias core was not among the groups planned for the budget, but without it the
+sum was 2.25 dB against 3.83 dB, so it was added.
+
+The budget says where the spread comes from. A stage's gain is its side
+current over its diode current times n_p/n_n, and the diode current is the
+Widlar current over four, while the side current is a copy of I_U. Every
+error of the ratio of I_U to the Widlar current, and every error of the rail
+that subtracts 1.5 I_U from each side, therefore reaches all six stages the
+same way. These are the bias core (1.7 dB for its mirror and 1.1 dB for its
+diode), the rail sinks (1.6 dB), the rail replicas (1.0 dB) and the Widlar
+reference (0.9 dB). The stage's own devices give 0.6 dB together. Each of the
+four common groups is a weak-inversion reference whose sigma is a millivolt or
+two against a drop of 45 mV to 70 mV or against n U_T, and reaching 1.0 dB
+needs each about three times smaller. That is nine times the area, and for
+the rail sinks and replicas nine times the current as well, because their
+units must be exact copies of the stage's tail and bleed units.
+
+**Attempts at 1.0 dB of gain sigma.** Each was simulated on scratch copies of
+the chain over the 30-sample set at ss_cold (bench stages, schematic, nulled
+gain, default seed), against 3.83 dB for the chain as built.
+
+- Replicas and bleeds three times longer (L=12, S1 L=12.6), which keeps
+  every bleed an exact copy of the replica at three times the area: 3.49 dB.
+- That, with the Widlar reference and wide bank four times larger (8 and 64
+  units, same current density ratio): 3.71 dB, and the nominal gain rose by
+  4.7 dB because the bank's drop changed with its size.
+- That, with the rail doubled (12 sinks, 8 replicas, 128 wide units and half
+  the resistor), which costs 80 nA more: 3.18 dB.
+
+None reaches 1.0 dB, and none was kept, so the chain and its layout are as
+they were. The bias core and the rail are small blocks, but their errors are
+common to the whole chain, and area at the same current cannot make the
+rail's unit copies better. A start-up trim of the rail against the chain gain
+is the next step. The trim DAC's own step at the chain input is a known DC
+input, and the RSSI rise that it gives follows the chain gain, which is the
+comparison that the carrier detector's threshold search makes. The gain rows
+over the mismatch sets at ss_cold and ff_hot and the sigma rows stay listed
+in signoff/pending with these figures.

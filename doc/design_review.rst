@@ -51,9 +51,9 @@ failing case, its severity, the fix and the test or run that covers it.
        turned out to track temperature, so the gain rose to 4.8 a stage at
        slow and cold. Each bleed now has a PTAT part and a part that rises
        faster than PTAT, which holds the stage near 3.0 at every corner.
-     - rows gain and bandwidth at every corner in CI. Bench ac also prints
-       the gain at codes 0, 64 and 127 with the input nulled. Bench stages,
-       run by hand and not in CI, prints the gain of each stage.
+     - rows gain and bandwidth at every corner in CI. Bench codes prints
+       the gain at codes 0, 64 and 127 with the input nulled, and bench
+       stages the gain of each stage. Both are run by hand, not in CI.
    * - DR-4
      - A carrier on the pins during calibration leaks through an input
        short and moves the held code by about 3 mV.
