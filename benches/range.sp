@@ -48,10 +48,11 @@ else
   let reach = null_low - null_mid
 end
 let cover = reach / (abs(null_mid) + lsb / 2)
+let reach_mv = reach * 1000
 let lsb_mv = lsb * 1000
 let reach_low_mv = (null_low - null_mid) * 1000
 let reach_high_mv = (null_mid - null_high) * 1000
-print offset_mv cover lsb_mv reach_low_mv reach_high_mv
+print offset_mv cover reach_mv lsb_mv reach_low_mv reach_high_mv
 
 * steps across the carries, along the direction of the code
 let direction = (null_high - null_low) / abs(null_high - null_low)
