@@ -50,10 +50,10 @@ module fsm_bench;
 
   localparam real PERIOD_NS = 10000.0;
 
-  // ready comes on the 42nd clk rising edge after en rises: two edges for the
-  // synchroniser, 20 in SETTLE, two for bit 6 and three for each later bit.
-  // With en released mid-period that is the 415 us of the README.
-  localparam int READY_EDGE   = 42;
+  // ready comes on the 30th clk rising edge after en rises: two edges for the
+  // synchroniser, 8 in SETTLE, two for bit 6 and three for each later bit.
+  // With en released mid-period that is 295 us.
+  localparam int READY_EDGE   = 30;
   localparam int FIRST_STROBE = READY_EDGE - 3 * 6 - 1;
   localparam int AFTER_READY  = 6;
   localparam int MAX_PRINTS   = 60;
@@ -461,7 +461,7 @@ module fsm_bench;
     end
 
     // en dropped and raised again
-    restart("dropped in SETTLE", 0.35e-3, 5000.0, 10, 3000.0, 25000.0, 9999.5);
+    restart("dropped in SETTLE", 0.35e-3, 5000.0, 6, 3000.0, 25000.0, 9999.5);
     restart("dropped with the bit 4 strobe high", -0.62e-3, 2500.0, FIRST_STROBE + 6, 50.0, 7000.0, 0.5);
     restart("dropped for 5 ns in HOLD", 1.13e-3, 7500.0, FIRST_STROBE + 11, 4000.0, 5.0, -1.0);
     restart("dropped one edge before ready", -2.21e-3, 9999.95, READY_EDGE - 1, 2000.0, 30000.0, 2.0);

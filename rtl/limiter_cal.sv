@@ -5,8 +5,8 @@
 `timescale 1ns/1ps
 
 module limiter_cal #(
-  // 200 us at 100 kHz, over five times the DAC full-scale settling at ss cold
-  parameter int WAIT = 20
+  // 80 us at 100 kHz, twice the DAC full-scale settling at ss cold, rounded up
+  parameter int WAIT = 8
 ) (
   input  logic       clk,
   input  logic       en,
