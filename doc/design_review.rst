@@ -255,3 +255,70 @@ following table with the test or run that covers it.
        ss_cold (cover 0.986). The DAC's full-scale current was raised by
        7 %, and the row dac_range_cold over the 30-sample set in CI gives
        1.04.
+
+5 Review over mismatch at every corner
+======================================
+
+The signed-off design was run over mismatch sets at ss_cold and ff_hot as
+well as tt, which no row had reached, and its budgets were recomputed. The
+table below keeps each finding with the test or run that covers it. Its
+status is that of the CI run named in the datasheet, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - Bench ac over 16 samples at ss_cold gave a calibrated gain of
+       32.6 dB to 64.6 dB (sigma 7.5 dB), and 11 of the 16 samples fell
+       under 160 kHz. The six stages of a sample move together.
+     - high
+     - Open. make budget shows the bias core, the rail sinks, the rail
+       replicas and the Widlar reference as the common causes, each 0.9 dB
+       to 1.7 dB at ss_cold. Three attempts by area and rail current
+       reached 3.18 dB at best against 3.83 dB (design notes, section 1.8).
+       A start-up trim of the rail is the next step.
+     - rows gain_sigma (tt, ss_cold), gain_mismatch_corners and
+       bandwidth_mismatch_corners (ss_cold, ff_hot), 30 samples each, in
+       CI and listed in signoff/pending. make budget and make yield
+       outside CI.
+   * - DR-13
+     - The DAC reached 2.50 mV at ss_cold against an untrimmed sigma of
+       0.97 mV, and a part of 2.87 mV held code 0 and failed.
+     - high
+     - Full-scale current raised 1.62 times with the mean current into S1
+       kept at 24 nA, so the reach is over four sigma at ss_cold.
+     - row dac_reach_cold and the goal on its ratio to offset_sigma_cold
+       (30 samples at ss_cold), and row function_cold_mismatch (bench top,
+       8 samples at ss_cold), in CI.
+   * - DR-14
+     - A sample of 63.3 dB nulled gave 69.8 dB and 10.4 kHz at its
+       calibrated code, because its residual times its gain reached the
+       late stages' linear range.
+     - high
+     - Open with DR-12, since the high-gain samples come from the gain
+       spread. The late stages' linear range is unchanged.
+     - rows gain_lsb_plus_mismatch, gain_lsb_minus_mismatch,
+       bandwidth_lsb_plus_mismatch and bandwidth_lsb_minus_mismatch over 30
+       samples at ss_cold, in CI.
+   * - DR-18
+     - A gain sigma of 1.5 dB lowers every pole together and leaves too
+       little bandwidth margin at ss_cold.
+     - high
+     - Open with DR-12. The nominal bandwidth at ss_cold is 169 kHz at the
+       calibrated code, under the 180 kHz that four sigma needs.
+     - row gain_sigma in CI, and make yield.
+   * - DR-19
+     - Four sigma of reach with seven bits makes the LSB 64 uV to 80 uV at
+       ss_cold, and 0.75 of it is more than the late stages hold.
+     - medium
+     - Taken as found. The rows at plus and minus 0.75 LSB are taken at the
+       new LSB and miss at ss_cold (148 kHz, schematic), so they are listed
+       in signoff/pending. The late stages need more linear range.
+     - rows bandwidth_lsb_plus and bandwidth_lsb_minus at every corner, in
+       CI.
