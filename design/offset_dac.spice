@@ -7,22 +7,19 @@
 * ------------------------------------------------------------------------------
 * Full-scale source
 * ------------------------------------------------------------------------------
-* three W=2 L=3.25 vbp copies, about 3.7 I_U for 115.5 units of 0.32 nA, so
-* that the reach at ss cold is over four sigma of the untrimmed offset
+* two W=2 L=3.5 vbp copies, 2.32 I_U for 115.5 units of about 0.2 nA
 * Lengths set the ratios in this block. The kit's binned pfet models do not
 * scale with width near 2 um, where W=2.63 L=4 carries only 1.10 I_U.
-XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsrc3     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrc1     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsrc2     n6    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Balance sources
 * ------------------------------------------------------------------------------
-* The array gives each output about 18.4 nA at mid-scale. A fixed copy of
-* 0.56 I_U into each output restores 24 nA a side, so the S1 bleeds stay as
-* they are.
-XMbalp     outp  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=6.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=6.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The halved unit leaves the array 23.2 nA. A fixed copy of 1.30 I_U into each
+* output restores 24 nA a side at mid-scale, so the S1 bleeds stay as they are.
+XMbalp     outp  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=3.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Array gate bias
@@ -32,9 +29,8 @@ XMbaln     outn  vbp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=6.6 nf=1 ad=0.5
 * S1 load replicas, W=4 L=0.5 like the S1 diode loads, near their current density
 XMrep1     cmr   cmr    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrep2     cmr   cmr    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* level shift, W=4 L=1 like the S1 input pair, sets the n6 margin. Ten
-* devices rather than two keep the unit drains 183 mV below n6 at ff hot,
-* where the full-scale current lifts the S1 output.
+* level shift, W=4 L=1 like the S1 input pair, sets the n6 margin. Eight
+* devices rather than two make up for the smaller VSG of the halved unit.
 XMshift1   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift2   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift3   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,8 +39,6 @@ XMshift5   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 
 XMshift6   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift7   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift8   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMshift9   cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMshift10  cmr   cmr    vg    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two stacked vbn references, about I_U/2
 XMsink1    vg    vbn    sink  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink2    sink  vbn    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
