@@ -105,13 +105,14 @@ budget: build venv
 			--out build/budget_$$corner > build/budget_$$corner.log 2>&1 & \
 	done; wait
 	$(RUN) $(PYTHON) -m measure.budget table $(foreach corner,$(BUDGET_CORNERS),build/budget_$(corner)/spec/budget/$(corner)/run.log) \
-		| tee build/budget.txt
+		> build/budget.txt
+	cat build/budget.txt
 
 # ------------------------------------------------------------------------------
 # Yield over longer mismatch sets, outside CI
 # ------------------------------------------------------------------------------
 # Each run keeps its log, and a run that fails is recorded as such.
-YIELD := ac:ss_cold:100 ac:ff_hot:100 range:ss_cold:100 top:ss_cold:30
+YIELD := ac:ss_cold:100 ac:ff_hot:100 range:ss_cold:100 range:ff_hot:100 top:ss_cold:30
 
 yield: build venv
 	mkdir -p build/yield

@@ -79,8 +79,8 @@ following table.
 
 The rise of en is taken into the logic through two flip-flops on clk, so the
 state never leaves reset inside a flip-flop's recovery window. The logic then
-holds cal high and the code at 64 for 20 clocks (200 us), more than five
-times the DAC's full-scale settling at slow and cold (37 us). With cal high the series gates from the pins are
+holds cal high and the code at 64 for 8 clocks (80 us), twice the DAC's
+full-scale settling at slow and cold rounded up to whole clocks. With cal high the series gates from the pins are
 open and the chain input is tied to vcm_cal.
 
 Each bit from 6 down to 0 is set, the chain is given time to recover, and the
@@ -101,7 +101,7 @@ the following table.
      - 2
      - en high, released through the synchroniser
    * - SETTLE
-     - 20
+     - 8
      - cal high, code 64
    * - TRIAL, DECIDE
      - 2
@@ -113,7 +113,7 @@ the following table.
      - until en falls
      - cal low, ready high, code held
 
-Ready therefore rises on the 42nd rising clk edge after en, 410 us to 420 us
+Ready therefore rises on the 30th rising clk edge after en, 290 us to 300 us
 at 100 kHz by the phase of en.
 
 4 Electrical characteristics

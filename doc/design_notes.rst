@@ -557,3 +557,23 @@ input, and the RSSI rise that it gives follows the chain gain, which is the
 comparison that the carrier detector's threshold search makes. The gain rows
 over the mismatch sets at ss_cold and ff_hot and the sigma rows stay listed
 in signoff/pending with these figures.
+
+**DAC reach of four sigma breaks the bandwidth rows.** The reach at ss_cold
+was 2.6 to 2.8 sigma of the untrimmed offset. The full-scale source was made
+1.62 times larger, with the balance sources cut to keep 24 nA a side at
+mid-scale and two more level-shift devices for the unit drains at ff_hot.
+Bench range over the 30-sample set at ss_cold then gave a reach of 4.17 mV
+at least against a sigma of 0.975 mV (4.28 sigma), so that part worked. The
+LSB grew with it, to 80 uV at ss_cold and 97 uV at tt, and the late stages
+could not hold the larger residual. Bench ac at ss_cold gave 148 kHz with the
+input 0.75 LSB off its null (schematic), against 162.9 kHz before, and in the
+sign-off run sample 9 of the tt set gave 9.2 kHz at its calibrated code,
+where the same set gave 183 kHz at worst before. Both rows had been met, so
+the full scale went back to its signed-off value. The reach rows stay, and
+the four-sigma goal is listed in signoff/pending until the gain spread above
+lets the late stages hold a larger residual.
+
+**First wait of the search.** The wait before bit 6 was 20 clocks, over five
+times the DAC full-scale settling at ss_cold (36.7 us, bench bias). It is now
+8 clocks, twice that settling rounded up to whole clocks, and ready rises on
+the 30th clock edge after en, 290 us to 300 us at 100 kHz.

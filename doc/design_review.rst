@@ -291,11 +291,12 @@ status is that of the CI run named in the datasheet, section 4.
      - The DAC reached 2.50 mV at ss_cold against an untrimmed sigma of
        0.97 mV, and a part of 2.87 mV held code 0 and failed.
      - high
-     - Full-scale current raised 1.62 times with the mean current into S1
-       kept at 24 nA, so the reach is over four sigma at ss_cold.
-     - row dac_reach_cold and the goal on its ratio to offset_sigma_cold
-       (30 samples at ss_cold), and row function_cold_mismatch (bench top,
-       8 samples at ss_cold), in CI.
+     - Open. A full-scale current 1.62 times larger gave 4.28 sigma, but its
+       wider LSB broke two rows that had been met (DR-19), so it was taken
+       back until the gain spread of DR-12 is fixed.
+     - row dac_reach_cold, the goal on its ratio to offset_sigma_cold
+       (30 samples at ss_cold, listed in signoff/pending), and row
+       function_cold_mismatch (bench top, 8 samples at ss_cold), in CI.
    * - DR-14
      - A sample of 63.3 dB nulled gave 69.8 dB and 10.4 kHz at its
        calibrated code, because its residual times its gain reached the
@@ -315,10 +316,11 @@ status is that of the CI run named in the datasheet, section 4.
      - row gain_sigma in CI, and make yield.
    * - DR-19
      - Four sigma of reach with seven bits makes the LSB 64 uV to 80 uV at
-       ss_cold, and 0.75 of it is more than the late stages hold.
+       ss_cold and 97 uV at tt, and 0.75 of it is more than the late stages
+       hold.
      - medium
-     - Taken as found. The rows at plus and minus 0.75 LSB are taken at the
-       new LSB and miss at ss_cold (148 kHz, schematic), so they are listed
-       in signoff/pending. The late stages need more linear range.
-     - rows bandwidth_lsb_plus and bandwidth_lsb_minus at every corner, in
-       CI.
+     - Confirmed: at the wider LSB the rows at plus and minus 0.75 LSB gave
+       148 kHz at ss_cold (schematic), and a tt sample of high gain gave
+       9.2 kHz at its calibrated code. The reach was taken back (DR-13).
+     - rows bandwidth_lsb_plus and bandwidth_lsb_minus at every corner and
+       bandwidth_mismatch at tt, in CI.
