@@ -80,8 +80,9 @@ following table.
 The rise of en is taken into the logic through two flip-flops on clk, so the
 state never leaves reset inside a flip-flop's recovery window. The logic then
 holds cal high and the code at 64 for 8 clocks (80 us), twice the DAC's
-full-scale settling at slow and cold rounded up to whole clocks. With cal high the series gates from the pins are
-open and the chain input is tied to vcm_cal.
+full-scale settling at slow and cold rounded up to whole clocks. With cal
+high the series gates from the pins are open and the chain input is tied to
+vcm_cal.
 
 Each bit from 6 down to 0 is set, the chain is given time to recover, and the
 latch is strobed. A high comparator output clears the bit. Bit 6 is strobed
@@ -120,13 +121,13 @@ at 100 kHz by the phase of en.
 ============================
 
 The figures in this section come from one run of `signoff run
-signoff/limiter.toml` in CI on commit c0b5fa9 (19.5 minutes on 8 cores and
-124 CPU-minutes for the whole of .ci/run). Every bench there simulates the
+signoff/limiter.toml` in CI on commit 3ab170f (58 minutes on 8 cores and
+426 CPU-minutes for the whole of .ci/run). Every bench there simulates the
 chain's extracted layout (capacitance only), with the bias, DAC, switches and
 latch as schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
 (ff, 1.98 V, 125 C, low). The mismatch set is 30 fixed-seed samples at tt, or at
-ss_cold for the DAC reach.
+ss_cold for the DAC reach. Section 4.4 gives the sets at ss_cold and ff_hot.
 
 4.1 Calibration and offset
 --------------------------
@@ -174,8 +175,8 @@ The calibration figures are given in the following table.
      - 1.38 LSB (sample 21)
      - at least 0
    * - enable to ready
-     - 415 us
-     - 415 us
+     - 295 us
+     - 295 us
      - 500 us
    * - search recovery before the strobe
      - 8.1 us
@@ -184,7 +185,7 @@ The calibration figures are given in the following table.
    * - DAC full-scale settling to 1 %
      - 34.9 us
      - 36.7 us (ss_cold)
-     - half the 200 us wait
+     - half the 80 us wait
 
 4.2 Gain, bandwidth and noise
 -----------------------------
@@ -299,6 +300,63 @@ shown below (bench ac, extracted chain).
 
 .. image:: gain.png
    :width: 100%
+
+4.4 Mismatch at every corner
+----------------------------
+
+The mismatch sets at ss_cold and ff_hot are 30 fixed-seed samples each, as at
+tt. Their figures from the same run are given in the following table, with
+the least and greatest value of each set and the sample that binds. These
+rows are listed in signoff/pending where they miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 22 18
+
+   * - Parameter
+     - Set
+     - Least to greatest
+     - Limit
+   * - gain at 125 kHz, calibrated code
+     - tt
+     - 52.1 dB (sample 27) to 65.9 dB
+     - 50 dB
+   * - gain at 125 kHz, calibrated code
+     - ss_cold, ff_hot
+     - 32.6 dB (ss_cold, sample 15) to 65.3 dB; 52.7 dB (ff_hot, sample 27) to 73.1 dB
+     - 50 dB
+   * - sigma of the gain at 125 kHz
+     - tt, ss_cold
+     - 2.91 dB (tt) and 6.12 dB (ss_cold)
+     - 1.0 dB
+   * - upper -3 dB frequency, calibrated code
+     - tt
+     - 183 kHz (sample 15) to 222 kHz
+     - 160 kHz
+   * - upper -3 dB frequency, calibrated code
+     - ss_cold, ff_hot
+     - 11.8 kHz (ss_cold, sample 15) to 177 kHz; 77.5 kHz (ff_hot, sample 15) to 270 kHz
+     - 160 kHz
+   * - gain, input at the null plus or minus 0.75 LSB
+     - ss_cold
+     - 52.1 dB (sample 27) to 76.1 dB
+     - 50 dB
+   * - bandwidth, input at the null plus or minus 0.75 LSB
+     - ss_cold
+     - 4.0 kHz (sample 15) to 177 kHz
+     - 160 kHz
+   * - DAC reach on the side that the offset needs
+     - ss_cold
+     - 2.66 mV (sample 22) to 3.20 mV
+     - reported
+   * - DAC reach over the sigma of the untrimmed offset
+     - ss_cold
+     - 2.75 (2.66 mV over a sigma of 0.966 mV)
+     - at least 4
+   * - whole circuit calibrates and responds (works)
+     - ss_cold, 8 samples
+     - 1 on each of the 8 samples
+     - 1
 
 5 Crossings of the ranges
 =========================
@@ -604,13 +662,20 @@ cannot time the logic at 125 C or 1.62 V.
 The rows of the specification are met in the run of section 4. The items
 that remain open are listed in signoff/pending and below.
 
-- The chain gain spreads over the mismatch set, because the bleed rail's
-  error is common to every stage and each diode current is a difference of
-  two currents. The draw of this run gives 52.1 dB to 65.9 dB and 183 kHz at
-  worst. The draw before the second input rectifier renumbered the extracted
-  devices gave 51.4 dB to 75.8 dB and missed the bandwidth row at 140 kHz,
-  so a few percent of parts can miss until the bleed rail is made more
-  accurate.
+- The chain gain spreads over the mismatch set at every corner. The bias
+  core, the bleed rail and the Widlar reference set the diode current of all
+  six stages at once, and make budget puts 3.0 dB of gain sigma at ss_cold on
+  them against 0.6 dB for the stages' own devices (design notes, section
+  1.8). The rows of section 4.4 over the mismatch sets at ss_cold and ff_hot,
+  and the gain sigma rows, are listed in signoff/pending. A start-up trim of
+  the rail is the next step.
+- The whole of .ci/run took 58 minutes and 426 CPU-minutes on 8 cores, over
+  its aim of 30 minutes and 200 CPU-minutes, because the mismatch rows at
+  ss_cold and ff_hot add 60 runs of bench ac and 8 of bench top. On 2 cores
+  it would pass CI's 120 minutes, so the benches must be made faster.
+- The DAC reaches about 2.7 sigma of the untrimmed offset at ss_cold. A
+  reach of four sigma widens the LSB past what the late stages hold while
+  the gain spreads, so it waits for the trim above.
 - Three stretch rows are missed: the supply current (1.247 uA against
   1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
   null (41.1 dB and 108 kHz at ss_cold).

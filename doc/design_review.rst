@@ -311,7 +311,7 @@ status is that of the CI run named in the datasheet, section 4.
      - A gain sigma of 1.5 dB lowers every pole together and leaves too
        little bandwidth margin at ss_cold.
      - high
-     - Open with DR-12. The nominal bandwidth at ss_cold is 169 kHz at the
+     - Open with DR-12. The nominal bandwidth at ss_cold is 170 kHz at the
        calibrated code, under the 180 kHz that four sigma needs.
      - row gain_sigma in CI, and make yield.
    * - DR-19

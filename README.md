@@ -48,14 +48,14 @@ The blocks are given in the following table.
 ## 2 Results
 
 The figures below come from one run of `signoff run signoff/limiter.toml` in
-.ci/run on a fresh clone of commit c0b5fa9. The whole of .ci/run, which adds
-the build, the tests and signoff/chain.toml, took 19.5 minutes on 8 cores and
-124 CPU-minutes. Every bench there simulates the chain's extracted layout
+.ci/run on a fresh clone of commit 3ab170f. The whole of .ci/run, which adds
+the build, the tests and signoff/chain.toml, took 58 minutes on 8 cores and
+426 CPU-minutes. Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
 resistor low), or the 30-sample mismatch set at tt (ss_cold for the DAC reach)
-where it says so. Both configurations end SIGNOFF PASS. The datasheet,
+where it says so. The chain ends SIGNOFF PASS and the limiter ends SIGNOFF OPEN, every failure listed in signoff/pending. The datasheet,
 doc/datasheet.rst, gives every figure with its conditions.
 
 | Figure | Typical | Worst | Limit | Bench |
@@ -64,7 +64,7 @@ doc/datasheet.rst, gives every figure with its conditions.
 | residual offset after calibration | 0.016 mV | 0.016 mV (ff_hot) | 0.25 mV | top |
 | residual offset, mismatch set | | 0.039 mV (sample 13) | 0.25 mV | top |
 | residual offset, 10 mVpp carrier during calibration | 0.016 mV | | 0.25 mV | top_carrier |
-| enable to ready | 415 us | 415 us | 500 us | top |
+| enable to ready | 295 us | 295 us | 500 us (project row 400 us) | top |
 | supply current, receive mode | 1.247 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
 | untrimmed offset, sigma of the mismatch set | 0.99 mV | | reported | range |
 | DAC reach over untrimmed offset, mismatch set | | 1.04 (ss_cold, sample 15) | at least 1 | range |
@@ -75,6 +75,12 @@ doc/datasheet.rst, gives every figure with its conditions.
 | bandwidth, input at the null plus or minus 0.75 LSB | 203 kHz | 162.9 kHz (ss_cold) | 160 kHz | ac |
 | gain, calibrated code, mismatch set | | 52.1 dB (sample 27), up to 65.9 dB | 50 dB | ac |
 | bandwidth, calibrated code, mismatch set | | 183 kHz (sample 15) | 160 kHz | ac |
+| gain sigma, mismatch set | 2.91 dB | 6.12 dB (ss_cold) | 1.0 dB (pending) | ac |
+| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 32.6 dB (ss_cold, sample 15) | 50 dB (pending) | ac |
+| bandwidth, calibrated code, mismatch set at ss_cold and ff_hot | | 11.8 kHz (ss_cold, sample 15) | 160 kHz (pending) | ac |
+| bandwidth at plus or minus 0.75 LSB, mismatch set at ss_cold | | 4.0 kHz (sample 15) | 160 kHz (pending) | ac |
+| DAC reach over untrimmed offset sigma at ss_cold | | 2.66 mV over 0.966 mV (2.75) | 4 (pending) | range |
+| whole circuit works, 8 samples at ss_cold | | 1 on each sample | 1 | top |
 | input noise density at 125 kHz | 111 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
 | noise density, ss at 125 C with the resistor high | | 142 nV/rtHz | 150 nV/rtHz | noise |
 | RSSI over PTAT unit current, 10 mVpp | 5.45 | 8.2 % from typical | 15 % | rssi |
@@ -84,7 +90,7 @@ doc/datasheet.rst, gives every figure with its conditions.
 | pin current with en low | 0.007 nA | 0.96 nA (ff_hot) | 1 nA | enoff |
 | supply current with en low | 0.76 nA | 44.0 nA (ff_hot) | 50 nA | enoff |
 | bias start-up (started) | 1 | 1 | 1 | bias |
-| DAC full-scale settling to 1 % | 35 us | 37 us (ss_cold) | half the 200 us wait | bias |
+| DAC full-scale settling to 1 % | 35 us | 37 us (ss_cold) | half the 80 us wait | bias |
 | failed checks of the logic's self-checking bench | 0 | | 0 | fsm |
 | unknown outputs after reset | 0 | | 0 | fsm |
 | routing and DRC violations of the logic after the flow | 0 | | 0 | flow |
@@ -109,9 +115,11 @@ signoff/chain.toml` gives zero DRC errors, an LVS match and, on its own
 extracted netlist with the input nulled, 54.7 dB (ff_hot) and 169 kHz
 (ss_cold) at worst. The plot is doc/chain_layout.png.
 
-Open items stand in signoff/pending. The chain gain still spreads over the
-mismatch set because of the bleed rail's common error (gain_spread), although
-this draw meets its rows.
+Open items stand in signoff/pending. The chain gain spreads over the mismatch
+set at every corner, because the bias core, the bleed rail and the Widlar
+reference set every stage's diode current at once (gain_spread, design notes
+section 1.8), so the mismatch rows at ss_cold and ff_hot, the gain sigma rows
+and the four-sigma DAC reach are listed there.
 
 ## 3 Set-up and use
 
