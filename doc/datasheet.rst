@@ -672,7 +672,8 @@ that remain open are listed in signoff/pending and below.
 - The whole of .ci/run took 58 minutes and 426 CPU-minutes on 8 cores, over
   its aim of 30 minutes and 200 CPU-minutes, because the mismatch rows at
   ss_cold and ff_hot add 60 runs of bench ac and 8 of bench top. On 2 cores
-  it would pass CI's 120 minutes, so the benches must be made faster.
+  it would take about 3.5 hours, past CI's 120 minutes, so the benches must
+  be made faster before the project runs on a 2-core machine.
 - The DAC reaches about 2.7 sigma of the untrimmed offset at ss_cold. A
   reach of four sigma widens the LSB past what the late stages hold while
   the gain spreads, so it waits for the trim above.
