@@ -166,25 +166,24 @@ def read_sensitivities(log):
     return found
 
 
-def budget(sensitivity, coefficients, chain_text):
+def budget(sensitivity, coefficients, texts):
     """Rows of group, sensitivity, sigma and product (dB), with the root sum square."""
     rows = []
     for group, (_, _pattern, kind, width, length, per_unit) in STAGE_GROUPS.items():
-        parts = []
         for stage, units in STAGE_UNITS.items():
-            count = per_unit * units
             sigma = sigma_vt(kind, width, STAGE_LENGTH.get((group, stage), length),
-                             coefficients) / math.sqrt(count)
-            parts.append((stage, sensitivity[f"d_{group}_{stage}"], sigma))
-        for stage, slope, sigma in parts:
+                             coefficients) / math.sqrt(per_unit * units)
+            slope = sensitivity[f"d_{group}_{stage}"]
             rows.append((f"{group} {stage}", slope * 1e-3, sigma * 1e3, abs(slope) * sigma))
     for group, (_, pattern, kind, width, length) in RAIL_GROUPS.items():
-        count = len(re.findall(rf"^{pattern}\s", chain_text[group], re.M))
+        count = len(re.findall(rf"^{pattern}\s", texts[group], re.M))
+        if count == 0:
+            raise BudgetError(f"no device of group {group}")
         sigma = sigma_vt(kind, width, length, coefficients) / math.sqrt(count)
         slope = sensitivity[f"d_{group}"]
         rows.append((group, slope * 1e-3, sigma * 1e3, abs(slope) * sigma))
     _block, pattern, width = RESISTOR
-    segments = re.findall(rf"^{pattern}\s.*\bl=([0-9.]+)", chain_text["widlar_res"], re.M)
+    segments = re.findall(rf"^{pattern}\s.*\bl=([0-9.]+)", texts["widlar_res"], re.M)
     if not segments:
         raise BudgetError("no Widlar resistor segments")
     total = sum(float(length) for length in segments)

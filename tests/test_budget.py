@@ -120,3 +120,10 @@ def test_scratch_fails_without_a_group(tmp_path):
         (design / f"{name}.spice").write_text(".subckt gain_stage a b\n.ends\n")
     with pytest.raises(BudgetError):
         scratch(design, tmp_path / "out")
+
+
+def test_group_with_no_device_fails():
+    texts = group_texts()
+    texts["rail_replica"] = "XMother1 a b c d pfet\n"
+    with pytest.raises(BudgetError, match="rail_replica"):
+        budget(read_sensitivities(log_with({})), COEFFICIENTS, texts)
