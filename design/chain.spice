@@ -10,26 +10,26 @@
 * ------------------------------------------------------------------------------
 * S1, sixteen units
 * ------------------------------------------------------------------------------
-* Sixteen units for noise at 125 C with the resistor high. The bleed is L=4.2
-* rather than 4 because the DAC sources 24 nA into each S1
+* Sixteen units for noise at 125 C with the resistor high. The bleed is L=16.8
+* rather than 16 because the DAC sources 24 nA into each S1
 * output at mid-scale. Keep the instances separate for the common-centroid
 * placement.
-XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
-XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=4.2
+XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
 
 * ------------------------------------------------------------------------------
 * S2, six units
@@ -83,15 +83,19 @@ XMrssi rssi sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 * is n_p U_T ln(K I_U / I_P) / R, so each bleed leaves its diode a current
 * that follows n_p and the stage gain stays within 2.7 to 3.0.
 
-* Widlar reference, 2 I_U into two W=4 L=1 diodes. L=1 has the same slope
+* Widlar reference, 4 I_U into four W=4 L=1 diodes. L=1 has the same slope
 * factor against temperature as the L=0.5 loads, with four times the gate area
 * for matching.
 XMwref1  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwref2  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwref3  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwref4  wg   wg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwsink1 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMwsink2 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwsink3 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwsink4 wg   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sixteen W=4 L=1 units, K=8. The well is tied to ws, so that the drop across
+* thirty-two W=4 L=1 units, K=8. The well is tied to ws, so that the drop across
 * the resistor is read against n_p U_T and not U_T.
 XMwide1  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide2  vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,31 +113,58 @@ XMwide13 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16
 XMwide14 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide15 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide16 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide17 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide18 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide19 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide20 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide21 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide22 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide23 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide24 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide25 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide26 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide27 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide28 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide29 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide30 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide31 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwide32 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 3.05 MOhm in ten segments sets 28 nA at 27 C
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=305
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=305
+* 1.525 MOhm in ten segments sets 56 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=152.5
 
-* Replica of four unit bleeds against six I_U sinks. The sinks' mismatch is
-* common to every stage, so the rail runs four bleeds' worth of current to
-* halve the spread of the chain gain over the mismatch set.
-XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrep2   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrep3   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrep4   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica of eight unit bleeds against twelve I_U sinks. The sinks' and the
+* replicas' mismatch is common to every stage, so the rail runs eight bleeds'
+* worth of current, and the Widlar source twice its first size, to cut the
+* spread of the chain gain over the mismatch set.
+XMrep1   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep2   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep3   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep4   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep5   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep6   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep7   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrep8   vbl  vbl  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink1 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink2 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink3 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink4 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink5 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsink6 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink7 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink8 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink9 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink10 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink11 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsink12 vbl  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends chain
