@@ -38,6 +38,21 @@ Xchain  vdd 0 vbn inp inn s1p s1n outp outn rssi chain
 Vrssi   rssi    rssi_h  0
 Vhrssi  rssi_h  0       {0.6 + 0}
 
+* ------------------------------------------------------------------------------
+* Rail and tail probes
+* ------------------------------------------------------------------------------
+* A balanced unit on the source common mode sets a stage output level. A
+* second unit fed from it sits where S2 to S6 sit, so its tail shows their
+* headroom, and one bleed copy at that level reads the rail vbl as a current.
+* vbl is buffered because a device terminal cannot reach a net inside the chain.
+.include design/gain_stage.spice
+Bvbl    vbl_copy 0      V = v(xchain.vbl)
+Xlevel  vdd 0 vbn vbl_copy cm cm level_p level_n gain_stage
+Xunit   vdd 0 vbn vbl_copy level_p level_n unit_p unit_n gain_stage
+Vbleed  vdd     bleed_s 0
+XMprobe bleed_d vbl_copy bleed_s vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Bbleed  bleed_d 0       V = v(level_p)
+
 * Gear integration is used because trapezoidal ringing on the DAC supply
 * ammeter swings by tens of nA and hides the 1 % settling point.
 .options method=gear
@@ -95,5 +110,19 @@ foreach node d6 d5 d4 d3 d2 d1 d0 dh
 end
 let dac_headroom_mv = headroom * 1000
 echo "dac_headroom_mv = $&dac_headroom_mv"
+
+* ------------------------------------------------------------------------------
+* Rail settling and tail headroom
+* ------------------------------------------------------------------------------
+let ibleed = i(vbleed)
+let ibleed_final = ibleed[last]
+let ibleed_error = abs(ibleed - ibleed_final) / abs(ibleed_final)
+meas tran t_vbl when ibleed_error=0.01 fall=last
+let vbl_settle_us = (t_vbl - t_en) * 1e6
+let bleed_na = abs(ibleed_final) * 1e9
+echo "vbl_settle_us = $&vbl_settle_us"
+echo "bleed_na = $&bleed_na"
+let tail_headroom_mv = v(xunit.tail)[last] * 1000
+echo "tail_headroom_mv = $&tail_headroom_mv"
 .endc
 .end

@@ -50,10 +50,10 @@ module fsm_bench;
 
   localparam real PERIOD_NS = 10000.0;
 
-  // ready comes on the 30th clk rising edge after en rises: two edges for the
-  // synchroniser, 8 in SETTLE, two for bit 6 and three for each later bit.
-  // With en released mid-period that is 295 us.
-  localparam int READY_EDGE   = 30;
+  // ready comes on the 37th clk rising edge after en rises: two edges for the
+  // synchroniser, 15 in SETTLE, two for bit 6 and three for each later bit.
+  // With en released mid-period that is 365 us.
+  localparam int READY_EDGE   = 37;
   localparam int FIRST_STROBE = READY_EDGE - 3 * 6 - 1;
   localparam int AFTER_READY  = 6;
   localparam int MAX_PRINTS   = 60;

@@ -15,7 +15,10 @@ XMdio1  vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 
 XMdio2  vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdio3  vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* K=8, 24 units against the diode's 3, bulk at vss to keep n out of I R
+* K=16, 48 units against the diode's 3, bulk at vss to keep n out of I R. The
+* larger K dilutes the diode's and the mirror's mismatch in the drop across
+* the resistor. K=64 diluted it further but raised the chain gain at ff_hot
+* by 4.9 dB, because I_U then rises faster with temperature.
 XMdeg1   vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdeg2   vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdeg3   vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,6 +43,30 @@ XMdeg21  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 XMdeg22  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdeg23  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdeg24  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg25  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg26  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg27  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg28  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg29  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg30  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg31  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg32  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg33  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg34  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg35  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg36  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg37  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg38  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg39  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg40  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg41  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg42  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg43  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg44  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg45  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg46  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg47  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdeg48  vbp  vbn  rs   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS mirror, three W=2 L=4 reference units a side
 XMmir1  vbn  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,12 +76,12 @@ XMpdio1 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 
 XMpdio2 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpdio3 vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* degeneration, 2.28 MOhm in four segments, sets 30 nA at 27 C. The drop is
-* 68 mV, not U_T ln 8, because of the unequal drain voltages of the core.
-XRdeg1  rs   r1   vss sky130_fd_pr__res_high_po_0p35 l=571
-XRdeg2  r1   r2   vss sky130_fd_pr__res_high_po_0p35 l=571
-XRdeg3  r2   r3   vss sky130_fd_pr__res_high_po_0p35 l=571
-XRdeg4  r3   vss  vss sky130_fd_pr__res_high_po_0p35 l=571
+* degeneration, 2.99 MOhm in four segments, sets 30 nA at 27 C. The drop is
+* above U_T ln 16, because of the unequal drain voltages of the core.
+XRdeg1  rs   r1   vss sky130_fd_pr__res_high_po_0p35 l=749
+XRdeg2  r1   r2   vss sky130_fd_pr__res_high_po_0p35 l=749
+XRdeg3  r2   r3   vss sky130_fd_pr__res_high_po_0p35 l=749
+XRdeg4  r3   vss  vss sky130_fd_pr__res_high_po_0p35 l=749
 
 * ------------------------------------------------------------------------------
 * Enable and off levels

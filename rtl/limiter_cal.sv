@@ -5,8 +5,9 @@
 `timescale 1ns/1ps
 
 module limiter_cal #(
-  // 80 us at 100 kHz, twice the DAC full-scale settling at ss cold, rounded up
-  parameter int WAIT = 8
+  // 150 us at 100 kHz, twice the bleed rail's settling at ss cold (the slower
+  // of the rail and the DAC full scale), rounded up
+  parameter int WAIT = 15
 ) (
   input  logic       clk,
   input  logic       en,
@@ -21,8 +22,8 @@ module limiter_cal #(
   // Parameter check
   // ----------------------------------------------------------------------------
 
-  if (WAIT < 8) begin : g_wait_check
-    $error("limiter_cal: WAIT must be at least 8 cycles");
+  if (WAIT < 15) begin : g_wait_check
+    $error("limiter_cal: WAIT must be at least 15 cycles");
   end
 
   // ----------------------------------------------------------------------------
