@@ -92,10 +92,11 @@ crossings: build venv
 	$(RUN) signoff run sweeps/crossings.toml -j $(JOBS) | tee build/crossings.log
 
 # ------------------------------------------------------------------------------
-# Mismatch budget of the chain gain, outside CI
+# Mismatch budgets of the chain gain and input offset, outside CI
 # ------------------------------------------------------------------------------
 # Scratch copies of the blocks carry a series gate source on each device group,
-# and the bench prints the nulled gain's slope against each (schematic).
+# and the bench prints the nulled gain's slope against each, and the input
+# null's slope against one side of each pair (schematic).
 BUDGET_CORNERS := tt ss_cold ff_hot
 
 budget: build venv

@@ -573,6 +573,94 @@ the full scale went back to its signed-off value. The reach rows stay, and
 the four-sigma goal is listed in signoff/pending until the gain spread above
 lets the late stages hold a larger residual.
 
+**Gain budget of the present chain.** With the bleeds and rail replicas at
+W=2 L=16 (S1's bleeds L=16.8), twelve rail sinks, eight replicas and the
+Widlar source twice its first size, make budget reads every group's sizes
+from the netlists and gives a root sum square of 2.48 dB at ss_cold, 2.09 dB
+at tt and 1.82 dB at ff_hot (schematic). At ss_cold the bias core leads with
+1.22 dB for its PMOS diode, 1.18 dB for its mirror and 1.08 dB for its NMOS
+diode, followed by the rail sinks (1.10 dB) and the Widlar reference
+(0.63 dB).
+
+**Mismatch budget of the input offset.** make budget also gives the
+untrimmed input offset by device group, for sizing the trim DAC's reach.
+Bench budget shifts the gates of one side of a pair by plus and minus 1 mV,
+at code 64 with cal low, and prints the slope of the servo's input null. The
+other side is taken with the same slope and the opposite sign, so a group's
+sigma is that of the difference of its two sides, which is the device sigma
+over the root of the side's count, times the root of 2. At code 64 the 56
+units of bit 6 feed s1p and the 59 units of bits 5 to 0 feed s1n, and those
+are the two sides of the unit array. Devices common to both sides (tails,
+rail, bias core, the DAC's full-scale source and gate bias) give no
+first-order offset and are left out. The rectifiers and the latch are left
+out too, because they load the stage outputs only with gates. The table
+below gives the budget at ss_cold (make budget, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 18 18
+
+   * - Group
+     - Devices a side
+     - Slope (mV/mV)
+     - Sigma (mV)
+     - Product (mV)
+   * - S1 input pair
+     - 16 W=4 L=1
+     - -1.00
+     - 0.65
+     - 0.65
+   * - S1 loads
+     - 16 W=4 L=0.5
+     - 0.28
+     - 1.46
+     - 0.41
+   * - S1 bleeds
+     - 16 W=2 L=16.8
+     - 0.29
+     - 0.36
+     - 0.10
+   * - S2 input pair
+     - 6 W=4 L=1
+     - -0.29
+     - 1.06
+     - 0.31
+   * - S2 loads
+     - 6 W=4 L=0.5
+     - 0.094
+     - 2.39
+     - 0.23
+   * - S2 bleeds
+     - 6 W=2 L=16
+     - 0.092
+     - 0.60
+     - 0.05
+   * - S3 to S6, all groups
+     - 2 or 1 of each
+     - 0.001 to 0.097
+     - 1.04 to 5.86
+     - 0.25
+   * - DAC balance sources
+     - 1 W=2 L=3.15
+     - 0.034
+     - 3.30
+     - 0.11
+   * - DAC unit array
+     - 56 and 59 W=0.42 L=4
+     - 0.029
+     - 0.84
+     - 0.03
+
+The root sum square is 0.91 mV at ss_cold, 0.91 mV at tt and 0.90 mV at
+ff_hot. Bench range over the 30-sample set at ss_cold gives an untrimmed
+offset sigma of 0.94 mV (schematic, default seed), and the budget is within
+the 13 % standard error of a 30-sample sigma. The S1 pair and loads hold
+71 % of the variance and the S2 pair and loads another 18 %, so that is
+where area lowers the offset. At the same slopes, four times the S1 load area
+would bring the total to 0.84 mV, four times the S1 pair area to 0.71 mV,
+and both to 0.62 mV. Four sigma of the budget is 3.64 mV at ss_cold, against
+a reach of 2.57 mV at least over the same set (bench range, schematic).
+
 **First wait of the search.** The wait before bit 6 was 20 clocks, over five
 times the DAC full-scale settling at ss_cold (36.7 us, bench bias). It is now
 8 clocks, twice that settling rounded up to whole clocks, and ready rises on

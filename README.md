@@ -148,7 +148,7 @@ build/. Other targets are listed below.
 | `make bench BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | `signoff run` on signoff/chain.toml and signoff/limiter.toml |
 | `make crossings` | benches ac, noise and rssi at the resistor-against-transistor crossings (sweeps/crossings.toml), outside CI |
-| `make budget` | the chain gain's slope against a gate source on each device group, and its mismatch budget (sweeps/budget.toml), outside CI |
+| `make budget` | the chain gain's slope against a gate source on each device group, the input null's slope against one side of each pair, and the mismatch budgets of gain and offset (sweeps/budget.toml), outside CI |
 | `make yield` | benches ac and range over 100 samples at ss_cold and ff_hot and top over 30 at ss_cold, outside CI |
 | `make layout` | the chain's GDS in build/layout |
 | `make layout-png` | doc/chain_layout.png from that GDS |
