@@ -9,19 +9,24 @@
 set size(pair)       {nfet  4     1}
 set size(tail)       {nfet  2     4}
 set size(load)       {pfet  4     0.5}
-set size(bleed)      {pfet  2     4}
-set size(bleed_s1)   {pfet  2     4.2}
+set size(bleed_s1)   {pfet  2     16.8}
+set size(bleed)      {pfet  2     16}
+set size(bleed_s56)  {pfet  2     16}
 set size(sense)       {nfet  0.5   1}
 set size(sense_tail)  {nfet  2     4}
 set size(mirror)     {pfet  4     2}
 set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
-set size(replica)    {pfet  2     4}
-set size(resistor)   {0.35  305}
+set size(replica)    {pfet  2     16}
+set size(resistor)   {0.35  152.5}
+
+# Each stage draws its units with the bleed of its kind: bleed_s1 for S1,
+# bleed for S2 to S4 and bleed_s56 for S5 and S6. The row height follows the
+# longest bleed.
 
 # legs of one resistor snake
-set resistor_legs    11
+set resistor_legs    7
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -134,7 +139,7 @@ proc longest {args} {
     return $m
 }
 
-set lbleed [longest bleed bleed_s1 replica]
+set lbleed [longest bleed bleed_s1 bleed_s56 replica]
 set Y(vss)    0.3
 set Y(sum)    1.9
 set Y(vbn)    [round_up [expr {0.78 + [l tail]/2.0 + 0.29}]]
@@ -155,6 +160,11 @@ set Y(vbl)    [expr {$Y(outp) + 1.3}]
 set H [round_up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
 set Y(vdd)    [expr {$H - 0.3}]
 
+# The bleeds make the well taller than the 15 um that a tap under the vdd rail
+# reaches (LU.3), so the loads and the bias cell's mirror and reference have a
+# second tap over them, on their sources.
+set Y(tap)    [expr {$Y(loadlo) + [w load] + 1.5}]
+
 # rail vias sit off the rail's middle, so that those of two facing rows keep
 # their metal3 apart
 set Y(vddvia) [expr {$H - 0.36}]
@@ -170,6 +180,13 @@ proc template {x0 x1 tracks {well 1}} {
         ntap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vdd)
     }
     foreach t $tracks { horizontal m2 $x0 $x1 $Y($t) [track $t] }
+}
+
+# well tap between x1 and x2 at Y(tap), with a metal1 bar over it
+proc well_tap {x1 x2} {
+    global Y
+    ntap $x1 $x2 $Y(tap)
+    rect m1 [expr {$x1-0.32}] [expr {$Y(tap)-0.15}] [expr {$x2+0.32}] [expr {$Y(tap)+0.15}]
 }
 
 # signal tracks are drawn narrow to keep the stage outputs light
@@ -257,15 +274,24 @@ proc unit_cell {name bleed {lean 0}} {
         rect m1 [expr {$xb-0.2}] [expr {$Y(wg)-0.13}] [expr {$xb+0.2}] $yb
         rect m1 [expr {min($xb,$xd)-0.2}] [expr {$Y(wg)-0.13}] [expr {max($xb,$xd)+0.115}] [expr {$Y(wg)+0.13}]
     }
+
+    # well tap between the load sources
+    well_tap [expr {$xm-0.4}] [expr {$xm+0.4}]
 }
 
 # ------------------------------------------------------------------------------
 # Dummy column at the ends of the S1 rows
 # ------------------------------------------------------------------------------
-proc dummy_cell {name bleed} {
+# The bleed place of a dummy holds either a dummy bleed or a rail replica, so
+# that the replicas lie in line with the S1 bleeds that they set. A dummy that
+# passes the chain input on to the input rectifiers carries its tracks.
+proc dummy_name {replica input} {
+    return "dummy[expr {$replica ? "_replica" : ""}][expr {$input ? "_input" : ""}]"
+}
+proc dummy_cell {name bleed {replica 0} {input 0}} {
     global Y H DW
     load $name
-    template 0 $DW {sum vbn outn outp vbl}
+    template 0 $DW [expr {$input ? {sum vbn inn inp outn outp vbl} : {sum vbn outn outp vbl}}]
     set x [expr {$DW/2.0}]
 
     # tail, every terminal to vss
@@ -276,25 +302,29 @@ proc dummy_cell {name bleed} {
     rect m1 [expr {$x-$g-0.115}] 0.4 [expr {$x-$g+0.115}] [expr {$Y(vbn)+$s+0.115}]
     rect m1 [expr {$x-$g-0.115}] [expr {$Y(vbn)+$s-0.115}] [expr {$x-0.5}] [expr {$Y(vbn)+$s+0.115}]
 
-    # pair device, stripes into the tail's, gate over metal2
+    # pair device, stripes into the tail's, gate to the left stripe on metal1
     set sp [stripe pair]
     set yv [expr {$Y(pair) + [w pair]/2.0 - 0.3}]
     place pair $x $Y(pair) top
     foreach d {-1 1} {
         rect m1 [expr {$x+$d*$sp-0.115}] [expr {$Y(vbn)+$s}] [expr {$x+$d*$sp+0.115}] $Y(pair)
     }
-    via1 $x $Y(inp)
-    via1 [expr {$x-$sp}] $yv
-    rect m2 [expr {$x-$sp-0.13}] [expr {$yv-0.13}] [expr {$x-$sp+0.13}] [expr {$Y(inp)+0.13}]
-    rect m2 [expr {$x-$sp-0.13}] [expr {$Y(inp)-0.13}] $x [expr {$Y(inp)+0.13}]
+    rect m1 [expr {$x-$sp-0.115}] $yv $x [expr {$Y(inp)+0.115}]
 
-    # bleed, every terminal to vdd
-    set g [gate $bleed]
-    set s [stripe $bleed]
-    place $bleed $x $Y(bleed) both 1
+    # Bleed place, source up to vdd. A dummy bleed has its gate and drain on
+    # vdd as well; a replica has its drain tied to its gate on vbl.
+    set key [expr {$replica ? "replica" : $bleed}]
+    set g [gate $key]
+    set s [stripe $key]
+    place $key $x $Y(bleed) both 1
     rect m1 [expr {$x-0.5}] [expr {$Y(bleed)+$s-0.05}] [expr {$x+0.5}] [expr {$H-0.4}]
-    rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$H-0.4}]
     rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-0.5}] [expr {$Y(bleed)-$s+0.115}]
+    if {$replica} {
+        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] $Y(bleed)
+        via1 [expr {$x-$g}] $Y(vbl)
+    } else {
+        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$H-0.4}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -372,35 +402,36 @@ proc rectifier_cell {name} {
 # ------------------------------------------------------------------------------
 # Bleed rail generator and RSSI mirror
 # ------------------------------------------------------------------------------
-# The sinks sit on the tail row. The p side holds the RSSI mirror, the replica,
-# the Widlar reference and the sixteen Widlar devices, which have a well of
-# their own tied to ws.
-set replicas      4
-set replica_sinks 6
-set wrefs         2
-set wref_sinks    2
-set wides         16
+# The sinks sit on the tail row. The p side holds the RSSI mirror, the Widlar
+# reference and the Widlar devices, which have a well of their own tied to ws.
+# The replicas are drawn in the S1 array's dummy columns (see the floorplan).
+set replicas      8
+set replica_sinks 12
+set wrefs         4
+set wref_sinks    4
+set wides         32
 
 set mirror_pitch  [expr {[l mirror] + 1.0}]
-set replica_pitch [expr {[w replica] + 1.2}]
 set wide_pitch    [expr {[l wide] + 1.1}]
-set x_rep         [expr {2*$mirror_pitch + 0.2 + $replica_pitch/2.0}]
-set x_wref        [expr {$x_rep + ($replicas - 1)*$replica_pitch + 2.6 + [stripe wref]}]
+set x_wref        [expr {2*$mirror_pitch + 1.6 + [stripe wref]}]
 set x_vddwell     [expr {$x_wref + ($wrefs - 1)*$wide_pitch + [l wref]/2.0 + 0.9}]
 set x_wswell      [expr {$x_vddwell + 1.4}]
 set x_wide        [expr {$x_wswell + 1.0}]
-set BW [round_up [expr {$x_wide + ($wides - 1)*$wide_pitch + [l wide]/2.0 + 1.0}]]
+set BW [round_up [expr {max($x_wide + ($wides - 1)*$wide_pitch + [l wide]/2.0 + 1.0, ($replica_sinks + $wref_sinks + 1)*$tail_pitch)}]]
 
 proc bias_cell {name} {
-    global Y H BW tail_pitch mirror_pitch replica_pitch wide_pitch
-    global x_rep x_wref x_vddwell x_wswell x_wide replicas replica_sinks wrefs wref_sinks wides
+    global Y H BW tail_pitch mirror_pitch wide_pitch
+    global x_wref x_vddwell x_wswell x_wide replica_sinks wrefs wref_sinks wides
     load $name
     template 0 $BW {vbn vbl} 0
     rect nwell 0 $Y(well) $x_vddwell $H
     ntap 0.4 [expr {$x_vddwell-0.4}] $Y(vdd)
-    rect nwell $x_wswell $Y(well) $BW $H
+    well_tap 0.4 [expr {$x_vddwell-0.4}]
 
-    # sinks for the replica, then, one pitch on, those for the reference
+    # The ws well stops just over its strap, to keep ws light.
+    rect nwell $x_wswell $Y(well) $BW [expr {$Y(loadlo) + [w wide] + 1.04}]
+
+    # sinks for the replicas, then, one pitch on, those for the reference
     set st [stripe sink]
     set xs {}
     set ks {}
@@ -443,18 +474,6 @@ proc bias_cell {name} {
     horizontal m2 0 [expr {($xsum+$xrssi)/2.0 + 0.3}] $Y(sum)
     via1 [expr {$xrssi-$sm}] $Y(outn)
 
-    # replica, drain tied to its gate
-    set g [gate replica]
-    set s [stripe replica]
-    for {set k 0} {$k < $replicas} {incr k} {
-        set x [expr {$x_rep + $k*$replica_pitch}]
-        place replica $x $Y(bleed) both 1
-        rect m1 [expr {$x-0.5}] [expr {$Y(bleed)+$s-0.05}] [expr {$x+0.5}] [expr {$H-0.4}]
-        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-$g+0.115}] [expr {$Y(bleed)}]
-        rect m1 [expr {$x-$g-0.115}] [expr {$Y(bleed)-$s-0.115}] [expr {$x-0.5}] [expr {$Y(bleed)-$s+0.115}]
-        via1 [expr {$x-$g}] $Y(vbl)
-    }
-
     # Widlar reference diodes, drains outward, sources up to vdd
     set sr [stripe wref]
     for {set k 0} {$k < $wrefs} {incr k} {
@@ -491,11 +510,11 @@ proc bias_cell {name} {
 # ------------------------------------------------------------------------------
 # Widlar resistor segment
 # ------------------------------------------------------------------------------
-# A snake of 11 legs extracts 2.86 um shorter than its drawn legs add up to.
-# The generator spaces the legs 0.83 apart. The leg is rounded to 0.01 um,
-# because the generator snaps its poly there but extracts a finer l as drawn
-# plus about 0.8 um.
-set resistor_leg  [format %.2f [expr {([lindex $size(resistor) 1] + 2.86) / $resistor_legs}]]
+# A snake of n legs extracts 4.29 - 0.13 n um shorter than its drawn legs add
+# up to (measured for 3 to 11 legs: 3.38 um for 7). The generator spaces the
+# legs 0.83 apart. The leg is rounded to 0.01 um, because the generator snaps
+# its poly there but extracts a finer l as drawn plus about 0.8 um.
+set resistor_leg  [format %.2f [expr {([lindex $size(resistor) 1] + 4.29 - 0.13*$resistor_legs) / $resistor_legs}]]
 set resistor_half [expr {($resistor_legs - 1)*0.83/2.0 + [lindex $size(resistor) 0]/2.0}]
 
 proc resistor_cell {name} {
@@ -512,7 +531,7 @@ proc resistor_cell {name} {
 # ==============================================================================
 # Assembly
 # ==============================================================================
-foreach key {tail bleed bleed_s1 sense_tail sink replica} { device $key both }
+foreach key {tail bleed bleed_s1 bleed_s56 sense_tail sink replica} { device $key both }
 device pair both
 device pair top
 device sense top
@@ -521,7 +540,10 @@ foreach key {load mirror wref wide} { device $key bottom }
 unit_cell unit_s1 bleed_s1
 unit_cell unit bleed
 unit_cell unit_lean bleed 1
-dummy_cell dummy bleed_s1
+unit_cell unit_lean_s56 bleed_s56 1
+foreach replica {0 1} {
+    foreach input {0 1} { dummy_cell [dummy_name $replica $input] bleed_s1 $replica $input }
+}
 rectifier_cell rectifier
 bias_cell bias
 resistor_cell widlar_r
@@ -532,8 +554,10 @@ box values 0 0 0 0
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Row 0 holds R0 and the bias, rows 1 to 4 the S1 array with its dummies, rows
-# 3 and 4 S2, row 2 the rest of the chain. Even rows are mirrored.
+# Rows 1 to 4 hold the S1 array with its dummies and the rail replicas. Beside
+# it, row 1 holds the two input rectifiers, rows 3 and 4 S2, row 2 the rest of
+# the chain, and past S2 row 3 holds the bleed rail generator and row 4 the
+# Widlar resistor. Even rows are mirrored, and row 1 starts at the origin.
 set SW   2.4
 set XL   4.6
 set XS1  [expr {$XL + 2*$DW + 4*$UW}]
@@ -542,7 +566,7 @@ set XE2  [expr {$XR + $RW + 3*$UW}]
 set XT   [expr {$XE2 + $SW}]
 
 proc row {r} {
-    set ::transform [list 0 [expr {$r*$::H}] [expr {$r % 2 == 0}]]
+    set ::transform [list 0 [expr {($r-1)*$::H}] [expr {$r % 2 == 0}]]
 }
 proc absolute {} { set ::transform {0 0 0} }
 proc track_y {r track} { row $r; set y [row_y $::Y($track)]; absolute; return $y }
@@ -552,7 +576,7 @@ proc put {cell r x width {flip 0}} {
     set mirror [expr {$r % 2 == 0}]
     set orient [lindex {0 h v 180} [expr {$flip + 2*$mirror}]]
     set px [expr {$flip ? $x + $width : $x}]
-    set py [expr {$mirror ? ($r+1)*$::H : $r*$::H}]
+    set py [expr {$mirror ? $r*$::H : ($r-1)*$::H}]
     getcell $cell $orient child 0 0 parent [on_grid $px]um [on_grid $py]um
     return [expr {$x + $width}]
 }
@@ -584,31 +608,39 @@ proc bus {x args} {
 # S1 array, four rows of four units between dummies
 # ------------------------------------------------------------------------------
 # Units alternate in orientation along a row and down a column, so each half
-# of the input pair has its centroid at the array's centre.
+# of the input pair has its centroid at the array's centre. The rail replicas
+# take the bleed places of the dummy columns, half on each side, the right
+# column's rows the left's turned about the array's centre, so that the
+# replicas share the S1 bleeds' centroid and lie in line with them. The right
+# dummy of row 1 passes the chain input on to the input rectifiers.
+if {$replicas % 2 || $replicas > 8} { error "the dummy columns hold an even number of replicas up to 8" }
+set left_rows [lrange {2 3 1 4} 0 [expr {$replicas/2 - 1}]]
 for {set r 1} {$r <= 4} {incr r} {
+    set left  [dummy_name [expr {$r in $left_rows}] 0]
+    set right [dummy_name [expr {(5 - $r) in $left_rows}] [expr {$r == 1}]]
     filler $r 0 $XL
-    set x [put dummy $r $XL $DW]
+    set x [put $left $r $XL $DW]
     for {set c 0} {$c < 4} {incr c} {
         set x [put unit_s1 $r $x $UW [expr {($r + $c) % 2}]]
     }
-    put dummy $r $x $DW 1
+    put $right $r $x $DW 1
 }
 
-# chain input bus inside the left dummy column, down to R0
+# chain input bus inside the left dummy column
 set xinp [expr {$XL + $DW - 1.1}]
 set xinn [expr {$XL + $DW - 0.4}]
-for {set r 0} {$r <= 4} {incr r} {
+for {set r 1} {$r <= 4} {incr r} {
     stub $r inp [expr {$XL + $DW}] $xinp
     stub $r inn [expr {$XL + $DW}] $xinn
 }
-bus $xinp 0 inp 4 inp
-bus $xinn 0 inn 4 inn
+bus $xinp 1 inp 4 inp
+bus $xinn 1 inn 4 inn
 
 # S1 output bus
 set xs1p [expr {$XS1 + 0.8}]
 set xs1n [expr {$XS1 + 1.6}]
 for {set r 1} {$r <= 4} {incr r} {
-    filler $r $XS1 $XR
+    filler $r $XS1 $XR [expr {$r == 1 ? {sum vbn inn inp vbl} : {sum vbn vbl}}]
     stub $r outp $XS1 $xs1p
     stub $r outn $XS1 $xs1n
 }
@@ -618,6 +650,12 @@ foreach r {3 4} {
 }
 bus $xs1p 1 outp 4 outp 4 inp
 bus $xs1n 1 outn 4 outn 4 inn
+
+# ------------------------------------------------------------------------------
+# Input rectifiers R0 and R0B, on the chain input of row 1
+# ------------------------------------------------------------------------------
+set x [put rectifier 1 $XR $RW]
+put rectifier 1 $x $RW
 
 # ------------------------------------------------------------------------------
 # S2 and S3 with their rectifiers
@@ -664,29 +702,25 @@ proc jumper {r x} {
     return [list $xp $xn]
 }
 set x $XT
-foreach stage {S4 S5 S6} {
+foreach stage {S4 S5 S6} cell {unit_lean unit_lean_s56 unit_lean_s56} {
     jumper 2 $x
     set x [put rectifier 2 [expr {$x + $SW}] $RW]
-    set x [put unit_lean 2 $x $UW]
+    set x [put $cell 2 $x $UW]
 }
 set xout [jumper 2 $x]
 set XEND2 [put rectifier 2 [expr {$x + $SW}] $RW]
 
 # ------------------------------------------------------------------------------
-# Row 0: the two input rectifiers and the bleed rail generator
+# Row 3 past S2: the bleed rail generator
 # ------------------------------------------------------------------------------
-filler 0 0 $XL
-filler 0 $XL [expr {$XL + $DW}]
-set x [put rectifier 0 [expr {$XL + $DW}] $RW]
-set x [put rectifier 0 $x $RW]
-set XB $x
-put bias 0 $XB $BW
+set XB $XT
+put bias 3 $XB $BW
 
 # ------------------------------------------------------------------------------
 # Supply and bias straps at the left edge
 # ------------------------------------------------------------------------------
 array set xstrap {vss 0.6 vdd 1.4 vbn 2.2 vbl 3.0 sum 3.8}
-for {set r 0} {$r <= 4} {incr r} {
+for {set r 1} {$r <= 4} {incr r} {
     foreach net {vbn vbl sum} { via2 $xstrap($net) [track_y $r $net] }
     foreach net {vss vdd} {
         set y [track_y $r ${net}via]
@@ -696,11 +730,13 @@ for {set r 0} {$r <= 4} {incr r} {
 }
 
 # ------------------------------------------------------------------------------
-# Widlar resistor, in one bank beside rows 0 and 1
+# Widlar resistor, in one bank in row 4 past S2
 # ------------------------------------------------------------------------------
-# Segment 10 takes ws from the bias cell at the bank's left end, and segment 1
-# ends on the vdd rail that rows 1 and 2 share. Both ends are at the bottom of
-# the bank, and the bank sits in a substrate ring tied to vss.
+# Segment 1 at the bank's left end runs down to the vdd rail that the bias cell
+# and row 4 share, and segment 10 at its right end takes ws from the bias
+# cell's strap below. Both ends are at the bottom of the bank, and the bank
+# sits in a substrate ring tied to vss, whose upper side lies on row 4's vss
+# rail.
 proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         if {$b == $d} {
@@ -765,33 +801,36 @@ proc terminal {xt yb yc top layer half a b} {
     paint $layer
 }
 
-lassign [bank [expr {$XB + $BW + 1.0}] [expr {$H - 0.2}] 10] ax0 ay0 ax1 ay1 aws avdd ayt
+set x_bank [expr {$XT + 1.0}]
+# The ring's taps reach 0.2 past its metal, so the ring is kept 0.25 under the
+# block's edge, where its metal still overlaps the rail.
+set y_bank [expr {4*$H - 0.25 - 1.24 - $resistor_leg/2.0}]
+lassign [bank $x_bank $y_bank 10] ax0 ay0 ax1 ay1 avdd aws ayt
+if {$ax1 > $XEND2} { error "the bank reaches past row 2" }
+if {$ay0 < 3*$H + 1.0} { error "the bank reaches down to the bias cell" }
 
-# ws from the bias cell's strap
-row 0
+# segment 1 down to the vdd rail on top of the bias cell
+set yvdd [expr {3*$H - 0.24}]
+if {$avdd < $XB + 0.5 || $avdd > $XB + $BW - 0.5} { error "the bank's vdd end is not over the bias cell" }
+via1 $avdd $ayt
+vertical m2 $avdd $yvdd $ayt
+via1 $avdd $yvdd
+
+# ws from the bias cell's strap, along the strap and up to the bank's right end
+row 3
 set yws [row_y [expr {$Y(loadlo) + [w wide] + 0.54}]]
 absolute
 set xws [expr {$XB + $BW - 0.6}]
-horizontal m2 $xws $aws $yws
+horizontal m2 [expr {min($xws, $aws)}] [expr {max($xws, $aws)}] $yws
 vertical m2 $aws $yws $ayt
 via1 $aws $ayt
 
-# segment 1 up to the vdd rail under row 2. The bank reaches past the end of
-# row 2, so the rail is drawn on over it, a micron clear of the ring.
-set yvdd [expr {2*$H + 0.24}]
-via1 $avdd $ayt
-vertical m2 $avdd $ayt $yvdd
-via1 $avdd $yvdd
-if {$avdd + 0.3 > $XEND2} {
-    rect m1 [expr {$XEND2 - 0.1}] [expr {2*$H - 0.48}] [expr {$avdd + 0.3}] [expr {2*$H + 0.48}]
-}
-
-# ring to the vss rail of row 0
-rect m1 [expr {$XB + $BW - 0.1}] [expr {$H - 0.48}] [expr {$ax0 + 0.48}] $H
+# ring to the vss rail of row 4, which its upper side continues
+rect m1 [expr {$XT - 0.1}] [expr {4*$H - 0.48}] [expr {$ax0 + 0.48}] [expr {4*$H}]
 
 foreach net {vss vdd vbn vbl sum} {
     set track [expr {$net in {vss vdd} ? "${net}via" : $net}]
-    vertical m3 $xstrap($net) [track_y 0 $track] [track_y 4 $track]
+    vertical m3 $xstrap($net) [track_y 1 $track] [track_y 4 $track]
 }
 
 # ------------------------------------------------------------------------------
@@ -814,11 +853,22 @@ pin s1n  m3 $xs1n $ymid 7
 set yout [expr {([track_y 2 outn] + [track_y 2 inp])/2.0}]
 pin outp m3 [lindex $xout 0] $yout 8
 pin outn m3 [lindex $xout 1] $yout 9
-row 0
+row 3
 set xrssi [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
 set yrssi [row_y $Y(outn)]
 absolute
 pin rssi m2 $xrssi $yrssi 10
+
+# The bleed rail is named in the top cell, so that benches can probe it, and
+# is no port.
+set_box [expr {$xstrap(vbl)-0.1}] [expr {$ymid-0.1}] [expr {$xstrap(vbl)+0.1}] [expr {$ymid+0.1}]
+label vbl c m3
+
+# bounding box, for the build log
+select top cell
+units microns
+lassign [box size] bw bh
+puts [format "chain area: %.2f um x %.2f um = %.0f um2" $bw $bh [expr {$bw*$bh}]]
 
 gds write chain.gds
 quit -noprompt
