@@ -41,7 +41,7 @@ $(VVP): $(RTL)
 # Layout
 # ------------------------------------------------------------------------------
 # Magic stays at its prompt after a script error, so it reads /dev/null and the
-# GDS is checked for afterwards.
+# GDS is checked for afterwards. The script prints the chain's bounding box.
 layout: $(GDS)
 
 $(GDS): layout/chain.tcl
@@ -50,6 +50,7 @@ $(GDS): layout/chain.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/chain.tcl \
 		< /dev/null > magic.log 2>&1
 	test -s $@
+	@grep '^chain area:' build/layout/magic.log
 
 layout-png: doc/chain_layout.png
 
