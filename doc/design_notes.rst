@@ -278,8 +278,9 @@ move it (166 kHz), so the late stages set the pole.
 **Resistor snakes extracting the wrong length.** The res_high_po generator
 snaps its poly to 0.01 um but extracts a finer leg length as drawn, so a leg
 of 28.985 um extracted 316.86 um against 316.03 um for 28.99 um. Legs are
-rounded to 0.01 um, and an 11-leg snake needs 2.86 um more drawn length than
-the sum of its legs. Every segment now extracts within 0.01 % of its
+rounded to 0.01 um. A snake of n legs extracts (4.29 - 0.13 n) um shorter
+than its legs add up to (2.86 um for the first 11-leg snakes), and the
+ten Widlar segments are now 7-leg snakes. Every segment now extracts within 0.01 % of its
 schematic length.
 
 1.5 Benches
@@ -573,14 +574,11 @@ the full scale went back to its signed-off value. The reach rows stay, and
 the four-sigma goal is listed in signoff/pending until the gain spread above
 lets the late stages hold a larger residual.
 
-**Gain budget of the present chain.** With the bleeds and rail replicas at
-W=2 L=16 (S1's bleeds L=16.8), twelve rail sinks, eight replicas and the
-Widlar source twice its first size, make budget reads every group's sizes
-from the netlists and gives a root sum square of 2.48 dB at ss_cold, 2.09 dB
-at tt and 1.82 dB at ff_hot (schematic). At ss_cold the bias core leads with
-1.22 dB for its PMOS diode, 1.18 dB for its mirror and 1.08 dB for its NMOS
-diode, followed by the rail sinks (1.10 dB) and the Widlar reference
-(0.63 dB).
+**Gain budget of the present chain.** make budget now reads every group's
+sizes from the netlists. For the chain of section 1.9 with the bias core
+still at K=8 it gave a root sum square of 2.48 dB at ss_cold, 2.09 dB at tt
+and 1.82 dB at ff_hot (schematic). Section 1.9 gives the budget of the
+design as built.
 
 **Mismatch budget of the input offset.** make budget also gives the
 untrimmed input offset by device group, for sizing the trim DAC's reach.
@@ -665,3 +663,122 @@ a reach of 2.57 mV at least over the same set (bench range, schematic).
 times the DAC full-scale settling at ss_cold (36.7 us, bench bias). It is now
 8 clocks, twice that settling rounded up to whole clocks, and ready rises on
 the 30th clock edge after en, 290 us to 300 us at 100 kHz.
+
+1.9 Gain accurate by construction
+---------------------------------
+
+The steps below follow the plan for a chain gain accurate by construction.
+Each was simulated on copies of the blocks (bench stages, nulled gain,
+schematic, default seed, 30 samples at ss_cold unless a count is given),
+against 3.83 dB for the chain as it was. The sampling error of a 30-sample
+sigma is about 13 %, and every variant draws its devices anew, so
+differences under about 0.5 dB between variants are not resolved.
+
+**Bias core with a larger K.** With K=64 (192 degeneration units, the
+resistor doubled) the set gave 2.09 dB, but the nominal chain gain at ff_hot
+rose from 57.9 dB to 62.8 dB, because I_U rose from 1.48 to 1.71 times its
+tt value at ff_hot. make budget on that copy shows why the gain in sigma is
+small. The bias diode fell from 1.10 dB to 0.91 dB and the PMOS mirror and
+diode from 1.71 dB to 1.42 dB together, because vbn is set by a diode that
+carries the mirror's output, so a mirror error reaches every vbn copy in
+full, and only the part that passes through the resistor's drop is diluted
+by ln K. K=32 moved I_U at ff_hot to 1.60 times its tt value. K=16 is kept,
+at 2.99 MOhm, which moves the ff_hot gain by 0.3 dB.
+
+**pfet copies nearer strong inversion.** With the K=64 core, the bleeds and
+replicas as two W=0.42 L=19 in series (S1 L=20) gave 3.16 dB, four in
+series 2.37 dB, and one W=1 L=16 (S1 L=16.8) 1.95 dB but 65.3 dB nominal at
+ff_hot. The unit was then chosen from the nominal gain at the three corners
+(K=8, rail doubled as below), given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bleed and replica unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - W=2 L=4 (as it was)
+     - 58.2 dB
+     - 59.3 dB
+     - 58.0 dB
+   * - W=1 L=8
+     - 57.7 dB
+     - 58.5 dB
+     - 61.2 dB
+   * - W=1 L=16
+     - 57.1 dB
+     - 58.0 dB
+     - 60.2 dB
+   * - W=2 L=16
+     - 57.2 dB
+     - 58.2 dB
+     - 57.0 dB
+   * - W=0.42 L=20
+     - 58.1 dB
+     - 60.2 dB
+     - 57.9 dB
+
+W=2 L=16 is kept, at four times the area of W=2 L=4. The plan also holds the
+replica's drain at a bleed's drain level. A cascode from the replica to vbl
+would need its gate one V_SG below the stage output level, about 0.77 V at
+ss_cold and 1.62 V, so below vss, and holding the level needs a servo
+amplifier on the rail. That is a change beyond the plan's steps, which needs
+its own review, so it was not built (signoff/pending, replica_drain_level).
+
+**Rail sinks.** The nfet unit was kept. The rail was doubled instead, to
+twelve sinks and eight replicas, with the Widlar source at four reference
+diodes, four sinks, 32 wide devices and half the resistor. It costs 80 nA.
+With the K=8 core and the W=2 L=4 copies this gave 2.75 dB, and with the K=64
+core 2.54 dB (W=2 L=4) and 2.41 dB (W=1 L=16).
+
+**Design as built.** K=16, the doubled rail and W=2 L=16 copies give 2.54 dB
+over 60 samples at ss_cold (53.6 dB to 64.9 dB), 2.08 dB at tt and 1.84 dB at
+ff_hot over 30 samples (bench stages, schematic), and nominal gains of
+57.2 dB, 58.4 dB and 57.8 dB. make budget gives 2.35 dB at ss_cold, 1.99 dB at
+tt and 1.74 dB at ff_hot (schematic). At ss_cold the bias core's PMOS diode
+(1.12 dB), mirror (1.08 dB) and NMOS diode (0.99 dB) and the rail sinks
+(1.10 dB) lead, and the replicas fell from 1.00 dB to 0.36 dB and the Widlar
+reference from 0.90 dB to 0.63 dB. Bench ac at ss_cold over 30 samples
+(schematic) gave 53.2 dB to 65.6 dB at the calibrated code, and one sample
+under 160 kHz (148 kHz at the null minus 0.75 LSB), against five for the
+chain as it was. The 1.0 dB sigma is not reached, and the rows stay listed
+with these figures. The bias core now leads the budget, and its units are
+the vbn and vbp references that the plan keeps as they are.
+
+**Rail settling.** The bleeds put about four times the gate area on vbl.
+Bench bias reads vbl through one bleed copy held at a stage output level,
+and gives 72 us to 1 % at ss_cold, 62 us at tt and 50 us at ff_hot
+(schematic), against 41 us for the DAC full scale at ss_cold. The first wait
+is now 15 clocks, twice the rail's settling rounded up, and ready rises on
+the 37th clock edge, at 365 us (bench top, tt, schematic).
+
+**Tail headroom.** Bench bias also feeds one unit stage from a balanced
+unit's outputs, which is where S2 to S6 sit, and reads its tail. At ss_cold
+it gives 215 mV (schematic), against 194 mV with the W=2 L=4 bleeds, under
+the 250 mV of the plan. The tail is still saturated in weak inversion
+(about 80 mV at -40 C), but the row is listed in signoff/pending. Wider input
+devices or loads would lower the stage output's V_SG, at the cost of
+bandwidth at ss_cold, which has the least margin, and no such attempt was
+made.
+
+**Chain redrawn.** The taller bleeds raise each row from 16.8 um to
+29.4 um, so the chain is packed into four rows rather than five and is
+22,926 um2 (was 17,105 um2). The eight replicas take the bleed places of the
+S1 dummy columns, four a side in line with the S1 bleeds, so their centroid
+is the S1 array's centre. S4 to S6 lie up to about 150 um away and share the
+replicas' gradient less closely. The taller wells needed a second n-tap over
+the loads of each unit to meet the latch-up rule. The S1 and S2 output
+wiring rose from 107 fF to 114 fF and from 42 fF to 46 fF (extracted wiring
+only).
+
+**Residual at the DAC's carries at ss_cold.** A second draw (seed 7, 16
+samples at ss_cold, bench ac, schematic) held code 113 on one sample with
+0.12 mV of residual, 2.3 LSB, and gave 69 kHz at its calibrated code. Over
+the other sets at ss_cold the largest residual was 1.8 LSB (default seed)
+and 2.6 LSB (chain as it was), at codes near the bit 4 and bit 5 carries,
+while at ff_hot it stayed within 1.0 LSB. Bit 4 has 16 units against 15
+below it, so its carries have no nominal overlap, and row dac_overlap covers
+only the carries at 31/32, 63/64 and 95/96, at tt. This part was not mended
+here, and it is listed in signoff/pending (dac_carry_cold).

@@ -278,12 +278,11 @@ status is that of the CI run named in the datasheet, section 4.
        32.6 dB to 64.6 dB (sigma 7.5 dB), and 11 of the 16 samples fell
        under 160 kHz. The six stages of a sample move together.
      - high
-     - Open. make budget shows the bias core, the rail sinks, the rail
-       replicas and the Widlar reference as the common causes, each 0.9 dB
-       to 1.7 dB at ss_cold. Three attempts by area and rail current
-       reached 3.18 dB at best against 3.83 dB (design notes, section 1.8).
-       A start-up trim of the rail is the next step.
-     - rows gain_sigma (tt, ss_cold), gain_mismatch_corners and
+     - Open, narrowed. Bleeds and replicas of W=2 L=16, a doubled rail and
+       a bias core of K=16 bring the nulled gain's sigma at ss_cold from
+       3.83 dB to 2.54 dB (design notes, section 1.9). make budget now
+       puts the bias core's mirror and diodes and the rail sinks first.
+     - rows gain_sigma (tt, ss_cold, ff_hot), gain_mismatch_corners and
        bandwidth_mismatch_corners (ss_cold, ff_hot), 30 samples each, in
        CI and listed in signoff/pending. make budget and make yield
        outside CI.
@@ -303,7 +302,9 @@ status is that of the CI run named in the datasheet, section 4.
        late stages' linear range.
      - high
      - Open with DR-12, since the high-gain samples come from the gain
-       spread. The late stages' linear range is unchanged.
+       spread. The late stages' linear range is unchanged. A second draw
+       at ss_cold also showed residuals up to 2.3 LSB at the DAC's bit 4
+       carries (design notes, section 1.9).
      - rows gain_lsb_plus_mismatch, gain_lsb_minus_mismatch,
        bandwidth_lsb_plus_mismatch and bandwidth_lsb_minus_mismatch over 30
        samples at ss_cold, in CI.
@@ -311,9 +312,11 @@ status is that of the CI run named in the datasheet, section 4.
      - A gain sigma of 1.5 dB lowers every pole together and leaves too
        little bandwidth margin at ss_cold.
      - high
-     - Open with DR-12. The nominal bandwidth at ss_cold is 170 kHz at the
-       calibrated code, under the 180 kHz that four sigma needs.
-     - row gain_sigma in CI, and make yield.
+     - Open with DR-12. The nominal bandwidth at ss_cold must be at least
+       180 kHz at the calibrated code and at plus or minus 0.75 LSB.
+     - rows gain_sigma, bandwidth_nominal_cold,
+       bandwidth_lsb_plus_nominal_cold and bandwidth_lsb_minus_nominal_cold
+       in CI, and make yield.
    * - DR-19
      - Four sigma of reach with seven bits makes the LSB 64 uV to 80 uV at
        ss_cold and 97 uV at tt, and 0.75 of it is more than the late stages
@@ -324,3 +327,66 @@ status is that of the CI run named in the datasheet, section 4.
        9.2 kHz at its calibrated code. The reach was taken back (DR-13).
      - rows bandwidth_lsb_plus and bandwidth_lsb_minus at every corner and
        bandwidth_mismatch at tt, in CI.
+
+6 Review of the plan to make the gain accurate by construction
+===============================================================
+
+The mismatch budget put most of the chain gain's spread in the path common
+to every stage, and a copy of one unit nearer strong inversion matched five
+to six times better than the W=2 L=4 unit at four times the area. The plan
+that followed was reviewed on scratch copies with bench stages at ff_hot.
+The table below keeps each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - Bleeds and replicas as four W=0.42 L=20 in series, ff_hot, nulled:
+       the replica ran at V_SD 1.07 V while each bleed ran at 0.47 V, and
+       the chain fell from 57.9 dB to 54.6 dB.
+     - high
+     - The unit was chosen from bench stages at tt, ss_cold and ff_hot
+       (W=2 L=16, 57.2 dB to 58.4 dB nominal). Holding the replica's drain
+       at a bleed's drain level needs a servo on the rail, which was not
+       built (pending, replica_drain_level).
+     - rows gain and bandwidth at every corner and the crossings in CI,
+       the mismatch rows at tt, ss_cold and ff_hot.
+   * - DR-21
+     - Sixteen times the area on vbn and vbp costs about 0.9 uA, arrays of
+       units carry 1.03 to 1.09 of a unit, and a larger X or Widlar moved
+       the gain by 1.5 dB to 4.7 dB.
+     - high
+     - The core's K went from 8 to 16, with the area on vbp, X and the
+       Widlar's current density kept. K=64 was tried and raised the gain at
+       ff_hot by 4.9 dB. The core's share fell only from 2.03 dB to
+       1.84 dB at ss_cold, because a mirror error reaches vbn in full.
+     - make budget (outside CI), row gain_sigma, rows gain at every corner.
+   * - DR-22
+     - A sink made of a different nfet unit carries 0.59 to 0.62 of a unit,
+       about 5 dB of chain gain from corner to corner.
+     - high
+     - The nfet unit is kept everywhere, and the rail's sinks got more units
+       (twelve, 80 nA more with the Widlar reference sinks). Bench bias
+       prints the tail headroom, 215 mV at ss_cold against the plan's
+       250 mV (pending, tail_headroom_cold).
+     - bench bias (row tail_headroom_cold), rows rssi_ratio, gain at every
+       corner.
+   * - DR-23
+     - One rail a stage at the same current has the sigma of one rail.
+     - medium
+     - Not built. The current went into twelve unit sinks on the one rail.
+     - make budget.
+   * - DR-24
+     - Stacked or longer copies raise the gate area on vbl about four times,
+       and its settling was not in the first wait.
+     - medium
+     - Bench bias reads vbl through a bleed copy, 72 us to 1 % at ss_cold.
+       The first wait is 15 clocks, twice that, and ready comes at 365 us.
+     - rows vbl_settle and dac_settle at every corner, ready_time_short and
+       function_cold_mismatch in CI, and the logic bench's ready edge.
