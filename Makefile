@@ -134,12 +134,15 @@ yield: build venv
 # ------------------------------------------------------------------------------
 PLOT_FLAGS := --samples 0 -j 1
 
+# signoff sim exits non-zero when a row is missed, as the open rows at
+# ss_cold are, so its status is ignored here. The runs' data files are still
+# written, and doc.plots fails on any that is missing.
 plots: build venv doc/chain_layout.png
-	$(RUN) signoff sim $(CONFIG) top   --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/top
-	$(RUN) signoff sim $(CONFIG) ac    --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/ac_tt
-	$(RUN) signoff sim $(CONFIG) ac    --corner ss_cold $(PLOT_FLAGS) --out $(PLOTS)/ac_ss_cold
-	$(RUN) signoff sim $(CONFIG) ac    --corner ff_hot  $(PLOT_FLAGS) --out $(PLOTS)/ac_ff_hot
-	$(RUN) signoff sim $(CONFIG) model --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/model
+	-$(RUN) signoff sim $(CONFIG) top   --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/top
+	-$(RUN) signoff sim $(CONFIG) ac    --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/ac_tt
+	-$(RUN) signoff sim $(CONFIG) ac    --corner ss_cold $(PLOT_FLAGS) --out $(PLOTS)/ac_ss_cold
+	-$(RUN) signoff sim $(CONFIG) ac    --corner ff_hot  $(PLOT_FLAGS) --out $(PLOTS)/ac_ff_hot
+	-$(RUN) signoff sim $(CONFIG) model --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/model
 	$(MAKE) plots-only
 
 plots-only: venv

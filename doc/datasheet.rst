@@ -14,12 +14,14 @@ wake-up receiver into a limited output for its comparator and reports the
 carrier level as an RSSI current. It is built on SKY130 for a supply of
 1.62 V to 1.98 V and -40 C to 125 C.
 
-A beta-multiplier bias with a PTAT unit current of about 10 nA runs six
+A beta-multiplier bias (K = 16) with a PTAT unit current of about 10 nA runs six
 weak-inversion gain stages of 16, 6, 2, 1, 1 and 1 units. Each unit is an NMOS
 pair with PMOS diode loads, and bleeds from one rail take a share of each half
 of its tail so that the stage gain holds near 3. A PMOS Widlar source sets the
 bleed rail, so each diode keeps a current that follows the pfet slope factor
-over temperature. Eight unbalanced-pair rectifiers, two on the chain input and
+over temperature. The bleeds and the rail's replicas are W=2 L=16 copies, and
+the rail runs eight bleeds' worth of current from twelve unit sinks, so that
+the errors common to every stage stay small. Eight unbalanced-pair rectifiers, two on the chain input and
 one on each stage output, sum into one RSSI current, and the RSSI is read as a
 ratio to the unit current.
 
@@ -79,8 +81,9 @@ following table.
 
 The rise of en is taken into the logic through two flip-flops on clk, so the
 state never leaves reset inside a flip-flop's recovery window. The logic then
-holds cal high and the code at 64 for 8 clocks (80 us), twice the DAC's
-full-scale settling at slow and cold rounded up to whole clocks. With cal
+holds cal high and the code at 64 for 15 clocks (150 us), twice the bleed
+rail's settling at slow and cold rounded up to whole clocks. The rail is the
+slower of the rail and the DAC full scale at every corner (bench bias). With cal
 high the series gates from the pins are open and the chain input is tied to
 vcm_cal.
 
@@ -102,7 +105,7 @@ the following table.
      - 2
      - en high, released through the synchroniser
    * - SETTLE
-     - 8
+     - 15
      - cal high, code 64
    * - TRIAL, DECIDE
      - 2
@@ -114,15 +117,15 @@ the following table.
      - until en falls
      - cal low, ready high, code held
 
-Ready therefore rises on the 30th rising clk edge after en, 290 us to 300 us
+Ready therefore rises on the 37th rising clk edge after en, 360 us to 370 us
 at 100 kHz by the phase of en.
 
 4 Electrical characteristics
 ============================
 
 The figures in this section come from one run of `signoff run
-signoff/limiter.toml` in CI on commit 3ab170f (58 minutes on 8 cores and
-426 CPU-minutes for the whole of .ci/run). Every bench there simulates the
+signoff/limiter.toml` in .ci/run on a fresh clone of commit 428af2f
+(28 minutes on 8 cores and 201 CPU-minutes for the whole of .ci/run). Every bench there simulates the
 chain's extracted layout (capacitance only), with the bias, DAC, switches and
 latch as schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
@@ -143,24 +146,24 @@ The calibration figures are given in the following table.
      - Worst
      - Limit
    * - residual offset after calibration
-     - 0.016 mV
-     - 0.016 mV (ff_hot)
+     - 0.017 mV
+     - 0.017 mV (ff_hot)
      - 0.25 mV
    * - residual offset, mismatch set
      -
-     - 0.039 mV (sample 13)
+     - 0.065 mV (sample 23)
      - 0.25 mV
    * - residual offset, 10 mVpp carrier during calibration
-     - 0.016 mV
+     - 0.017 mV
      -
      - 0.25 mV
    * - untrimmed offset, sigma of the mismatch set
-     - 0.99 mV
+     - 1.02 mV
      -
      - reported
    * - DAC reach over untrimmed offset, mismatch set at ss_cold
      -
-     - 1.04 (sample 15)
+     - 1.15 (sample 14)
      - at least 1
    * - input-referred DAC step (one unit)
      - 60.5 uV
@@ -168,24 +171,28 @@ The calibration figures are given in the following table.
      - reported
    * - residual left at the widest DAC carry, mismatch set
      -
-     - 0.030 mV (sample 26)
+     - 0.030 mV (sample 4)
      - 0.25 mV
    * - smallest DAC overlap at a major carry, mismatch set
      -
-     - 1.38 LSB (sample 21)
+     - 1.26 LSB (sample 22)
      - at least 0
    * - enable to ready
-     - 295 us
-     - 295 us
+     - 365 us
+     - 365 us
      - 500 us
    * - search recovery before the strobe
-     - 8.1 us
-     - 13.9 us (ss_cold)
+     - 8.9 us
+     - 14.7 us (ss_cold)
      - 20 us
+   * - bleed rail settling to 1 %
+     - 60.7 us
+     - 70.2 us (ss_cold)
+     - half the 150 us wait
    * - DAC full-scale settling to 1 %
-     - 34.9 us
-     - 36.7 us (ss_cold)
-     - half the 80 us wait
+     - 37.5 us
+     - 45.3 us (ss_cold)
+     - half the 150 us wait
 
 4.2 Gain, bandwidth and noise
 -----------------------------
@@ -204,48 +211,48 @@ search can leave.
      - Worst
      - Limit
    * - gain at 125 kHz
-     - 57.1 dB
-     - 57.1 dB (tt)
+     - 56.2 dB
+     - 56.2 dB (tt)
      - 50 dB
    * - upper -3 dB frequency
-     - 212 kHz
-     - 170 kHz (ss_cold)
-     - 160 kHz
+     - 214 kHz
+     - 172 kHz (ss_cold)
+     - 160 kHz (180 kHz at ss_cold, open)
    * - gain, input at the null plus or minus 0.75 LSB
-     - 58.1 dB
-     - 58.1 dB (tt)
+     - 57.0 dB
+     - 57.0 dB (tt)
      - 50 dB
    * - bandwidth, input at the null plus or minus 0.75 LSB
-     - 203 kHz
-     - 162.9 kHz (ss_cold)
-     - 160 kHz
+     - 206 kHz
+     - 165.7 kHz (ss_cold)
+     - 160 kHz (180 kHz at ss_cold, open)
    * - gain, input at the null plus or minus 0.25 mV
-     - 47.2 dB
-     - 41.1 dB (ss_cold)
+     - 48.6 dB
+     - 42.9 dB (ss_cold)
      - 50 dB, stretch, missed
    * - bandwidth, input at the null plus or minus 0.25 mV
-     - 152 kHz
-     - 108 kHz (ss_cold)
+     - 138 kHz
+     - 105 kHz (ss_cold)
      - 160 kHz, stretch, missed
    * - gain, mismatch set
      -
-     - 52.1 dB (sample 27), up to 65.9 dB
+     - 52.0 dB (sample 25), up to 62.1 dB
      - 50 dB
    * - bandwidth, mismatch set
      -
-     - 183 kHz (sample 15)
+     - 190 kHz (sample 15)
      - 160 kHz
    * - input noise density at 125 kHz
-     - 111 nV/rtHz
-     - 122 nV/rtHz (ff_hot)
+     - 113 nV/rtHz
+     - 121 nV/rtHz (ff_hot)
      - 150 nV/rtHz
    * - decision spread, estimated from .noise
-     - 64 uV
+     - 65 uV
      - 74 uV
      - reported
 
 The chain alone, on its own extracted netlist in signoff/chain.toml with the
-input nulled, gives 54.7 dB (ff_hot) and 169 kHz (ss_cold) at worst.
+input nulled, gives 53.9 dB (ff_hot) and 171 kHz (ss_cold) at worst.
 
 4.3 RSSI, supply and enable
 ---------------------------
@@ -261,19 +268,19 @@ The RSSI, supply and enable figures are given in the following table.
      - Worst
      - Limit
    * - RSSI over PTAT unit current, 10 mVpp at 125 kHz
-     - 5.45
-     - 8.2 % from tt (5.00 at ss_cold, 5.74 at ff_hot)
+     - 5.42
+     - 8.1 % from tt (4.98 at ss_cold, 5.74 at ff_hot)
      - 15 %
    * - log-conformity error, 1 to 200 mVpp, model
-     - 0.50 dB
+     - 0.64 dB
      -
      - 2 dB
    * - model against transistors, RSSI against amplitude
-     - 0.92 dB
+     - 0.94 dB
      -
      - 1.5 dB
    * - supply current, receive mode, clock stopped
-     - 1.247 uA
+     - 1.331 uA
      -
      - 1.8 uA (stretch 1.2 uA, missed)
    * - pin current with en low
@@ -281,22 +288,29 @@ The RSSI, supply and enable figures are given in the following table.
      - 0.96 nA (ff_hot)
      - 1 nA
    * - supply current with en low
-     - 0.76 nA
-     - 44.0 nA (ff_hot)
+     - 0.82 nA
+     - 45.4 nA (ff_hot)
      - 50 nA
    * - bias start-up from a supply ramp
      - started
      - started at every corner
      - starts
 
+The supply current in receive mode rose from 1.247 uA to 1.331 uA at tt when
+the bleed rail was doubled for matching. Six more rail sinks carry 60 nA and
+two more Widlar reference sinks 20 nA at 27 C, so the current budget at tt is
+about 75 nA of bias, 840 nA in the 28 stage units, 160 nA in the rectifiers,
+160 nA in the bleed rail, 55 nA in the DAC and 40 nA to 73 nA of RSSI output.
+
 The calibration transient of the whole circuit at tt is shown below (bench
-top, extracted chain).
+top, extracted chain, made by make plots on the circuits of commit 428af2f).
 
 .. image:: calibration.png
    :width: 100%
 
 The gain of the calibrated chain against frequency at the three corners is
-shown below (bench ac, extracted chain).
+shown below (bench ac, extracted chain, made by make plots on the circuits of
+commit 428af2f).
 
 .. image:: gain.png
    :width: 100%
@@ -319,39 +333,39 @@ rows are listed in signoff/pending where they miss.
      - Limit
    * - gain at 125 kHz, calibrated code
      - tt
-     - 52.1 dB (sample 27) to 65.9 dB
+     - 52.0 dB (sample 25) to 62.1 dB
      - 50 dB
    * - gain at 125 kHz, calibrated code
      - ss_cold, ff_hot
-     - 32.6 dB (ss_cold, sample 15) to 65.3 dB; 52.7 dB (ff_hot, sample 27) to 73.1 dB
+     - 52.3 dB (ss_cold, sample 12) to 64.0 dB; 53.3 dB (ff_hot, sample 25) to 73.7 dB
      - 50 dB
    * - sigma of the gain at 125 kHz
-     - tt, ss_cold
-     - 2.91 dB (tt) and 6.12 dB (ss_cold)
+     - tt, ss_cold, ff_hot
+     - 2.30 dB (tt), 3.22 dB (ss_cold) and 3.65 dB (ff_hot)
      - 1.0 dB
    * - upper -3 dB frequency, calibrated code
      - tt
-     - 183 kHz (sample 15) to 222 kHz
+     - 190 kHz (sample 15) to 227 kHz
      - 160 kHz
    * - upper -3 dB frequency, calibrated code
      - ss_cold, ff_hot
-     - 11.8 kHz (ss_cold, sample 15) to 177 kHz; 77.5 kHz (ff_hot, sample 15) to 270 kHz
+     - 12.6 kHz (ss_cold, sample 3) to 180 kHz; 49.4 kHz (ff_hot, sample 7) to 276 kHz
      - 160 kHz
    * - gain, input at the null plus or minus 0.75 LSB
      - ss_cold
-     - 52.1 dB (sample 27) to 76.1 dB
+     - 52.3 dB (sample 25) to 68.0 dB
      - 50 dB
    * - bandwidth, input at the null plus or minus 0.75 LSB
      - ss_cold
-     - 4.0 kHz (sample 15) to 177 kHz
+     - 125.7 kHz (sample 7) to 182 kHz
      - 160 kHz
    * - DAC reach on the side that the offset needs
      - ss_cold
-     - 2.66 mV (sample 22) to 3.20 mV
+     - 2.51 mV (sample 11) to 3.11 mV
      - reported
    * - DAC reach over the sigma of the untrimmed offset
      - ss_cold
-     - 2.75 (2.66 mV over a sigma of 0.966 mV)
+     - 2.47 (2.51 mV over a sigma of 1.02 mV)
      - at least 4
    * - whole circuit calibrates and responds (works)
      - ss_cold, 8 samples
@@ -364,8 +378,7 @@ rows are listed in signoff/pending where they miss.
 The locked corners pair slow with cold and fast with hot. The crossings that
 keep a locked corner's process and passives are rows of the run of section 4,
 and the crossings that pair the resistor against the transistors were run by
-`make crossings` (sweeps/crossings.toml) on commit bbd6d50, whose circuits
-and benches other than bench model are those of c0b5fa9, also with the
+`make crossings` (sweeps/crossings.toml) on commit 428af2f, also with the
 extracted chain. Both are given in the following table.
 
 .. list-table::
@@ -378,35 +391,35 @@ extracted chain. Both are given in the following table.
      - Noise at 125 kHz
      - RSSI ratio
    * - ss, 1.62 V, 125 C, resistor high
-     - 53.4 dB
-     - 204 kHz
-     - 142 nV/rtHz
+     - 53.7 dB
+     - 207 kHz
+     - 140 nV/rtHz
      -
    * - ff, 1.62 V, 125 C, resistor low
      - 53.7 dB
-     - 260 kHz
-     - 128 nV/rtHz
+     - 263 kHz
+     - 127 nV/rtHz
      -
    * - ff, 1.62 V, -40 C, resistor low
-     - 58.4 dB
-     - 217 kHz
-     - 90 nV/rtHz
+     - 57.6 dB
+     - 220 kHz
+     - 91 nV/rtHz
      -
    * - tt, 1.8 V, 125 C, resistor high
-     - 55.3 dB
-     - 200 kHz
-     - 141 nV/rtHz
-     - 5.53
+     - 55.6 dB
+     - 203 kHz
+     - 138 nV/rtHz
+     - 5.52
    * - ff, 1.98 V, 125 C, resistor high
-     - 57.2 dB
-     - 196 kHz
-     - 139 nV/rtHz
-     - 5.76
+     - 57.4 dB
+     - 198 kHz
+     - 137 nV/rtHz
+     - 5.75
    * - ss, 1.62 V, -40 C, resistor low
-     - 58.1 dB
-     - 223 kHz
-     - 89 nV/rtHz
-     - 5.04
+     - 57.3 dB
+     - 226 kHz
+     - 90 nV/rtHz
+     - 5.02
 
 Every crossing meets the limits of the specification (50 dB, 160 kHz and
 150 nV/rtHz).
@@ -415,13 +428,17 @@ Every crossing meets the limits of the specification (50 dB, 160 kHz and
 ========
 
 The chain is drawn by layout/chain.tcl from the kit's device generators in
-five rows. S1's sixteen units form a four by four common-centroid array with a
-dummy column on each side, and the two input rectifiers and the bleed rail
-generator share the row below it. The Widlar resistor is one bank of ten
-res_high_po snakes in a substrate ring. The extracted chain holds 405
-devices, dummies included, on 17,105 um2. signoff/chain.toml finds no DRC
-error and an LVS match, and a patched copy with one S1 drain left open is
-caught by LVS.
+four rows of 29.4 um. S1's sixteen units form a four by four common-centroid
+array with a dummy column on each side, and the eight replicas of the bleed
+rail take the bleed places of those dummy columns, four a side, so that they
+share the S1 bleeds' centroid. The array spans the four rows on the left. The two
+input rectifiers sit beside it in the bottom row, S3 to S6 in the second
+row, and S2 in the upper two rows, with the rail generator beside it in the
+third and the Widlar resistor, ten res_high_po snakes of seven legs in a
+substrate ring, in the fourth. The extracted chain holds 411 devices, dummies included, on
+22,926 um2 (194.95 um by 117.60 um, against 17,105 um2 before the bleeds
+grew to L=16). signoff/chain.toml finds no DRC error and an LVS match, and a
+patched copy with one S1 drain miswired is caught by LVS.
 
 .. image:: chain_layout.png
    :width: 100%
@@ -501,8 +518,8 @@ was compared. The rectifier law has K = 4.95 and v_s = 38.8 mV at
 I_T = 10.3 nA, the mirror ratio is 1.017, and one DAC unit is 60.5 uV at the
 input with a half cell of 0.503 units.
 
-The RSSI of the transistors and of the model is given in the following table
-and shown below. The log-conformity error is taken over 29 amplitudes of the
+The RSSI of the transistors and of the model in the CI run on commit 428af2f
+(tt, extracted chain) is given in the following table and shown below. The log-conformity error is taken over 29 amplitudes of the
 model from 1 to 200 mVpp against its least-squares line in dB, and the
 agreement is the largest difference at the transistor amplitudes, divided by
 the transistors' own slope (0.74 nA/dB).
@@ -515,23 +532,23 @@ the transistors' own slope (0.74 nA/dB).
      - Transistors
      - Model
    * - 1 mVpp
+     - 38.8 nA
      - 39.5 nA
-     - 40.2 nA
    * - 10 mVpp
-     - 54.5 nA
-     - 55.1 nA
+     - 54.2 nA
+     - 54.3 nA
    * - 100 mVpp
-     - 69.4 nA
-     - 69.6 nA
+     - 69.3 nA
+     - 69.1 nA
    * - 200 mVpp
-     - 73.3 nA
-     - 73.6 nA
+     - 73.2 nA
+     - 73.1 nA
    * - log-conformity error (model)
      -
-     - 0.50 dB
+     - 0.64 dB
    * - agreement
      -
-     - 0.92 dB
+     - 0.94 dB
 
 .. image:: rssi.png
    :width: 100%
@@ -662,28 +679,37 @@ cannot time the logic at 125 C or 1.62 V.
 The rows of the specification are met in the run of section 4. The items
 that remain open are listed in signoff/pending and below.
 
-- The chain gain spreads over the mismatch set at every corner. The bias
-  core, the bleed rail and the Widlar reference set the diode current of all
-  six stages at once, and make budget puts 3.0 dB of gain sigma at ss_cold on
-  them against 0.6 dB for the stages' own devices (design notes, section
-  1.8). The rows of section 4.4 over the mismatch sets at ss_cold and ff_hot,
-  and the gain sigma rows, are listed in signoff/pending. A start-up trim of
-  the rail is the next step.
-- The whole of .ci/run took 58 minutes and 426 CPU-minutes on 8 cores, over
-  its aim of 30 minutes and 200 CPU-minutes, because the mismatch rows at
-  ss_cold and ff_hot add 60 runs of bench ac and 8 of bench top. On 2 cores
-  it would take about 3.5 hours, past CI's 120 minutes, so the benches must
-  be made faster before the project runs on a 2-core machine.
-- The DAC reaches about 2.7 sigma of the untrimmed offset at ss_cold. A
+- The chain gain still spreads over the mismatch set at every corner. The
+  W=2 L=16 copies, the doubled rail and the K=16 bias core brought the
+  nulled gain's sigma at ss_cold from 3.83 dB to 2.54 dB (bench stages,
+  schematic), and make budget now puts 2.35 dB at ss_cold mostly on the
+  bias core's mirror and diodes and the rail sinks (design notes, section
+  1.9). The sigma rows and the bandwidth rows over the mismatch sets at
+  ss_cold and ff_hot are listed in signoff/pending.
+- The extracted chain's nominal bandwidth at ss_cold is 172 kHz at the
+  calibrated code and about 166 kHz at plus or minus 0.75 LSB, under the
+  180 kHz that leaves room for the spread (240 kHz on the schematic).
+- A stage tail keeps 214 mV at ss_cold against the 250 mV that the plan
+  asks for.
+- The rail replica's drain is not held at a bleed's drain level, which needs
+  a servo on the rail and a review of its own.
+- The DAC's bit 4 carries have no nominal overlap, and a second mismatch
+  draw at ss_cold held a code with 2.3 LSB of residual.
+- The whole of .ci/run took 28 minutes and 201 CPU-minutes on 8 cores on
+  commit 428af2f, at its aim of 30 minutes and just over its 200
+  CPU-minutes. On 2 cores it would take about 100 minutes of simulation,
+  close to CI's 120 minutes, so the benches must still be made faster.
+- The DAC reaches about 2.5 sigma of the untrimmed offset at ss_cold. A
   reach of four sigma widens the LSB past what the late stages hold while
-  the gain spreads, so it waits for the trim above.
-- Three stretch rows are missed: the supply current (1.247 uA against
+  the gain spreads.
+- Three stretch rows are missed: the supply current (1.331 uA against
   1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
-  null (41.1 dB and 108 kHz at ss_cold).
-- Several margins are thin: the DAC reach at ss_cold (1.04), the bandwidth at
-  plus or minus 0.75 LSB at ss_cold (162.9 kHz), the pin current with en low
-  at ff_hot (0.96 nA, from the junctions of the series switches) and the
-  fast hold slack of the logic (0.09 ns).
+  null (42.9 dB and 105 kHz at ss_cold).
+- Several margins are thin: the bleed rail's settling at ss_cold (70.2 us
+  against 75 us), the pin current with en low at ff_hot (0.96 nA, from the
+  junctions of the series switches), the supply current with en low at
+  ff_hot (45.4 nA against 50 nA) and the fast hold slack of the logic
+  (0.09 ns).
 - The logic uses five of its eight state encodings and holds any other. Only
   en low resets it, hence the power-up rule in section 2.
 - The noise of the clocked latch is an estimate from .noise, because ngspice

@@ -747,6 +747,26 @@ chain as it was. The 1.0 dB sigma is not reached, and the rows stay listed
 with these figures. The bias core now leads the budget, and its units are
 the vbn and vbp references that the plan keeps as they are.
 
+**Extracted chain over the mismatch sets.** In .ci/run on commit 428af2f
+(bench ac, extracted chain, 30 samples a corner) the gain at the calibrated
+code spread with a sigma of 2.30 dB at tt, 3.22 dB at ss_cold and 3.65 dB at
+ff_hot, against 2.91 dB, 6.12 dB and 4.01 dB for the chain as it was, and
+its least value rose from 32.6 dB to 52.3 dB at ss_cold. Every sample now
+holds 50 dB. The bandwidth rows over the sets at ss_cold still miss, because
+the extracted chain's nominal bandwidth at ss_cold is 172 kHz at the
+calibrated code (240 kHz on the schematic): 16 of 30 samples fall under
+160 kHz at their calibrated code or at the null plus or minus 0.75 LSB, the
+worst at 12.6 kHz (sample 3, residual 0.11 mV), and one ff_hot sample of
+73.7 dB gives 49.4 kHz. The tt set meets every row (52.0 dB and 190 kHz at
+worst).
+
+The extracted netlist of the same run shows where the bandwidth goes. The
+wiring on each stage output adds about 7 fF a unit in S1 and S2 (114 fF and
+46 fF a node), 8 fF in S3 and 9 fF to 11 fF on the single-unit stages, and
+the S1 and S2 output pairs couple to each other by 24 fF and 11 fF, which
+counts twice for a differential signal. The single-unit stages set the
+poles, so their tracks are where the next layout change should start.
+
 **Rail settling.** The bleeds put about four times the gate area on vbl.
 Bench bias reads vbl through one bleed copy held at a stage output level,
 and gives 72 us to 1 % at ss_cold, 62 us at tt and 50 us at ff_hot
