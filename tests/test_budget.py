@@ -100,19 +100,21 @@ def test_a_quarter_of_the_length_doubles_the_sigma():
     assert sigmas(netlists(s1_bleed="4.2"))["bleed s1"] == pytest.approx(2 * sigmas(netlists())["bleed s1"])
 
 
-def test_device_without_a_length_fails():
+@pytest.mark.parametrize("block, old, new, match", [
+    ("chain", "XMrep3 a b c d sky130_fd_pr__pfet_01v8 w=2 l=16",
+     "XMrep3 a b c d sky130_fd_pr__pfet_01v8 w=2", "rail_replica: XMrep3 has no l="),
+    ("bias", "XMdeg7 a b c d sky130_fd_pr__nfet_01v8 w=2",
+     "XMdeg7 a b c d sky130_fd_pr__nfet_01v8 w=2u", "bias_degen"),
+    ("chain", "XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=1",
+     "XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=2", "widlar_wide mixes sizes"),
+    ("chain", "XMrsink2 a b c d sky130_fd_pr__nfet_01v8",
+     "XMrsink2 a b c d sky130_fd_pr__nfet_01v8_lvt", "nfet_01v8_lvt"),
+], ids=["no length", "garbled size", "mixed sizes", "another model"])
+def test_unreadable_device_fails(block, old, new, match):
     texts = netlists()
-    texts["chain"] = texts["chain"].replace("XMrep3 a b c d sky130_fd_pr__pfet_01v8 w=2 l=16",
-                                            "XMrep3 a b c d sky130_fd_pr__pfet_01v8 w=2")
-    with pytest.raises(BudgetError, match="rail_replica: XMrep3 has no l="):
-        sigmas(texts)
-
-
-def test_garbled_size_fails():
-    texts = netlists()
-    texts["bias"] = texts["bias"].replace("XMdeg7 a b c d sky130_fd_pr__nfet_01v8 w=2",
-                                          "XMdeg7 a b c d sky130_fd_pr__nfet_01v8 w=2u")
-    with pytest.raises(BudgetError, match="bias_degen"):
+    assert old in texts[block]
+    texts[block] = texts[block].replace(old, new)
+    with pytest.raises(BudgetError, match=match):
         sigmas(texts)
 
 
@@ -120,22 +122,6 @@ def test_bleed_length_with_no_value_fails():
     texts = netlists(s1_bleed="{lbleed}")
     texts["gain_stage"] = texts["gain_stage"].replace(" lbleed=16", "")
     with pytest.raises(BudgetError, match="cannot read"):
-        sigmas(texts)
-
-
-def test_mixed_sizes_in_a_group_fail():
-    texts = netlists()
-    texts["chain"] = texts["chain"].replace("XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=1",
-                                            "XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=2")
-    with pytest.raises(BudgetError, match="widlar_wide mixes sizes"):
-        sigmas(texts)
-
-
-def test_device_of_another_model_fails():
-    texts = netlists()
-    texts["chain"] = texts["chain"].replace("XMrsink2 a b c d sky130_fd_pr__nfet_01v8",
-                                            "XMrsink2 a b c d sky130_fd_pr__nfet_01v8_lvt")
-    with pytest.raises(BudgetError, match="nfet_01v8_lvt"):
         sigmas(texts)
 
 
