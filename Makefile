@@ -135,9 +135,11 @@ yield: build venv
 PLOT_FLAGS := --samples 0 -j 1
 
 # signoff sim exits non-zero when a row is missed, as the open rows at
-# ss_cold are, so its status is ignored here. The runs' data files are still
-# written, and doc.plots fails on any that is missing.
+# ss_cold are, so its status is ignored here. The old runs are removed first,
+# so a run that did not finish leaves no data, and doc.plots fails on any file
+# that is missing.
 plots: build venv doc/chain_layout.png
+	rm -rf $(PLOTS)
 	-$(RUN) signoff sim $(CONFIG) top   --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/top
 	-$(RUN) signoff sim $(CONFIG) ac    --corner tt      $(PLOT_FLAGS) --out $(PLOTS)/ac_tt
 	-$(RUN) signoff sim $(CONFIG) ac    --corner ss_cold $(PLOT_FLAGS) --out $(PLOTS)/ac_ss_cold
