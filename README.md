@@ -52,7 +52,10 @@ The blocks are given in the following table.
 The figures below come from one run of `signoff run signoff/limiter.toml` in
 .ci/run on a fresh clone of commit 428af2f. The whole of .ci/run, which adds
 the build, the tests and signoff/chain.toml, took 28 minutes on 8 cores and
-201 CPU-minutes. Every bench there simulates the chain's extracted layout
+201 CPU-minutes (real and user plus system time of `time bash .ci/run`). A
+second run on commit 159313c, with the same circuits and figures, took
+30 minutes and 218 CPU-minutes, at the aim of 30 minutes and just over the
+aim of 200 CPU-minutes. Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
