@@ -5,8 +5,10 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-#                      kind  w     l
+#                      kind  w     l     flavour
 set size(pair)       {nfet  4     1}
+set size(pair_lvt)   {nfet  4     1     lvt}
+set size(dummy_pair) {nfet  4     1}
 set size(tail)       {nfet  2     4}
 set size(load)       {pfet  4     0.5}
 set size(bleed_s1)   {pfet  2     16.8}
@@ -19,7 +21,7 @@ set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     16}
-set size(resistor)   {0.35  152.5}
+set size(resistor)   {0.35  146}
 
 # Each stage draws its units with the bleed of its kind: bleed_s1 for S1,
 # bleed for S2 to S4 and bleed_s56 for S5 and S6. The row height follows the
@@ -86,24 +88,37 @@ set offset(nfet) 0.155
 set offset(pfet) 0.18
 
 proc device {key {pads both}} {
-    lassign $::size($key) kind w l
-    set name [string map {. p} "${kind}_w${w}_l${l}_$pads"]
+    lassign $::size($key) kind w l flavour
+    set model [join [concat $kind 01v8 $flavour] _]
+    set name [string map {. p} "${kind}[join $flavour {}]_w${w}_l${l}_$pads"]
+    if {[contact $key] < 100} { append name _c[contact $key] }
     if {[lsearch -exact $::drawn $name] < 0} {
         lappend ::drawn $name
         set top [expr {$pads ne "bottom"}]
         set bottom [expr {$pads ne "top"}]
         load $name
         box values 0 0 0 0
-        sky130::sky130_fd_pr__${kind}_01v8_draw [dict create \
+        sky130::sky130_fd_pr__${model}_draw [dict create \
             w $w l $l m 1 nf 1 guard 0 topc $top botc $bottom \
-            full_metal 1 viasrc 100 viadrn 100 viagate 100 \
-            diffcov 100 polycov 100 tbcov 100 rlcov 100 \
+            full_metal 1 viasrc [contact $key] viadrn [contact $key] viagate 100 \
+            diffcov [contact $key] polycov 100 tbcov 100 rlcov 100 \
             poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 \
             glc 1 grc 1 gtc 1 gbc 1 viagb 0 viagr 0 viagl 0 viagt 0]
     }
     return $name
 }
 set drawn {}
+
+# The input pairs' source and drain contacts cover only the middle 30 % of the
+# channel width, with metal1 over them alone, so that the drain stripe stays
+# clear of the gate pad and the input track. The stage gain multiplies that
+# gate to drain wiring.
+set contact(pair)     30
+set contact(pair_lvt) 30
+
+# The S1 dummies tie their gate to a stripe's upper end, so their pair keeps
+# full contacts (dummy_pair).
+proc contact {key} { return [expr {[info exists ::contact($key)] ? $::contact($key) : 100}] }
 
 # place a device with its channel centre at (x, y); a turned device lies with
 # its gate horizontal
@@ -130,8 +145,8 @@ proc gate {key}   { return [expr {[w $key]/2.0 + $::pad_offset([lindex $::size($
 # Row template
 # ------------------------------------------------------------------------------
 # Every cell of a row shares the rails (vss below, vdd above on the n-well),
-# the taps under them and the metal2 tracks below. Rows alternate in
-# orientation so that neighbours share a rail and a well.
+# the taps under them and the tracks below. Rows alternate in orientation so
+# that neighbours share a rail and a well.
 proc round_up {v} { return [expr {ceil($v*20.0 - 1e-6)/20.0}] }
 proc longest {args} {
     set m 0
@@ -147,16 +162,16 @@ set Y(tailA)  [expr {$Y(vbn) + [stripe tail]}]
 set Y(inn)    [expr {$Y(tailA) + 0.58}]
 set Y(pair)   [expr {$Y(inn) + [gate pair]}]
 set Y(inp)    [expr {$Y(pair) + [gate pair]}]
-set Y(tailB)  [expr {$Y(pair) - [w pair]/2.0 + 1.0}]
-set Y(drain)  [expr {$Y(pair) + [w pair]/2.0 - 1.0}]
+set Y(tailB)  [expr {$Y(pair) - 0.4}]
+set Y(drain)  [expr {$Y(pair) + 0.4}]
 set Y(well)   [expr {$Y(inp) + 0.425}]
 set Y(bleed)  [round_up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
 set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
 set Y(wg)     [expr {$Y(loadlo) - $pad_offset(pfet)}]
 set Y(well)   [expr {min($Y(well), $Y(loadlo) - 0.55)}]
-set Y(outn)   [expr {$Y(loadlo) + 0.75}]
-set Y(outp)   [expr {$Y(outn) + 1.3}]
-set Y(vbl)    [expr {$Y(outp) + 1.3}]
+set Y(outp)   [expr {$Y(loadlo) + 0.75}]
+set Y(outn)   [expr {$Y(outp) + 1.3}]
+set Y(vbl)    [expr {$Y(outn) + 1.3}]
 set H [round_up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
 set Y(vdd)    [expr {$H - 0.3}]
 
@@ -179,7 +194,7 @@ proc template {x0 x1 tracks {well 1}} {
         rect nwell $x0 $Y(well) $x1 $H
         ntap [expr {$x0+0.4}] [expr {$x1-0.4}] $Y(vdd)
     }
-    foreach t $tracks { horizontal m2 $x0 $x1 $Y($t) [track $t] }
+    foreach t $tracks { horizontal [track_layer $t] $x0 $x1 $Y($t) [track $t] }
 }
 
 # well tap between x1 and x2 at Y(tap), with a metal1 bar over it
@@ -190,7 +205,12 @@ proc well_tap {x1 x2} {
 }
 
 # signal tracks are drawn narrow to keep the stage outputs light
-proc track {net} { return [expr {$net in {inp inn outp outn} ? 0.14 : 0.3}] }
+proc track {net} { return [expr {$net in {inp inn outp} ? 0.14 : 0.3}] }
+
+# The outn track runs on metal3 over the metal2 outp, so that the two halves
+# of a stage output never lie side by side on one layer. Below them inp meets
+# outp, which is in phase with it.
+proc track_layer {net} { return [expr {$net eq "outn" ? "m3" : "m2"}] }
 
 # ------------------------------------------------------------------------------
 # Gain stage unit
@@ -205,20 +225,20 @@ set DW [round_up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
 # A lean unit stands alone in its stage, takes its inputs from the left and
 # gives its outputs to the right, so its signal tracks stop where they are
 # last used.
-proc unit_cell {name bleed {lean 0}} {
+proc unit_cell {name bleed pair {lean 0}} {
     global Y H UW tail_pitch bleed_pitch load_half pair_half
     load $name
     set xm [expr {$UW/2.0}]
     if {$lean} {
         template 0 $UW {sum vbn vbl}
-        set xp [expr {$xm - $pair_half}]
-        set xn [expr {$xm + $pair_half}]
+        set xl [expr {$xm - $pair_half}]
+        set xr [expr {$xm + $pair_half}]
         set sp [stripe pair]
         set sl [stripe load]
-        horizontal m2 0 [expr {$xp+0.13}] $Y(inp) [track inp]
-        horizontal m2 0 [expr {$xn+0.13}] $Y(inn) [track inn]
-        horizontal m2 [expr {min($xm-$load_half-$sl, $xn+$sp)-0.13}] $UW $Y(outp) [track outp]
-        horizontal m2 [expr {min($xp-$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
+        horizontal m2 0 [expr {$xr+0.13}] $Y(inp) [track inp]
+        horizontal m2 0 [expr {$xl+0.13}] $Y(inn) [track inn]
+        horizontal m2 [expr {min($xm-$load_half-$sl, $xl-$sp)-0.13}] $UW $Y(outp) [track outp]
+        horizontal m3 [expr {min($xr+$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
     } else {
         template 0 $UW {sum vbn inn inp outn outp vbl}
     }
@@ -236,22 +256,25 @@ proc unit_cell {name bleed {lean 0}} {
     }
     horizontal m2 [lindex $xs 0] [lindex $xs end] $Y(tailA)
 
-    # input pair, sources to the tails, drains up to the loads
-    set xp [expr {$xm - $pair_half}]
-    set xn [expr {$xm + $pair_half}]
+    # Input pair, sources to the tails, drains up to the loads. Minn lies on
+    # the left under the outp load and Minp on the right under the outn load,
+    # so that no drain crosses the unit to its load. Each gate is contacted
+    # on the side of its own input track only.
+    set xl [expr {$xm - $pair_half}]
+    set xr [expr {$xm + $pair_half}]
     set sp [stripe pair]
-    place pair $xp $Y(pair)
-    place pair $xn $Y(pair)
-    via1 $xp $Y(inp)
-    via1 $xn $Y(inn)
-    via1 [expr {$xp+$sp}] $Y(tailB)
-    via1 [expr {$xn-$sp}] $Y(tailB)
-    horizontal m2 [expr {$xp+$sp}] [expr {$xm+0.75}] $Y(tailB)
+    place $pair $xl $Y(pair) bottom
+    place $pair $xr $Y(pair) top
+    via1 $xl $Y(inn)
+    via1 $xr $Y(inp)
+    via1 [expr {$xl+$sp}] $Y(tailB)
+    via1 [expr {$xr-$sp}] $Y(tailB)
+    horizontal m2 [expr {$xl+$sp}] [expr {$xm+0.75}] $Y(tailB)
     riser [expr {$xm+0.6}] $Y(tailA) $Y(tailB)
-    via1 [expr {$xp-$sp}] $Y(drain)
-    riser [expr {$xp-$sp}] $Y(drain) $Y(outn)
-    via1 [expr {$xn+$sp}] $Y(drain)
-    riser [expr {$xn+$sp}] $Y(drain) $Y(outp)
+    via1 [expr {$xl-$sp}] $Y(drain)
+    riser [expr {$xl-$sp}] $Y(drain) $Y(outp)
+    via1 [expr {$xr+$sp}] $Y(drain)
+    riser [expr {$xr+$sp}] $Y(drain) $Y(outn)
 
     # diode loads and bleeds
     set sl [stripe load]
@@ -267,7 +290,9 @@ proc unit_cell {name bleed {lean 0}} {
         rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
         rect m1 [expr {min($xd,$x)-0.115}] [expr {$Y(wg)-0.13}] [expr {max($xd,$x)+0.115}] [expr {$Y(wg)+0.13}]
         rect m1 [expr {$xs-0.115}] [expr {$Y(loadlo)+[w load]-0.1}] [expr {$xs+0.115}] [expr {$H-0.4}]
+        set xriser [expr {$xm + $side*($pair_half + $sp)}]
         via1 $xd $Y($out)
+        rect m2 [expr {min($xd,$xriser)-0.23}] [expr {$Y($out)-0.23}] [expr {max($xd,$xriser)+0.23}] [expr {$Y($out)+0.23}]
         place $bleed $xb $Y(bleed) both 1
         rect m1 [expr {$xb-0.5}] [expr {$Y(bleed)+$sb-0.05}] [expr {$xb+0.5}] [expr {$H-0.4}]
         via1 [expr {$xb-[gate $bleed]}] $Y(vbl)
@@ -283,15 +308,20 @@ proc unit_cell {name bleed {lean 0}} {
 # Dummy column at the ends of the S1 rows
 # ------------------------------------------------------------------------------
 # The bleed place of a dummy holds either a dummy bleed or a rail replica, so
-# that the replicas lie in line with the S1 bleeds that they set. A dummy that
-# passes the chain input on to the input rectifiers carries its tracks.
-proc dummy_name {replica input} {
-    return "dummy[expr {$replica ? "_replica" : ""}][expr {$input ? "_input" : ""}]"
+# that the replicas lie in line with the S1 bleeds that they set. A right
+# dummy passes the S1 output on to its bus, and the one that passes the chain
+# input on to the input rectifiers carries its tracks as well. A left dummy
+# holds the chain input bus and no signal track.
+set dummy_tracks(left)  {sum vbn vbl}
+set dummy_tracks(right) {sum vbn outn outp vbl}
+set dummy_tracks(input) {sum vbn inn inp outn outp vbl}
+proc dummy_name {replica side} {
+    return "dummy[expr {$replica ? "_replica" : ""}]_$side"
 }
-proc dummy_cell {name bleed {replica 0} {input 0}} {
+proc dummy_cell {name bleed replica side} {
     global Y H DW
     load $name
-    template 0 $DW [expr {$input ? {sum vbn inn inp outn outp vbl} : {sum vbn outn outp vbl}}]
+    template 0 $DW $::dummy_tracks($side)
     set x [expr {$DW/2.0}]
 
     # tail, every terminal to vss
@@ -305,7 +335,7 @@ proc dummy_cell {name bleed {replica 0} {input 0}} {
     # pair device, stripes into the tail's, gate to the left stripe on metal1
     set sp [stripe pair]
     set yv [expr {$Y(pair) + [w pair]/2.0 - 0.3}]
-    place pair $x $Y(pair) top
+    place dummy_pair $x $Y(pair) top
     foreach d {-1 1} {
         rect m1 [expr {$x+$d*$sp-0.115}] [expr {$Y(vbn)+$s}] [expr {$x+$d*$sp+0.115}] $Y(pair)
     }
@@ -472,7 +502,7 @@ proc bias_cell {name} {
 
     # The sum track stops at the mirror, to keep the RSSI node light.
     horizontal m2 0 [expr {($xsum+$xrssi)/2.0 + 0.3}] $Y(sum)
-    via1 [expr {$xrssi-$sm}] $Y(outn)
+    via1 [expr {$xrssi-$sm}] $Y(outp)
 
     # Widlar reference diodes, drains outward, sources up to vdd
     set sr [stripe wref]
@@ -532,17 +562,20 @@ proc resistor_cell {name} {
 # Assembly
 # ==============================================================================
 foreach key {tail bleed bleed_s1 bleed_s56 sense_tail sink replica} { device $key both }
-device pair both
-device pair top
+foreach key {pair pair_lvt} {
+    device $key top
+    device $key bottom
+}
+device dummy_pair top
 device sense top
 device sense bottom
 foreach key {load mirror wref wide} { device $key bottom }
-unit_cell unit_s1 bleed_s1
-unit_cell unit bleed
-unit_cell unit_lean bleed 1
-unit_cell unit_lean_s56 bleed_s56 1
+unit_cell unit_s1 bleed_s1 pair
+unit_cell unit bleed pair_lvt
+unit_cell unit_lean bleed pair_lvt 1
+unit_cell unit_lean_s56 bleed_s56 pair_lvt 1
 foreach replica {0 1} {
-    foreach input {0 1} { dummy_cell [dummy_name $replica $input] bleed_s1 $replica $input }
+    foreach side {left right input} { dummy_cell [dummy_name $replica $side] bleed_s1 $replica $side }
 }
 rectifier_cell rectifier
 bias_cell bias
@@ -588,20 +621,31 @@ proc filler {r x0 x1 {tracks {sum vbn vbl}}} {
     absolute
 }
 
-# metal2 stub from x0 to a metal3 vertical at x, on one track of row r
-proc stub {r track x0 x} {
+# stub from x0 to a vertical at x on metal3 or metal4, on one track of row r
+proc stub {r track x0 x {layer m3}} {
     row $r
-    horizontal m2 $x0 $x $::Y($track) [track $track]
-    via2 $x $::Y($track)
+    set y $::Y($track)
+    horizontal [track_layer $track] $x0 $x $y [track $track]
+    if {[track_layer $track] eq "m2"} {
+        via2 $x $y
+    } else {
+        rect m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    }
+
+    # metal3 landing drawn out to the minimum area
+    if {$layer eq "m4"} {
+        via3 $x $y
+        horizontal m3 [expr {$x-0.4}] [expr {$x+0.4}] $y 0.32
+    }
     absolute
 }
 
-# metal3 vertical through rows, over the span of the listed row and track pairs
-proc bus {x args} {
+# vertical through rows, over the span of the listed row and track pairs
+proc bus {layer x args} {
     set ys {}
     foreach {r t} $args { lappend ys [track_y $r $t] }
     set ys [lsort -real $ys]
-    vertical m3 $x [lindex $ys 0] [lindex $ys end]
+    vertical $layer $x [lindex $ys 0] [lindex $ys end]
 }
 
 # ------------------------------------------------------------------------------
@@ -616,8 +660,8 @@ proc bus {x args} {
 if {$replicas % 2 || $replicas > 8} { error "the dummy columns hold an even number of replicas up to 8" }
 set left_rows [lrange {2 3 1 4} 0 [expr {$replicas/2 - 1}]]
 for {set r 1} {$r <= 4} {incr r} {
-    set left  [dummy_name [expr {$r in $left_rows}] 0]
-    set right [dummy_name [expr {(5 - $r) in $left_rows}] [expr {$r == 1}]]
+    set left  [dummy_name [expr {$r in $left_rows}] left]
+    set right [dummy_name [expr {(5 - $r) in $left_rows}] [expr {$r == 1 ? "input" : "right"}]]
     filler $r 0 $XL
     set x [put $left $r $XL $DW]
     for {set c 0} {$c < 4} {incr c} {
@@ -626,30 +670,31 @@ for {set r 1} {$r <= 4} {incr r} {
     put $right $r $x $DW 1
 }
 
-# chain input bus inside the left dummy column
-set xinp [expr {$XL + $DW - 1.1}]
+# Chain input and S1 output buses. The n half of each bus runs on metal4,
+# clear of the metal3 p half, and lies on the side that the metal3 outn
+# stubs come from.
+set xinp [expr {$XL + $DW - 1.6}]
 set xinn [expr {$XL + $DW - 0.4}]
 for {set r 1} {$r <= 4} {incr r} {
     stub $r inp [expr {$XL + $DW}] $xinp
-    stub $r inn [expr {$XL + $DW}] $xinn
+    stub $r inn [expr {$XL + $DW}] $xinn m4
 }
-bus $xinp 1 inp 4 inp
-bus $xinn 1 inn 4 inn
+bus m3 $xinp 1 inp 4 inp
+bus m4 $xinn 1 inn 4 inn
 
-# S1 output bus
-set xs1p [expr {$XS1 + 0.8}]
-set xs1n [expr {$XS1 + 1.6}]
+set xs1n [expr {$XS1 + 0.6}]
+set xs1p [expr {$XS1 + 1.8}]
 for {set r 1} {$r <= 4} {incr r} {
     filler $r $XS1 $XR [expr {$r == 1 ? {sum vbn inn inp vbl} : {sum vbn vbl}}]
     stub $r outp $XS1 $xs1p
-    stub $r outn $XS1 $xs1n
+    stub $r outn $XS1 $xs1n m4
 }
 foreach r {3 4} {
     stub $r inp $XR $xs1p
-    stub $r inn $XR $xs1n
+    stub $r inn $XR $xs1n m4
 }
-bus $xs1p 1 outp 4 outp 4 inp
-bus $xs1n 1 outn 4 outn 4 inn
+bus m3 $xs1p 1 outp 4 outp 4 inp
+bus m4 $xs1n 1 outn 4 outn 4 inn
 
 # ------------------------------------------------------------------------------
 # Input rectifiers R0 and R0B, on the chain input of row 1
@@ -669,20 +714,19 @@ filler 2 $XR [expr {$XR + $UW}]
 set x [put rectifier 2 [expr {$XR + $UW}] $RW]
 for {set k 0} {$k < 2} {incr k} { set x [put unit 2 $x $UW] }
 
-set xs2p [expr {$XE2 + 0.8}]
-set xs2n [expr {$XE2 + 1.6}]
+set xs2n [expr {$XE2 + 0.6}]
+set xs2p [expr {$XE2 + 1.8}]
 for {set r 2} {$r <= 4} {incr r} { filler $r $XE2 $XT }
 foreach r {3 4} {
     stub $r outp $XE2 $xs2p
-    stub $r outn $XE2 $xs2n
+    stub $r outn $XE2 $xs2n m4
 }
 stub 2 inp $XE2 $xs2p
-stub 2 inn $XE2 $xs2n
-bus $xs2p 2 inp 4 outp 3 outp
-bus $xs2n 2 inn 4 outn 3 outn
+stub 2 inn $XE2 $xs2n m4
+bus m3 $xs2p 2 inp 4 outp 3 outp
+bus m4 $xs2n 2 inn 4 outn 3 outn
 row 2
-horizontal m2 $XE2 $XT $Y(outp) [track outp]
-horizontal m2 $XE2 $XT $Y(outn) [track outn]
+foreach net {outp outn} { horizontal [track_layer $net] $XE2 $XT $Y($net) [track $net] }
 absolute
 
 # ------------------------------------------------------------------------------
@@ -697,13 +741,13 @@ proc jumper {r x} {
     stub $r outn $x $xn
     stub $r inp $x1 $xp
     stub $r inn $x1 $xn
-    bus $xp $r outp $r inp
-    bus $xn $r outn $r inn
+    bus m3 $xp $r outp $r inp
+    bus m3 $xn $r outn $r inn
     return [list $xp $xn]
 }
 set x $XT
 foreach stage {S4 S5 S6} cell {unit_lean unit_lean_s56 unit_lean_s56} {
-    jumper 2 $x
+    set xjumper($stage) [jumper 2 $x]
     set x [put rectifier 2 [expr {$x + $SW}] $RW]
     set x [put $cell 2 $x $UW]
 }
@@ -847,22 +891,32 @@ pin vdd  m3 $xstrap(vdd) $ymid 1
 pin vss  m3 $xstrap(vss) $ymid 2
 pin vbn  m3 $xstrap(vbn) $ymid 3
 pin inp  m3 $xinp $ymid 4
-pin inn  m3 $xinn $ymid 5
+pin inn  m4 $xinn $ymid 5
 pin s1p  m3 $xs1p $ymid 6
-pin s1n  m3 $xs1n $ymid 7
+pin s1n  m4 $xs1n $ymid 7
 set yout [expr {([track_y 2 outn] + [track_y 2 inp])/2.0}]
 pin outp m3 [lindex $xout 0] $yout 8
 pin outn m3 [lindex $xout 1] $yout 9
 row 3
 set xrssi [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
-set yrssi [row_y $Y(outn)]
+set yrssi [row_y $Y(outp)]
 absolute
 pin rssi m2 $xrssi $yrssi 10
 
-# The bleed rail is named in the top cell, so that benches can probe it, and
-# is no port.
-set_box [expr {$xstrap(vbl)-0.1}] [expr {$ymid-0.1}] [expr {$xstrap(vbl)+0.1}] [expr {$ymid+0.1}]
-label vbl c m3
+# The bleed rail and the stage outputs are named in the top cell, so that
+# benches can probe them, and are no ports.
+proc name_net {name layer x y} {
+    set_box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    label $name c $layer
+}
+name_net vbl m3 $xstrap(vbl) $ymid
+name_net s2p m3 $xs2p $ymid
+name_net s2n m4 $xs2n $ymid
+foreach stage {S4 S5 S6} net {s3 s4 s5} {
+    lassign $xjumper($stage) xp xn
+    name_net ${net}p m3 $xp $yout
+    name_net ${net}n m3 $xn $yout
+}
 
 # bounding box, for the build log
 select top cell
