@@ -169,9 +169,9 @@ set Y(bleed)  [round_up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
 set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
 set Y(wg)     [expr {$Y(loadlo) - $pad_offset(pfet)}]
 set Y(well)   [expr {min($Y(well), $Y(loadlo) - 0.55)}]
-set Y(outp)   [expr {$Y(loadlo) + 0.75}]
-set Y(outn)   [expr {$Y(outp) + 1.3}]
-set Y(vbl)    [expr {$Y(outn) + 1.3}]
+set Y(outp)   [expr {$Y(loadlo) + 0.5}]
+set Y(outn)   [expr {$Y(loadlo) + 2.05}]
+set Y(vbl)    [expr {$Y(outn) + 1.6}]
 set H [round_up [expr {max($Y(bleed) + $lbleed/2.0 + 0.26, $Y(loadlo) + [w load]) + 0.79}]]
 set Y(vdd)    [expr {$H - 0.3}]
 
@@ -273,8 +273,16 @@ proc unit_cell {name bleed pair {lean 0}} {
     riser [expr {$xm+0.6}] $Y(tailA) $Y(tailB)
     via1 [expr {$xl-$sp}] $Y(drain)
     riser [expr {$xl-$sp}] $Y(drain) $Y(outp)
-    via1 [expr {$xr+$sp}] $Y(drain)
-    riser [expr {$xr+$sp}] $Y(drain) $Y(outn)
+
+    # The outn drain rises on metal4, clear of the metal3 outp riser.
+    set xo [expr {$xr+$sp}]
+    via1 $xo $Y(drain)
+    via2 $xo $Y(drain)
+    via3 $xo $Y(drain)
+    horizontal m3 [expr {$xo-0.4}] [expr {$xo+0.4}] $Y(drain) 0.32
+    vertical m4 $xo $Y(drain) $Y(outn)
+    via2 $xo $Y(outn)
+    via3 $xo $Y(outn)
 
     # diode loads and bleeds
     set sl [stripe load]
@@ -733,16 +741,16 @@ absolute
 # S4 to S6 along row 2, each behind a jumper from the stage before
 # ------------------------------------------------------------------------------
 proc jumper {r x} {
-    set xp [expr {$x + 0.8}]
-    set xn [expr {$x + 1.6}]
+    set xp [expr {$x + 0.6}]
+    set xn [expr {$x + 1.8}]
     set x1 [expr {$x + $::SW}]
     filler $r $x $x1
     stub $r outp $x $xp
-    stub $r outn $x $xn
+    stub $r outn $x $xn m4
     stub $r inp $x1 $xp
-    stub $r inn $x1 $xn
+    stub $r inn $x1 $xn m4
     bus m3 $xp $r outp $r inp
-    bus m3 $xn $r outn $r inn
+    bus m4 $xn $r outn $r inn
     return [list $xp $xn]
 }
 set x $XT
@@ -894,9 +902,10 @@ pin inp  m3 $xinp $ymid 4
 pin inn  m4 $xinn $ymid 5
 pin s1p  m3 $xs1p $ymid 6
 pin s1n  m4 $xs1n $ymid 7
-set yout [expr {([track_y 2 outn] + [track_y 2 inp])/2.0}]
-pin outp m3 [lindex $xout 0] $yout 8
-pin outn m3 [lindex $xout 1] $yout 9
+set youtp [expr {([track_y 2 outp] + [track_y 2 inp])/2.0}]
+set youtn [expr {([track_y 2 outn] + [track_y 2 inn])/2.0}]
+pin outp m3 [lindex $xout 0] $youtp 8
+pin outn m4 [lindex $xout 1] $youtn 9
 row 3
 set xrssi [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
 set yrssi [row_y $Y(outp)]
@@ -914,8 +923,8 @@ name_net s2p m3 $xs2p $ymid
 name_net s2n m4 $xs2n $ymid
 foreach stage {S4 S5 S6} net {s3 s4 s5} {
     lassign $xjumper($stage) xp xn
-    name_net ${net}p m3 $xp $yout
-    name_net ${net}n m3 $xn $yout
+    name_net ${net}p m3 $xp $youtp
+    name_net ${net}n m4 $xn $youtn
 }
 
 # bounding box, for the build log
