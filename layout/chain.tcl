@@ -10,6 +10,7 @@ set size(pair)       {nfet  4     1}
 set size(pair_lvt)   {nfet  4     1     lvt}
 set size(dummy_pair) {nfet  4     1}
 set size(tail)       {nfet  2     4}
+set size(dummy_tail) {nfet  2     4}
 set size(load)       {pfet  4     0.5}
 set size(bleed_s1)   {pfet  2     16.8}
 set size(bleed)      {pfet  2     16}
@@ -109,15 +110,18 @@ proc device {key {pads both}} {
 }
 set drawn {}
 
-# The input pairs' source and drain contacts cover only the middle 30 % of the
+# The input pairs' source and drain contacts cover only the middle 20 % of the
 # channel width, with metal1 over them alone, so that the drain stripe stays
 # clear of the gate pad and the input track. The stage gain multiplies that
-# gate to drain wiring.
-set contact(pair)     30
-set contact(pair_lvt) 30
+# gate to drain wiring. The tails' drain stripes under the inn track are
+# halved for the same reason.
+set contact(pair)       20
+set contact(pair_lvt)   20
+set contact(tail)       50
+set contact(sense_tail) 50
 
-# The S1 dummies tie their gate to a stripe's upper end, so their pair keeps
-# full contacts (dummy_pair).
+# The S1 dummies tie their terminals at the stripe ends, so their devices keep
+# full contacts (dummy_pair, dummy_tail).
 proc contact {key} { return [expr {[info exists ::contact($key)] ? $::contact($key) : 100}] }
 
 # place a device with its channel centre at (x, y); a turned device lies with
@@ -162,8 +166,8 @@ set Y(tailA)  [expr {$Y(vbn) + [stripe tail]}]
 set Y(inn)    [expr {$Y(tailA) + 0.58}]
 set Y(pair)   [expr {$Y(inn) + [gate pair]}]
 set Y(inp)    [expr {$Y(pair) + [gate pair]}]
-set Y(tailB)  [expr {$Y(pair) - 0.4}]
-set Y(drain)  [expr {$Y(pair) + 0.4}]
+set Y(tailB)  [expr {$Y(pair) - 0.3}]
+set Y(drain)  [expr {$Y(pair) + 0.3}]
 set Y(well)   [expr {$Y(inp) + 0.425}]
 set Y(bleed)  [round_up [expr {$Y(well) + 0.46 + $lbleed/2.0 + 0.29}]]
 set Y(loadlo) [expr {$Y(bleed) - $lbleed/2.0 - 0.3}]
@@ -224,23 +228,28 @@ set DW [round_up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
 
 # A lean unit stands alone in its stage, takes its inputs from the left and
 # gives its outputs to the right, so its signal tracks stop where they are
-# last used.
-proc unit_cell {name bleed pair {lean 0}} {
+# last used. A head unit leads a row of its stage and gives its outputs to
+# the right, so only its output tracks stop.
+proc unit_cell {name bleed pair {tracks full}} {
     global Y H UW tail_pitch bleed_pitch load_half pair_half
     load $name
     set xm [expr {$UW/2.0}]
-    if {$lean} {
-        template 0 $UW {sum vbn vbl}
-        set xl [expr {$xm - $pair_half}]
-        set xr [expr {$xm + $pair_half}]
-        set sp [stripe pair]
-        set sl [stripe load]
-        horizontal m2 0 [expr {$xr+0.13}] $Y(inp) [track inp]
-        horizontal m2 0 [expr {$xl+0.13}] $Y(inn) [track inn]
+    set xl [expr {$xm - $pair_half}]
+    set xr [expr {$xm + $pair_half}]
+    set sp [stripe pair]
+    set sl [stripe load]
+    switch $tracks {
+        full { template 0 $UW {sum vbn inn inp outn outp vbl} }
+        head { template 0 $UW {sum vbn inn inp vbl} }
+        lean {
+            template 0 $UW {sum vbn vbl}
+            horizontal m2 0 [expr {$xr+0.13}] $Y(inp) [track inp]
+            horizontal m2 0 [expr {$xl+0.13}] $Y(inn) [track inn]
+        }
+    }
+    if {$tracks ne "full"} {
         horizontal m2 [expr {min($xm-$load_half-$sl, $xl-$sp)-0.13}] $UW $Y(outp) [track outp]
         horizontal m3 [expr {min($xr+$sp, $xm+$load_half+$sl)-0.13}] $UW $Y(outn) [track outn]
-    } else {
-        template 0 $UW {sum vbn inn inp outn outp vbl}
     }
 
     # tails
@@ -260,9 +269,6 @@ proc unit_cell {name bleed pair {lean 0}} {
     # the left under the outp load and Minp on the right under the outn load,
     # so that no drain crosses the unit to its load. Each gate is contacted
     # on the side of its own input track only.
-    set xl [expr {$xm - $pair_half}]
-    set xr [expr {$xm + $pair_half}]
-    set sp [stripe pair]
     place $pair $xl $Y(pair) bottom
     place $pair $xr $Y(pair) top
     via1 $xl $Y(inn)
@@ -285,7 +291,6 @@ proc unit_cell {name bleed pair {lean 0}} {
     via3 $xo $Y(outn)
 
     # diode loads and bleeds
-    set sl [stripe load]
     set sb [stripe $bleed]
     set lc [expr {$Y(loadlo) + [w load]/2.0}]
     set yb [expr {$Y(bleed) - $sb}]
@@ -333,9 +338,9 @@ proc dummy_cell {name bleed replica side} {
     set x [expr {$DW/2.0}]
 
     # tail, every terminal to vss
-    set g [gate tail]
-    set s [stripe tail]
-    place tail $x $Y(vbn) both 1
+    set g [gate dummy_tail]
+    set s [stripe dummy_tail]
+    place dummy_tail $x $Y(vbn) both 1
     rect m1 [expr {$x-0.5}] 0.4 [expr {$x+0.5}] [expr {$Y(vbn)-$s+0.05}]
     rect m1 [expr {$x-$g-0.115}] 0.4 [expr {$x-$g+0.115}] [expr {$Y(vbn)+$s+0.115}]
     rect m1 [expr {$x-$g-0.115}] [expr {$Y(vbn)+$s-0.115}] [expr {$x-0.5}] [expr {$Y(vbn)+$s+0.115}]
@@ -569,7 +574,7 @@ proc resistor_cell {name} {
 # ==============================================================================
 # Assembly
 # ==============================================================================
-foreach key {tail bleed bleed_s1 bleed_s56 sense_tail sink replica} { device $key both }
+foreach key {tail dummy_tail bleed bleed_s1 bleed_s56 sense_tail sink replica} { device $key both }
 foreach key {pair pair_lvt} {
     device $key top
     device $key bottom
@@ -580,8 +585,9 @@ device sense bottom
 foreach key {load mirror wref wide} { device $key bottom }
 unit_cell unit_s1 bleed_s1 pair
 unit_cell unit bleed pair_lvt
-unit_cell unit_lean bleed pair_lvt 1
-unit_cell unit_lean_s56 bleed_s56 pair_lvt 1
+unit_cell unit_head bleed pair_lvt head
+unit_cell unit_lean bleed pair_lvt lean
+unit_cell unit_lean_s56 bleed_s56 pair_lvt lean
 foreach replica {0 1} {
     foreach side {left right input} { dummy_cell [dummy_name $replica $side] bleed_s1 $replica $side }
 }
@@ -714,13 +720,13 @@ put rectifier 1 $x $RW
 # S2 and S3 with their rectifiers
 # ------------------------------------------------------------------------------
 set x [put rectifier 4 $XR $RW]
-for {set k 0} {$k < 3} {incr k} { set x [put unit 4 $x $UW] }
+foreach cell {unit_head unit unit} { set x [put $cell 4 $x $UW] }
 filler 3 $XR [expr {$XR + $RW}] {sum vbn inn inp vbl}
 set x [expr {$XR + $RW}]
-for {set k 0} {$k < 3} {incr k} { set x [put unit 3 $x $UW] }
+foreach cell {unit_head unit unit} { set x [put $cell 3 $x $UW] }
 filler 2 $XR [expr {$XR + $UW}]
 set x [put rectifier 2 [expr {$XR + $UW}] $RW]
-for {set k 0} {$k < 2} {incr k} { set x [put unit 2 $x $UW] }
+foreach cell {unit_head unit} { set x [put $cell 2 $x $UW] }
 
 set xs2n [expr {$XE2 + 0.6}]
 set xs2p [expr {$XE2 + 1.8}]
