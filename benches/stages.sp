@@ -1,5 +1,5 @@
 stages: gain of each stage of the nulled chain at code 64, and the last
-* stage's input with the chain input at the null plus 0.75 LSB
+* stage's input swing with the chain input at the null plus 0.75 LSB
 .include benches/core_fixture.inc
 
 * input source with the null servo
@@ -19,12 +19,14 @@ if abs(v(outp) - v(outn)) gt 0.05
 end
 let null = v(diff)
 set null = "$&null"
+let s6_null = v(xdut.xchain.s5p) - v(xdut.xchain.s5n)
+set s6_null = "$&s6_null"
 
-* nulls at codes 63 and 65 give the LSB at the input
+* nulls at codes 0 and 127 give the mean LSB at the input
 let supply = v(vdd)
 set high = "$&supply"
 set nulls = ( )
-foreach pattern 63 65
+foreach pattern 0 127
   let value = $pattern
   foreach bit 6 5 4 3 2 1 0
     let weight = 2 ^ $bit
@@ -47,21 +49,21 @@ foreach bit 5 4 3 2 1 0
   alter vtrim$bit dc = 0
 end
 alter eservo gain = 0
-let lsb = (abs($nulls[1] - $null) + abs($nulls[2] - $null)) / 2
+let lsb = abs($nulls[2] - $nulls[1]) / 127
 let null_mv = $null * 1000
 let lsb_mv = lsb * 1000
 echo "null_mv = $&null_mv"
 echo "lsb_mv = $&lsb_mv"
 
-* the last stage's input and gain with the chain input at the null plus
-* 0.75 LSB, the most that the calibrated code leaves
+* the last stage's input swing from its null and its gain with the chain
+* input at the null plus 0.75 LSB
 let lsb_plus = $null + 0.75 * lsb
 set lsb_plus = "$&lsb_plus"
 alter vdiff dc = $lsb_plus
 op
-let s6_in_lsbp_mv = (v(xdut.xchain.s5p) - v(xdut.xchain.s5n)) * 1000
+let s6_swing_lsbp_mv = (v(xdut.xchain.s5p) - v(xdut.xchain.s5n) - $s6_null) * 1000
 let out_lsbp_mv = (v(outp) - v(outn)) * 1000
-echo "s6_in_lsbp_mv = $&s6_in_lsbp_mv"
+echo "s6_swing_lsbp_mv = $&s6_swing_lsbp_mv"
 echo "out_lsbp_mv = $&out_lsbp_mv"
 ac dec 10 100 10k
 let g6_held = vdb(outp, outn) - vdb(xdut.xchain.s5p, xdut.xchain.s5n)
