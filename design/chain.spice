@@ -14,22 +14,22 @@
 * rather than 16 because the DAC sources 24 nA into each S1
 * output at mid-scale. Keep the instances separate for the common-centroid
 * placement.
-XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
-XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage_s1 lbleed=16.8
+XS1_1  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_2  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_3  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_4  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_5  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_6  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_7  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_8  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_9  vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_10 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_11 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_12 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_13 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_14 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_15 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
+XS1_16 vdd vss vbn vbl inp inn s1p s1n gain_stage lbleed=16.8
 
 * ------------------------------------------------------------------------------
 * S2, six units
@@ -130,19 +130,17 @@ XMwide30 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16
 XMwide31 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMwide32 vbl  wg   ws   ws  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 1.46 MOhm in ten segments sets about 58 nA at 27 C; 4 % under the
-* 1.525 MOhm that it was with the regular late-stage pairs, to take back the
-* 0.3 dB a stage that the low-threshold pairs' smaller slope factor gave
-XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=146
-XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=146
+* 1.525 MOhm in ten segments sets 56 nA at 27 C
+XRw1   vdd  wr1  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw2   wr1  wr2  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw3   wr2  wr3  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw4   wr3  wr4  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw5   wr4  wr5  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw6   wr5  wr6  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw7   wr6  wr7  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw8   wr7  wr8  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw9   wr8  wr9  vss sky130_fd_pr__res_high_po_0p35 l=152.5
+XRw10  wr9  ws   vss sky130_fd_pr__res_high_po_0p35 l=152.5
 
 * Replica of eight unit bleeds against twelve I_U sinks. The sinks' and the
 * replicas' mismatch is common to every stage, so the rail runs eight bleeds'

@@ -11,8 +11,7 @@ from pathlib import Path
 STAGE_UNITS = {"s1": 16, "s2": 6, "s3": 2, "s4": 1, "s5": 1, "s6": 1}
 STEP_V = 1e-3
 MODEL_GLOBALS = "sky130A/libs.tech/combined/continuous/models_global.spice"
-MODEL_KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt",
-               "sky130_fd_pr__pfet_01v8": "pfet"}
+MODEL_KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 RESISTOR_MODEL = r"sky130_fd_pr__res_high_po_(\d+)p(\d+)"
 BLOCKS = ("gain_stage", "chain", "offset_dac", "bias")
 
@@ -119,32 +118,21 @@ def devices(text, pattern, group, parameters=None):
     return kind, width, length, len(sizes)
 
 
-def subcircuit(text, name):
-    """The lines of one .subckt of a file, header to .ends."""
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-    if found is None:
-        raise BudgetError(f"{name} has no .subckt line")
-    return found.group(0)
-
-
-def stage_unit(texts, stage):
-    """The unit subcircuit of a stage, its parameters over the defaults, and the unit count."""
+def stage_parameters(texts, stage):
+    """Parameters that a stage's units pass to gain_stage over its defaults, and the unit count."""
+    header = re.search(r"^\.subckt\s+gain_stage\b(.*)$", "\n".join(_lines(texts["gain_stage"])), re.M | re.I)
+    if header is None:
+        raise BudgetError("gain_stage has no .subckt line")
+    parameters = _settings(header.group(1).split())
     tag = stage.upper()
-    units = [line for line in _lines(texts["chain"]) if re.match(rf"X{tag}_\d+\s.*\bgain_stage\w*", line)]
+    units = [line for line in _lines(texts["chain"]) if re.match(rf"X{tag}_\d+\s.*\bgain_stage\b", line)]
     if not units:
         raise BudgetError(f"no unit of {tag} in chain.spice")
-    names = {[field for field in unit.split() if "=" not in field][-1] for unit in units}
-    if len(names) > 1:
-        raise BudgetError(f"the units of {tag} are " + ", ".join(sorted(names)))
-    name = names.pop()
-    text = subcircuit(texts["gain_stage"], name)
-    header = re.match(r"\.subckt\s+\S+(.*)$", _lines(text)[0], re.I)
-    parameters = _settings(header.group(1).split())
     passed = {tuple(sorted(_settings(unit.split()).items())) for unit in units}
     if len(passed) > 1:
         raise BudgetError(f"the units of {tag} pass different parameters")
     parameters.update(dict(passed.pop()))
-    return text, parameters, len(units)
+    return parameters, len(units)
 
 
 def resistor(text, pattern, group):
@@ -225,11 +213,12 @@ def scratch(design, out):
 
     # stage groups through instance parameters
     stage = files["gain_stage"]
+    header = re.search(r"^\.subckt gain_stage .*$", stage, re.M)
+    if header is None:
+        raise BudgetError("gain_stage has no .subckt line")
     defaults = " ".join(f"d_{group}=0" for group in STAGE_GROUPS)
     defaults += " " + " ".join(f"o_{group}=0" for group in OFFSET_STAGE_GROUPS)
-    stage, found = re.subn(r"^(\.subckt gain_stage\w* .*)$", rf"\1 {defaults}", stage, flags=re.M)
-    if found == 0:
-        raise BudgetError("gain_stage has no .subckt line")
+    stage = stage.replace(header.group(0), f"{header.group(0)} {defaults}")
     for group, (_, pattern) in STAGE_GROUPS.items():
         stage, _count = _shift_gates(stage, pattern, f"d_{group}")
 
@@ -271,7 +260,6 @@ def kit_coefficients(pdk_root):
     text = path.read_text()
     found = {}
     for key, name in (("nfet", "sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
-                      ("nfet_lvt", "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"),
                       ("pfet", "sw_mm_vth0_sky130_fd_pr__pfet_01v8"),
                       ("res", "sw_mm_sky130_fd_pr__res_high_po")):
         match = re.search(rf"{name}\s*=\s*([-+0-9.eE]+)", text)
@@ -282,7 +270,7 @@ def kit_coefficients(pdk_root):
 
 
 def sigma_vt(kind, width, length, coefficients):
-    """Threshold sigma of one device in volts, with the kit's size factor on the regular nfet."""
+    """Threshold sigma of one device in volts, with the kit's size factor on the nfet."""
     sigma = coefficients[kind] / math.sqrt(width * length)
     if kind == "nfet":
         sigma *= (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) \
@@ -319,8 +307,8 @@ def budget(sensitivity, coefficients, texts):
     rows = []
     for group, (block, pattern) in STAGE_GROUPS.items():
         for stage in STAGE_UNITS:
-            unit, parameters, units = stage_unit(texts, stage)
-            kind, width, length, per_unit = devices(unit, pattern, f"{group} {stage}", parameters)
+            parameters, units = stage_parameters(texts, stage)
+            kind, width, length, per_unit = devices(texts[block], pattern, f"{group} {stage}", parameters)
             sigma = sigma_vt(kind, width, length, coefficients) / math.sqrt(per_unit * units)
             slope = sensitivity[f"d_{group}_{stage}"]
             rows.append((f"{group} {stage}", slope * 1e-3, sigma * 1e3, abs(slope) * sigma))
@@ -361,10 +349,10 @@ def offset_budget(sensitivity, coefficients, texts):
 
     for group, (block, side, other) in OFFSET_STAGE_GROUPS.items():
         for stage in STAGE_UNITS:
-            unit, parameters, units = stage_unit(texts, stage)
+            parameters, units = stage_parameters(texts, stage)
             found = []
             for pattern in (side, other):
-                kind, width, length, per_unit = devices(unit, pattern, f"{group} {stage}", parameters)
+                kind, width, length, per_unit = devices(texts[block], pattern, f"{group} {stage}", parameters)
                 found.append((kind, width, length, per_unit * units))
             add(f"{group} {stage}", *found, sensitivity[f"o_{group}_{stage}"])
     for group, (block, side, other) in OFFSET_GROUPS.items():

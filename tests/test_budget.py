@@ -10,9 +10,8 @@ from measure.budget import (BudgetError, budget, devices, kit_coefficients, larg
                             offset_parameters, pair_sigma, parameters, read_sensitivities, scratch, sigma_vt,
                             worst)
 
-COEFFICIENTS = {"nfet": 3.356e-3, "nfet_lvt": 5.456e-3, "pfet": 5.856e-3, "res": 2.06e-2}
+COEFFICIENTS = {"nfet": 3.356e-3, "pfet": 5.856e-3, "res": 2.06e-2}
 NFET = "sky130_fd_pr__nfet_01v8"
-LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES = "sky130_fd_pr__res_high_po_0p35"
 UNITS = {"S1": 16, "S2": 6, "S3": 2, "S4": 1, "S5": 1, "S6": 1}
@@ -109,7 +108,7 @@ def test_a_quarter_of_the_length_doubles_the_sigma():
     ("chain", "XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=1",
      "XMwide5 a b c d sky130_fd_pr__pfet_01v8 w=4 l=2", "widlar_wide mixes sizes"),
     ("chain", "XMrsink2 a b c d sky130_fd_pr__nfet_01v8",
-     "XMrsink2 a b c d sky130_fd_pr__nfet_g5v0d10v5", "nfet_g5v0d10v5"),
+     "XMrsink2 a b c d sky130_fd_pr__nfet_01v8_lvt", "nfet_01v8_lvt"),
 ], ids=["no length", "garbled size", "mixed sizes", "another model"])
 def test_unreadable_device_fails(block, old, new, match):
     texts = netlists()
@@ -123,38 +122,6 @@ def test_bleed_length_with_no_value_fails():
     texts = netlists(s1_bleed="{lbleed}")
     texts["gain_stage"] = texts["gain_stage"].replace(" lbleed=16", "")
     with pytest.raises(BudgetError, match="cannot read"):
-        sigmas(texts)
-
-
-def first_stage_apart(texts):
-    """S1 on a unit of its own whose pair is the regular device, the others on the low-threshold pair."""
-    stage = texts["gain_stage"]
-    texts["gain_stage"] = stage.replace(NFET + " w=4", LVT + " w=4") + "\n" \
-        + stage.replace("gain_stage", "gain_stage_s1")
-    texts["chain"] = "\n".join(line.replace("gain_stage", "gain_stage_s1") if line.startswith("XS1_") else line
-                               for line in texts["chain"].splitlines()) + "\n"
-    return texts
-
-
-def test_each_stage_reads_its_own_unit():
-    texts = first_stage_apart(netlists())
-    found = [row for row in offset_budget(read_sensitivities(log_with({}), offset_parameters()),
-                                          COEFFICIENTS, texts)[0]]
-    pairs = {row[0]: row[3] for row in found}
-    assert pairs["input s1"] == pytest.approx(
-        1e3 * math.sqrt(2) * sigma_vt("nfet", 4, 1, COEFFICIENTS) / math.sqrt(16), rel=1e-9)
-    assert pairs["input s2"] == pytest.approx(1e3 * math.sqrt(2) * 5.456e-3 / 2 / math.sqrt(6), rel=1e-9)
-
-
-def test_low_threshold_sigma_has_no_size_factor():
-    assert sigma_vt("nfet_lvt", 4, 1, COEFFICIENTS) == pytest.approx(5.456e-3 / 2, rel=1e-12)
-
-
-def test_a_stage_on_two_units_fails():
-    texts = first_stage_apart(netlists())
-    texts["chain"] = texts["chain"].replace("XS1_3 vdd vss vbn vbl a b c d gain_stage_s1",
-                                            "XS1_3 vdd vss vbn vbl a b c d gain_stage")
-    with pytest.raises(BudgetError, match="the units of S1 are gain_stage, gain_stage_s1"):
         sigmas(texts)
 
 
