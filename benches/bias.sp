@@ -14,7 +14,7 @@ Cen     en      0       20f
 * ------------------------------------------------------------------------------
 * Bias under test
 * ------------------------------------------------------------------------------
-Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Xbias   vdd 0 en vbn vbp iref bias
 Viref   iref    iref_h  0
 Vhiref  iref_h  0       {0.6 + 0}
 
@@ -52,6 +52,12 @@ Xunit   vdd 0 vbn vbl_copy level_p level_n unit_p unit_n gain_stage
 Vbleed  vdd     bleed_s 0
 XMprobe bleed_d vbl_copy bleed_s vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Bbleed  bleed_d 0       V = v(level_p)
+
+* The rail replicas sit with the drain on vbl, the bleeds at a stage output
+* level. A second copy with its drain on vbl shows what that difference costs.
+Vdiode  vdd     diode_s 0
+XMdiode diode_d vbl_copy diode_s vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Bdiode  diode_d 0       V = v(vbl_copy)
 
 * Gear integration is used because trapezoidal ringing on the DAC supply
 * ammeter swings by tens of nA and hides the 1 % settling point.
@@ -122,6 +128,9 @@ let vbl_settle_us = (t_vbl - t_en) * 1e6
 let bleed_na = abs(ibleed_final) * 1e9
 echo "vbl_settle_us = $&vbl_settle_us"
 echo "bleed_na = $&bleed_na"
+let idiode_final = i(vdiode)[last]
+let replica_copy_pct = abs(ibleed_final / idiode_final - 1) * 100
+echo "replica_copy_pct = $&replica_copy_pct"
 let tail_headroom_mv = v(xunit.tail)[last] * 1000
 echo "tail_headroom_mv = $&tail_headroom_mv"
 .endc

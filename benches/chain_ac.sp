@@ -12,7 +12,7 @@ chain_ac: gain and bandwidth of the drawn chain, input nulled by a servo
 Vsupply vdd  0 {vdd}
 Ven     en   0 {vdd}
 Viref   iref 0 {0.6 + 0}
-Xbias vdd 0 en vbn vbp iref vcm_cal bias
+Xbias vdd 0 en vbn vbp iref bias
 
 * ------------------------------------------------------------------------------
 * Differential source, 10 kOhm a side, nulled by a servo from the outputs

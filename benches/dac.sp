@@ -8,7 +8,7 @@ dac: trim DAC steps at the major carries, outputs held
 * ------------------------------------------------------------------------------
 Vsupply vdd    0 {vdd}
 Ven     en     0 {vdd}
-Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Xbias   vdd 0 en vbn vbp iref bias
 Viref   iref   0 {0.6 + 0}
 
 * near the S1 output common mode. Bench bias reports the drain headroom with

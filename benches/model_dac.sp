@@ -10,7 +10,7 @@ model_dac: trim DAC output current at each bit, for the model
 * ------------------------------------------------------------------------------
 Vsupply vdd  0 {vdd}
 Ven     en   0 {vdd}
-Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Xbias   vdd 0 en vbn vbp iref bias
 Viref   iref 0 {0.6 + 0}
 Voutp   outp 0 {vdd - 0.68}
 Voutn   outn 0 {vdd - 0.68}

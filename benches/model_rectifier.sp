@@ -10,7 +10,7 @@ model_rectifier: one rectifier's output current against input, for the model
 * ------------------------------------------------------------------------------
 Vsupply vdd  0 {vdd}
 Ven     en   0 {vdd}
-Xbias   vdd 0 en vbn vbp iref vcm_cal bias
+Xbias   vdd 0 en vbn vbp iref bias
 Viref   iref 0 {0.6 + 0}
 
 * The output is held where the chain's sum node sits at its null, one PMOS

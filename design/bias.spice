@@ -2,7 +2,7 @@
 * bias.spice  PTAT beta-multiplier bias with start-up
 * ==============================================================================
 
-.subckt bias vdd vss en vbn vbp iref vcm_cal
+.subckt bias vdd vss en vbn vbp iref
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -113,19 +113,5 @@ XMkrst  kick enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=
 * ------------------------------------------------------------------------------
 * one W=2 L=4 vbp reference unit, I_U
 XMiref  iref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
-* Calibration common mode
-* ------------------------------------------------------------------------------
-* W=0.5 L=4 copy feeds about I_U/4 into two stacked W=4 L=1 NMOS diodes,
-* which sit near 0.9 V at 27 C and follow the NMOS threshold over corners
-XMcmsrc vcm_cal vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcmtop vcm_cal vcm_cal cmmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcmbot cmmid cmmid cmfoot vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* vcm_cal floats while en is low and is never pulled to vss, so the open
-* shunt gates see almost no drain-source voltage and draw nothing from the
-* pins. L=4 keeps the leakage of the cut in the pA range at ff hot.
-XMcmen  cmfoot en   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

@@ -7,11 +7,11 @@
 .subckt limiter_core vdd vss en inp inn cal trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + strobe comp outp outn rssi iref
 
-* bias and common mode
-Xbias   vdd vss en vbn vbp iref vcm_cal bias
+* bias
+Xbias   vdd vss en vbn vbp iref bias
 
 * input gates, shorted only while cal and en are high
-Xswitch vdd vss en cal inp inn vcm_cal chain_inp chain_inn input_switch
+Xswitch vdd vss en cal inp inn chain_inp chain_inn input_switch
 
 * gain and rectifier chain
 Xchain  vdd vss vbn chain_inp chain_inn s1p s1n outp outn rssi chain
