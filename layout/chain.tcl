@@ -5,9 +5,8 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-#                      kind  w     l     flavour
+#                      kind  w     l
 set size(pair)       {nfet  4     1}
-set size(pair_lvt)   {nfet  4     1     lvt}
 set size(dummy_pair) {nfet  4     1}
 set size(tail)       {nfet  2     4}
 set size(dummy_tail) {nfet  2     4}
@@ -22,7 +21,7 @@ set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
 set size(replica)    {pfet  2     16}
-set size(resistor)   {0.35  146}
+set size(resistor)   {0.35  152.5}
 
 # Each stage draws its units with the bleed of its kind: bleed_s1 for S1,
 # bleed for S2 to S4 and bleed_s56 for S5 and S6. The row height follows the
@@ -89,9 +88,8 @@ set offset(nfet) 0.155
 set offset(pfet) 0.18
 
 proc device {key {pads both}} {
-    lassign $::size($key) kind w l flavour
-    set model [join [concat $kind 01v8 $flavour] _]
-    set name [string map {. p} "${kind}[join $flavour {}]_w${w}_l${l}_$pads"]
+    lassign $::size($key) kind w l
+    set name [string map {. p} "${kind}_w${w}_l${l}_$pads"]
     if {[contact $key] < 100} { append name _c[contact $key] }
     if {[lsearch -exact $::drawn $name] < 0} {
         lappend ::drawn $name
@@ -99,7 +97,7 @@ proc device {key {pads both}} {
         set bottom [expr {$pads ne "top"}]
         load $name
         box values 0 0 0 0
-        sky130::sky130_fd_pr__${model}_draw [dict create \
+        sky130::sky130_fd_pr__${kind}_01v8_draw [dict create \
             w $w l $l m 1 nf 1 guard 0 topc $top botc $bottom \
             full_metal 1 viasrc [contact $key] viadrn [contact $key] viagate 100 \
             diffcov [contact $key] polycov 100 tbcov 100 rlcov 100 \
@@ -116,7 +114,6 @@ set drawn {}
 # gate to drain wiring. The tails' drain stripes under the inn track are
 # halved for the same reason.
 set contact(pair)       20
-set contact(pair_lvt)   20
 set contact(tail)       50
 set contact(sense_tail) 50
 
@@ -230,7 +227,7 @@ set DW [round_up [expr {max($tail_pitch, $bleed_pitch) + 0.4}]]
 # gives its outputs to the right, so its signal tracks stop where they are
 # last used. A head unit leads a row of its stage and gives its outputs to
 # the right, so only its output tracks stop.
-proc unit_cell {name bleed pair {tracks full}} {
+proc unit_cell {name bleed {tracks full}} {
     global Y H UW tail_pitch bleed_pitch load_half pair_half
     load $name
     set xm [expr {$UW/2.0}]
@@ -269,8 +266,8 @@ proc unit_cell {name bleed pair {tracks full}} {
     # the left under the outp load and Minp on the right under the outn load,
     # so that no drain crosses the unit to its load. Each gate is contacted
     # on the side of its own input track only.
-    place $pair $xl $Y(pair) bottom
-    place $pair $xr $Y(pair) top
+    place pair $xl $Y(pair) bottom
+    place pair $xr $Y(pair) top
     via1 $xl $Y(inn)
     via1 $xr $Y(inp)
     via1 [expr {$xl+$sp}] $Y(tailB)
@@ -575,19 +572,17 @@ proc resistor_cell {name} {
 # Assembly
 # ==============================================================================
 foreach key {tail dummy_tail bleed bleed_s1 bleed_s56 sense_tail sink replica} { device $key both }
-foreach key {pair pair_lvt} {
-    device $key top
-    device $key bottom
-}
+device pair top
+device pair bottom
 device dummy_pair top
 device sense top
 device sense bottom
 foreach key {load mirror wref wide} { device $key bottom }
-unit_cell unit_s1 bleed_s1 pair
-unit_cell unit bleed pair_lvt
-unit_cell unit_head bleed pair_lvt head
-unit_cell unit_lean bleed pair_lvt lean
-unit_cell unit_lean_s56 bleed_s56 pair_lvt lean
+unit_cell unit_s1 bleed_s1
+unit_cell unit bleed
+unit_cell unit_head bleed head
+unit_cell unit_lean bleed lean
+unit_cell unit_lean_s56 bleed_s56 lean
 foreach replica {0 1} {
     foreach side {left right input} { dummy_cell [dummy_name $replica $side] bleed_s1 $replica $side }
 }
