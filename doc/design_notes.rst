@@ -802,3 +802,103 @@ while at ff_hot it stayed within 1.0 LSB. Bit 4 has 16 units against 15
 below it, so its carries have no nominal overlap, and row dac_overlap covers
 only the carries at 31/32, 63/64 and 95/96, at tt. This part was not mended
 here, and it is listed in signoff/pending (dac_carry_cold).
+
+**Calibration at another common mode than reception.** The residuals that
+left samples at ss_cold under 160 kHz at their calibrated code came from the
+input common mode, not from the DAC. During the search the shunt gates held
+the chain input at vcm_cal, which the bias made from two stacked NMOS diodes.
+It sat at 0.90 V at tt, but at 1.12 V at ss_cold, 1.10 V at tt and -40 C and
+0.60 V to 0.64 V at 125 C (bench bias with a print of vcm_cal, schematic),
+while the pins stay at 0.9 V. The first stage's offset moves with its common
+mode, so the code found at vcm_cal did not hold at the pins. On one sample at
+ss_cold the search held code 24 with 0.134 mV of residual while the null in
+reception lay at code 26. With the pins moved to vcm_cal's 1.122 V in the
+same set (bench ac, 16 samples at ss_cold, extracted chain of the
+low-threshold build below), the largest residual fell from 0.134 mV to
+0.032 mV and the least bandwidth at the calibrated code rose from 7.6 kHz to
+186 kHz. The fix ties the shunt gates to the pins' own average, through
+1 MOhm of res_high_po from each pin, and the bias no longer makes a common
+mode (2.5 nA less). The carrier of the row residual_offset_carrier reaches
+that node only as common mode. With the drawn chain as it was, bench ac at
+ss_cold over 16 samples then gave 153.7 kHz at worst at the calibrated code
+and a gain sigma of 1.93 dB, against 14 of 30 samples under 160 kHz, the worst
+at 12.6 kHz, and 3.22 dB in CI on 428af2f. Bench top over the tt set gave
+0.055 mV of residual at worst (0.065 mV before).
+
+**Low-threshold late-stage pairs, taken back.** Input pairs of the low
+threshold nfet in S2 to S6 raised the tail headroom at ss_cold from 214 mV to
+304 mV, the nominal bandwidth by about 6 %, and the offset budget from
+0.91 mV to 1.00 mV, and a 4 % smaller Widlar resistor took back their 1.1 dB
+to 1.8 dB of gain. They were taken back because the specification builds the
+circuit from nfet_01v8, pfet_01v8 and res_high_po only.
+
+**Wiring of the stage outputs.** The extracted chain lost its bandwidth to
+wiring between signal nets rather than to ground. Bench stages at ss_cold on
+the extracted netlist gave 172.6 kHz with every wire, 200.3 kHz with only the
+wiring to vss, vdd, vbl and vbn kept and 241.6 kHz with none. The outn
+risers and the n halves of the input, S1, S2 and jumper buses moved to
+metal4, each input device sits under its own load, and the pair's source and
+drain contacts cover the middle 20 % of its width, so the drain stripe stays
+clear of the gate pad. The s1p to s1n coupling fell from 24.1 fF to 7.9 fF,
+s2p to s2n from 10.8 fF to 3.3 fF, inp to inn from 13.8 fF to 3.6 fF and s1p
+to s2n from 3.9 fF to 2.0 fF, at the same area of 22,926 um2. The nominal
+bandwidth at ss_cold rose to 185.3 kHz (bench stages) and 184.7 kHz at the
+calibrated code, with 178.6 kHz and 177.7 kHz at the null plus and minus
+0.75 LSB (bench ac, extracted chain).
+
+**Bandwidth at the null plus and minus 0.75 LSB.** A Widlar resistor 2 %
+smaller (l=149) gave 187.7 kHz, 182.6 kHz and 181.8 kHz nominal at ss_cold
+and met every bandwidth row over 16 samples there, and 4 % smaller gave
+190.4 kHz, 186.0 kHz and 185.2 kHz (bench ac, extracted chain). Both lowered
+the nominal gain by 0.7 dB and 1.4 dB, and the least gain over the 16
+samples fell from 52.4 dB to 50.8 dB, so the 50 dB row would hang on the
+draw. The resistor was kept at 1.525 MOhm, and the two nominal rows at plus
+and minus 0.75 LSB stay listed with 178.6 kHz and 177.7 kHz. In CI on 6ad6eee the
+seven samples at ss_cold that miss at plus or minus 0.75 LSB have 165 kHz to
+177 kHz at their calibrated code, and their local LSB is 1.1 to 1.6 times the
+mean step over the range.
+
+**Tail headroom, three attempts.** With the regular device a stage tail keeps
+214 mV at ss_cold (bench bias, schematic). Input pairs of W=8 gave 231 mV but
+cut the nominal bandwidth at ss_cold from 241 kHz to 159 kHz (bench stages,
+schematic). The pair's body tied to its tail, which needs an isolated p-well
+in a deep n-well for every late unit, gave 263 mV, but the nominal gain went
+to 56.4 dB, 53.1 dB and 51.8 dB at ss_cold, tt and ff_hot, 4.6 dB apart. The
+low-threshold pair above gave 304 mV. The row stays listed at 214 mV.
+
+**Replica drain level.** The rail replicas sit with the drain on vbl, at
+V_SD = V_SG, and each bleed at a stage output level. Bench bias now holds one
+more W=2 L=16 copy with its drain on vbl and compares it with the bleed copy.
+They differ by 0.23 % at tt, 0.23 % at ss_cold and 0.25 % at ff_hot (extracted
+chain), about 0.04 dB of chain gain and the same at every corner, so the long
+unit already copies at every corner and no servo was built. Row replica_copy
+holds the difference within 0.5 % at every corner.
+
+**Linear range of the late stages.** Bench stages now prints the last
+stage's input swing and gain with the chain input at the null plus 0.75 of
+the mean LSB (the span of codes 0 to 127 over 127). Over 30 samples at
+ss_cold (schematic) the nulled gain spread with a sigma of 2.04 dB, from
+54.4 dB to 61.9 dB, and on the highest-gain sample S6 saw 12.1 mV and its
+gain rose from 10.2 dB to 11.5 dB. At ff_hot (sigma 1.57 dB) the highest
+sample gave 18.1 mV and 9.8 dB to 11.7 dB. No stage starves at 0.75 LSB, so
+the stage gains were not tapered.
+
+**The DAC's carries at ss_cold, again.** The residuals of up to 2.3 LSB
+that the earlier paragraph put on the bit 4 carries were the common-mode
+step. With the pins' common mode, the same second draw (seed 7, 16 samples at
+ss_cold, bench ac, extracted chain) held every residual within 0.54 of its
+local LSB, gave 173 kHz at worst at the calibrated code, and no longer held
+code 113. The default set in CI gave 0.61 LSB (0.033 mV) at worst. Bit 4
+still has no nominal overlap, but no sample has shown a gap there, and the
+item left signoff/pending.
+
+**Figures in CI on 6ad6eee.** With the pins' common mode and the redrawn
+wiring (bench ac, extracted chain, 30 samples a corner), the calibrated gain
+spread with a sigma of 1.57 dB at tt, 1.84 dB at ss_cold and 1.48 dB at
+ff_hot, from 52.4 dB at ss_cold to 60.9 dB at ff_hot. Every sample held
+160 kHz at its calibrated code (165.3 kHz at ss_cold at worst). At the null
+plus and minus 0.75 LSB 3 and 4 samples at ss_cold fell under 160 kHz, the
+worst at 147.9 kHz. The second draw (seed 7) gave a sigma of 3.07 dB at
+ss_cold, from 52.5 dB to 63.8 dB, so the 1.0 dB rows stay listed. The
+untrimmed offset sigma at ss_cold fell from 1.02 mV to 0.85 mV, since it is
+now taken at the pins' common mode, and the DAC reaches 3.11 sigma.

@@ -280,11 +280,14 @@ status is that of the CI run named in the datasheet, section 4.
      - high
      - Open, narrowed. Bleeds and replicas of W=2 L=16, a doubled rail and
        a bias core of K=16 bring the nulled gain's sigma at ss_cold from
-       3.83 dB to 2.54 dB (design notes, section 1.9). make budget now
-       puts the bias core's mirror and diodes and the rail sinks first.
-     - rows gain_sigma (tt, ss_cold, ff_hot), gain_mismatch_corners and
-       bandwidth_mismatch_corners (ss_cold, ff_hot), 30 samples each, in
-       CI and listed in signoff/pending. make budget and make yield
+       3.83 dB to 2.54 dB, and calibration at the pins' own common mode
+       brings the calibrated gain's sigma to 1.84 dB at ss_cold, with every
+       sample over 160 kHz at its code (CI on 6ad6eee, design notes,
+       section 1.9). make budget puts the bias core's mirror and diodes
+       and the rail sinks first.
+     - rows gain_sigma (tt, ss_cold, ff_hot, listed in signoff/pending),
+       gain_mismatch_corners and bandwidth_mismatch_corners (ss_cold,
+       ff_hot, met), 30 samples each, in CI. make budget and make yield
        outside CI.
    * - DR-13
      - The DAC reached 2.50 mV at ss_cold against an untrimmed sigma of
@@ -301,10 +304,13 @@ status is that of the CI run named in the datasheet, section 4.
        calibrated code, because its residual times its gain reached the
        late stages' linear range.
      - high
-     - Open with DR-12, since the high-gain samples come from the gain
-       spread. The late stages' linear range is unchanged. A second draw
-       at ss_cold also showed residuals up to 2.3 LSB at the DAC's bit 4
-       carries (design notes, section 1.9).
+     - Narrowed. The large residuals came from calibrating at a common mode
+       0.2 V to 0.3 V away from the pins', and the shunt gates now tie the
+       chain input to the pins' average. Residuals stay within 0.61 LSB at
+       ss_cold on two draws. Bench stages prints the last stage's swing at
+       0.75 LSB (12.1 mV on the highest-gain sample at ss_cold, no stage
+       starved). 3 and 4 of 30 samples at ss_cold still miss 160 kHz at
+       plus and minus 0.75 LSB (design notes, section 1.9).
      - rows gain_lsb_plus_mismatch, gain_lsb_minus_mismatch,
        bandwidth_lsb_plus_mismatch and bandwidth_lsb_minus_mismatch over 30
        samples at ss_cold, in CI.
@@ -312,8 +318,9 @@ status is that of the CI run named in the datasheet, section 4.
      - A gain sigma of 1.5 dB lowers every pole together and leaves too
        little bandwidth margin at ss_cold.
      - high
-     - Open with DR-12. The nominal bandwidth at ss_cold must be at least
-       180 kHz at the calibrated code and at plus or minus 0.75 LSB.
+     - Open with DR-12. The redrawn output wiring gives 184.7 kHz at ss_cold
+       at the calibrated code (met) and 178.6 kHz and 177.7 kHz at plus
+       and minus 0.75 LSB, against 180 kHz (design notes, section 1.9).
      - rows gain_sigma, bandwidth_nominal_cold,
        bandwidth_lsb_plus_nominal_cold and bandwidth_lsb_minus_nominal_cold
        in CI, and make yield.
@@ -352,11 +359,12 @@ The table below keeps each finding with the test or run that covers it.
        the chain fell from 57.9 dB to 54.6 dB.
      - high
      - The unit was chosen from bench stages at tt, ss_cold and ff_hot
-       (W=2 L=16, 57.2 dB to 58.4 dB nominal). Holding the replica's drain
-       at a bleed's drain level needs a servo on the rail, which was not
-       built (pending, replica_drain_level).
-     - rows gain and bandwidth at every corner and the crossings in CI,
-       the mismatch rows at tt, ss_cold and ff_hot.
+       (W=2 L=16, 57.2 dB to 58.4 dB nominal). A W=2 L=16 copy with its
+       drain on vbl differs from one at a stage output level by 0.23 % to
+       0.25 % at the three corners, so no servo was built.
+     - row replica_copy at every corner, rows gain and bandwidth at every
+       corner and the crossings in CI, the mismatch rows at tt, ss_cold and
+       ff_hot.
    * - DR-21
      - Sixteen times the area on vbn and vbp costs about 0.9 uA, arrays of
        units carry 1.03 to 1.09 of a unit, and a larger X or Widlar moved
@@ -373,8 +381,9 @@ The table below keeps each finding with the test or run that covers it.
      - high
      - The nfet unit is kept everywhere, and the rail's sinks got more units
        (twelve, 80 nA more with the Widlar reference sinks). Bench bias
-       prints the tail headroom, 215 mV at ss_cold against the plan's
-       250 mV (pending, tail_headroom_cold).
+       prints the tail headroom, 214 mV at ss_cold against the plan's
+       250 mV. Wider pairs, a pair body tied to its tail and low-threshold
+       pairs were tried, and none is usable (pending, tail_headroom_cold).
      - bench bias (row tail_headroom_cold), rows rssi_ratio, gain at every
        corner.
    * - DR-23
