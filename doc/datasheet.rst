@@ -26,8 +26,8 @@ one on each stage output, sum into one RSSI current, and the RSSI is read as a
 ratio to the unit current.
 
 At enable the logic searches a 7-bit trim DAC at the first stage output by
-successive approximation while the chain input is shorted to a local common
-mode. The DAC is an array of identical PMOS units with sub-binary upper weights
+successive approximation while the chain input is disconnected from the pins
+and tied to their own common mode, taken from them through 1 MOhm a side. The DAC is an array of identical PMOS units with sub-binary upper weights
 (56, 28, 16, 8, 4, 2 and 1 units) and a half-unit cell that cal moves, so that
 the search leaves half an LSB. There is no continuous offset loop and no large
 filter capacitor. The code is held while the receiver listens.
@@ -85,7 +85,8 @@ holds cal high and the code at 64 for 15 clocks (150 us), twice the bleed
 rail's settling at slow and cold rounded up to whole clocks. The rail is the
 slower of the rail and the DAC full scale at every corner (bench bias). With cal
 high the series gates from the pins are open and the chain input is tied to
-vcm_cal.
+the pins' average, so the code is found at the common mode that the chain
+receives at.
 
 Each bit from 6 down to 0 is set, the chain is given time to recover, and the
 latch is strobed. A high comparator output clears the bit. Bit 6 is strobed
@@ -124,8 +125,9 @@ at 100 kHz by the phase of en.
 ============================
 
 The figures in this section come from one run of `signoff run
-signoff/limiter.toml` in .ci/run on a fresh clone of commit 428af2f
-(28 minutes on 8 cores and 201 CPU-minutes for the whole of .ci/run). Every bench there simulates the
+signoff/limiter.toml` in .ci/run on a fresh clone of commit 859536b
+(23 minutes on 8 cores and 164 CPU-minutes for the whole of .ci/run). Its
+circuits are those of commit 6ad6eee, whose own run gave the same figures. Every bench there simulates the
 chain's extracted layout (capacitance only), with the bias, DAC, switches and
 latch as schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
@@ -147,51 +149,51 @@ The calibration figures are given in the following table.
      - Limit
    * - residual offset after calibration
      - 0.017 mV
-     - 0.017 mV (ff_hot)
+     - 0.017 mV (tt)
      - 0.25 mV
    * - residual offset, mismatch set
      -
-     - 0.065 mV (sample 23)
+     - 0.079 mV (sample 28)
      - 0.25 mV
    * - residual offset, 10 mVpp carrier during calibration
      - 0.017 mV
      -
      - 0.25 mV
    * - untrimmed offset, sigma of the mismatch set
-     - 1.02 mV
+     - 0.85 mV
      -
      - reported
    * - DAC reach over untrimmed offset, mismatch set at ss_cold
      -
-     - 1.15 (sample 14)
+     - 1.13 (sample 9)
      - at least 1
    * - input-referred DAC step (one unit)
-     - 60.5 uV
-     - 49.8 uV (ss_cold) to 80.5 uV (ff_hot)
+     - 61.1 uV
+     - 50.3 uV (ss_cold) to 81.4 uV (ff_hot)
      - reported
    * - residual left at the widest DAC carry, mismatch set
      -
-     - 0.030 mV (sample 4)
+     - 0.030 mV (sample 13)
      - 0.25 mV
    * - smallest DAC overlap at a major carry, mismatch set
      -
-     - 1.26 LSB (sample 22)
+     - 1.44 LSB (sample 22)
      - at least 0
    * - enable to ready
      - 365 us
      - 365 us
      - 500 us
    * - search recovery before the strobe
-     - 8.9 us
-     - 14.7 us (ss_cold)
+     - 8.5 us
+     - 14.1 us (ss_cold)
      - 20 us
    * - bleed rail settling to 1 %
-     - 60.7 us
-     - 70.2 us (ss_cold)
+     - 60.9 us
+     - 70.3 us (ss_cold)
      - half the 150 us wait
    * - DAC full-scale settling to 1 %
-     - 37.5 us
-     - 45.3 us (ss_cold)
+     - 37.4 us
+     - 45.2 us (ss_cold)
      - half the 150 us wait
 
 4.2 Gain, bandwidth and noise
@@ -211,48 +213,48 @@ search can leave.
      - Worst
      - Limit
    * - gain at 125 kHz
-     - 56.2 dB
-     - 56.2 dB (tt)
+     - 56.4 dB
+     - 56.4 dB (tt)
      - 50 dB
    * - upper -3 dB frequency
-     - 214 kHz
-     - 172 kHz (ss_cold)
-     - 160 kHz (180 kHz at ss_cold, open)
+     - 230 kHz
+     - 185 kHz (ss_cold)
+     - 160 kHz (180 kHz at ss_cold)
    * - gain, input at the null plus or minus 0.75 LSB
-     - 57.0 dB
-     - 57.0 dB (tt)
+     - 57.1 dB
+     - 57.1 dB (tt)
      - 50 dB
    * - bandwidth, input at the null plus or minus 0.75 LSB
-     - 206 kHz
-     - 165.7 kHz (ss_cold)
+     - 221 kHz
+     - 177.7 kHz (ss_cold)
      - 160 kHz (180 kHz at ss_cold, open)
    * - gain, input at the null plus or minus 0.25 mV
-     - 48.6 dB
-     - 42.9 dB (ss_cold)
+     - 49.0 dB
+     - 43.4 dB (ss_cold)
      - 50 dB, stretch, missed
    * - bandwidth, input at the null plus or minus 0.25 mV
-     - 138 kHz
-     - 105 kHz (ss_cold)
+     - 147 kHz
+     - 111 kHz (ss_cold)
      - 160 kHz, stretch, missed
    * - gain, mismatch set
      -
-     - 52.0 dB (sample 25), up to 62.1 dB
+     - 52.6 dB (sample 9), up to 58.9 dB
      - 50 dB
    * - bandwidth, mismatch set
      -
-     - 190 kHz (sample 15)
+     - 208 kHz (sample 16)
      - 160 kHz
    * - input noise density at 125 kHz
-     - 113 nV/rtHz
-     - 121 nV/rtHz (ff_hot)
+     - 114 nV/rtHz
+     - 122 nV/rtHz (ff_hot)
      - 150 nV/rtHz
    * - decision spread, estimated from .noise
-     - 65 uV
-     - 74 uV
+     - 67 uV
+     - 77 uV
      - reported
 
 The chain alone, on its own extracted netlist in signoff/chain.toml with the
-input nulled, gives 53.9 dB (ff_hot) and 171 kHz (ss_cold) at worst.
+input nulled, gives 54.4 dB (tt) and 184 kHz (ss_cold) at worst.
 
 4.3 RSSI, supply and enable
 ---------------------------
@@ -268,24 +270,24 @@ The RSSI, supply and enable figures are given in the following table.
      - Worst
      - Limit
    * - RSSI over PTAT unit current, 10 mVpp at 125 kHz
-     - 5.42
-     - 8.1 % from tt (4.98 at ss_cold, 5.74 at ff_hot)
+     - 5.43
+     - 7.9 % from tt (5.00 at ss_cold, 5.74 at ff_hot)
      - 15 %
    * - log-conformity error, 1 to 200 mVpp, model
-     - 0.64 dB
+     - 0.68 dB
      -
      - 2 dB
    * - model against transistors, RSSI against amplitude
-     - 0.94 dB
+     - 0.99 dB
      -
      - 1.5 dB
    * - supply current, receive mode, clock stopped
-     - 1.331 uA
+     - 1.318 uA
      -
      - 1.8 uA (stretch 1.2 uA, missed)
    * - pin current with en low
-     - 0.007 nA
-     - 0.96 nA (ff_hot)
+     - 0.006 nA
+     - 0.87 nA (ff_hot)
      - 1 nA
    * - supply current with en low
      - 0.82 nA
@@ -298,19 +300,21 @@ The RSSI, supply and enable figures are given in the following table.
 
 The supply current in receive mode rose from 1.247 uA to 1.331 uA at tt when
 the bleed rail was doubled for matching. Six more rail sinks carry 60 nA and
-two more Widlar reference sinks 20 nA at 27 C, so the current budget at tt is
-about 75 nA of bias, 840 nA in the 28 stage units, 160 nA in the rectifiers,
-160 nA in the bleed rail, 55 nA in the DAC and 40 nA to 73 nA of RSSI output.
+two more Widlar reference sinks 20 nA at 27 C. The bias no longer makes a
+calibration common mode, which saves 2.5 nA, and the common-mode resistors
+from the pins carry no supply current, so the current budget at tt is about
+72 nA of bias, 840 nA in the 28 stage units, 160 nA in the rectifiers, 160 nA
+in the bleed rail, 55 nA in the DAC and 40 nA to 73 nA of RSSI output.
 
 The calibration transient of the whole circuit at tt is shown below (bench
-top, extracted chain, made by make plots on the circuits of commit 428af2f).
+top, extracted chain, made by make plots on commit 859536b).
 
 .. image:: calibration.png
    :width: 100%
 
 The gain of the calibrated chain against frequency at the three corners is
-shown below (bench ac, extracted chain, made by make plots on the circuits of
-commit 428af2f).
+shown below (bench ac, extracted chain, made by make plots on commit
+859536b).
 
 .. image:: gain.png
    :width: 100%
@@ -333,39 +337,39 @@ rows are listed in signoff/pending where they miss.
      - Limit
    * - gain at 125 kHz, calibrated code
      - tt
-     - 52.0 dB (sample 25) to 62.1 dB
+     - 52.6 dB (sample 9) to 58.9 dB
      - 50 dB
    * - gain at 125 kHz, calibrated code
      - ss_cold, ff_hot
-     - 52.3 dB (ss_cold, sample 12) to 64.0 dB; 53.3 dB (ff_hot, sample 25) to 73.7 dB
+     - 52.4 dB (ss_cold, sample 9) to 59.8 dB; 54.0 dB (ff_hot, sample 21) to 60.9 dB
      - 50 dB
    * - sigma of the gain at 125 kHz
      - tt, ss_cold, ff_hot
-     - 2.30 dB (tt), 3.22 dB (ss_cold) and 3.65 dB (ff_hot)
+     - 1.57 dB (tt), 1.84 dB (ss_cold) and 1.48 dB (ff_hot)
      - 1.0 dB
    * - upper -3 dB frequency, calibrated code
      - tt
-     - 190 kHz (sample 15) to 227 kHz
+     - 208 kHz (sample 16) to 241 kHz
      - 160 kHz
    * - upper -3 dB frequency, calibrated code
      - ss_cold, ff_hot
-     - 12.6 kHz (ss_cold, sample 3) to 180 kHz; 49.4 kHz (ff_hot, sample 7) to 276 kHz
+     - 165 kHz (ss_cold, sample 16) to 198 kHz; 254 kHz (ff_hot, sample 16) to 295 kHz
      - 160 kHz
    * - gain, input at the null plus or minus 0.75 LSB
      - ss_cold
-     - 52.3 dB (sample 25) to 68.0 dB
+     - 52.5 dB (sample 9) to 62.2 dB
      - 50 dB
    * - bandwidth, input at the null plus or minus 0.75 LSB
      - ss_cold
-     - 125.7 kHz (sample 7) to 182 kHz
+     - 147.9 kHz (sample 8) to 200 kHz
      - 160 kHz
    * - DAC reach on the side that the offset needs
      - ss_cold
-     - 2.51 mV (sample 11) to 3.11 mV
+     - 2.63 mV (sample 28) to 3.25 mV
      - reported
    * - DAC reach over the sigma of the untrimmed offset
      - ss_cold
-     - 2.47 (2.51 mV over a sigma of 1.02 mV)
+     - 3.11 (2.63 mV over a sigma of 0.85 mV)
      - at least 4
    * - whole circuit calibrates and responds (works)
      - ss_cold, 8 samples
@@ -378,8 +382,8 @@ rows are listed in signoff/pending where they miss.
 The locked corners pair slow with cold and fast with hot. The crossings that
 keep a locked corner's process and passives are rows of the run of section 4,
 and the crossings that pair the resistor against the transistors were run by
-`make crossings` (sweeps/crossings.toml) on commit 428af2f, also with the
-extracted chain. Both are given in the following table.
+`make crossings` (sweeps/crossings.toml) on the circuits of commit 6ad6eee,
+also with the extracted chain. Both are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -391,35 +395,35 @@ extracted chain. Both are given in the following table.
      - Noise at 125 kHz
      - RSSI ratio
    * - ss, 1.62 V, 125 C, resistor high
-     - 53.7 dB
-     - 207 kHz
-     - 140 nV/rtHz
+     - 53.8 dB
+     - 222 kHz
+     - 141 nV/rtHz
      -
    * - ff, 1.62 V, 125 C, resistor low
-     - 53.7 dB
-     - 263 kHz
-     - 127 nV/rtHz
+     - 53.8 dB
+     - 283 kHz
+     - 128 nV/rtHz
      -
    * - ff, 1.62 V, -40 C, resistor low
-     - 57.6 dB
-     - 220 kHz
-     - 91 nV/rtHz
+     - 57.7 dB
+     - 236 kHz
+     - 92 nV/rtHz
      -
    * - tt, 1.8 V, 125 C, resistor high
-     - 55.6 dB
-     - 203 kHz
-     - 138 nV/rtHz
-     - 5.52
+     - 55.7 dB
+     - 218 kHz
+     - 139 nV/rtHz
+     - 5.53
    * - ff, 1.98 V, 125 C, resistor high
-     - 57.4 dB
-     - 198 kHz
-     - 137 nV/rtHz
-     - 5.75
+     - 57.6 dB
+     - 213 kHz
+     - 138 nV/rtHz
+     - 5.76
    * - ss, 1.62 V, -40 C, resistor low
-     - 57.3 dB
-     - 226 kHz
-     - 90 nV/rtHz
-     - 5.02
+     - 57.4 dB
+     - 242 kHz
+     - 91 nV/rtHz
+     - 5.03
 
 Every crossing meets the limits of the specification (50 dB, 160 kHz and
 150 nV/rtHz).
@@ -435,9 +439,15 @@ share the S1 bleeds' centroid. The array spans the four rows on the left. The tw
 input rectifiers sit beside it in the bottom row, S3 to S6 in the second
 row, and S2 in the upper two rows, with the rail generator beside it in the
 third and the Widlar resistor, ten res_high_po snakes of seven legs in a
-substrate ring, in the fourth. The extracted chain holds 411 devices, dummies included, on
-22,926 um2 (194.95 um by 117.60 um, against 17,105 um2 before the bleeds
-grew to L=16). signoff/chain.toml finds no DRC error and an LVS match, and a
+substrate ring, in the fourth. The p and n halves of each signal pair run on
+different metals (the n half of the input, S1 and S2 buses, the outn risers
+and the jumpers on metal4), each input device sits under its own load, and the
+input pair's source and drain contacts cover the middle 20 % of its width, so
+that no output runs beside its own complement or the stage input. The s1p to
+s1n coupling is 7.9 fF (24.1 fF before), and the extracted chain's nominal
+bandwidth at ss_cold 185 kHz (172 kHz before, 241 kHz with no wiring). The
+extracted chain holds 411 devices, dummies included, on 22,926 um2
+(194.95 um by 117.60 um, against 17,105 um2 before the bleeds grew to L=16). signoff/chain.toml finds no DRC error and an LVS match, and a
 patched copy with one S1 drain miswired is caught by LVS.
 
 .. image:: chain_layout.png
@@ -518,7 +528,7 @@ was compared. The rectifier law has K = 4.95 and v_s = 38.8 mV at
 I_T = 10.3 nA, the mirror ratio is 1.017, and one DAC unit is 60.5 uV at the
 input with a half cell of 0.503 units.
 
-The RSSI of the transistors and of the model in the CI run on commit 428af2f
+The RSSI of the transistors and of the model in the CI run on commit 6ad6eee
 (tt, extracted chain) is given in the following table and shown below. The log-conformity error is taken over 29 amplitudes of the
 model from 1 to 200 mVpp against its least-squares line in dB, and the
 agreement is the largest difference at the transistor amplitudes, divided by
@@ -532,23 +542,23 @@ the transistors' own slope (0.74 nA/dB).
      - Transistors
      - Model
    * - 1 mVpp
-     - 38.8 nA
-     - 39.5 nA
+     - 38.9 nA
+     - 39.7 nA
    * - 10 mVpp
-     - 54.2 nA
      - 54.3 nA
+     - 54.4 nA
    * - 100 mVpp
-     - 69.3 nA
-     - 69.1 nA
+     - 69.4 nA
+     - 69.2 nA
    * - 200 mVpp
      - 73.2 nA
      - 73.1 nA
    * - log-conformity error (model)
      -
-     - 0.64 dB
+     - 0.68 dB
    * - agreement
      -
-     - 0.94 dB
+     - 0.99 dB
 
 .. image:: rssi.png
    :width: 100%
@@ -679,34 +689,28 @@ cannot time the logic at 125 C or 1.62 V.
 The rows of the specification are met in the run of section 4. The items
 that remain open are listed in signoff/pending and below.
 
-- The chain gain still spreads over the mismatch set at every corner. The
-  W=2 L=16 copies, the doubled rail and the K=16 bias core brought the
-  nulled gain's sigma at ss_cold from 3.83 dB to 2.54 dB (bench stages,
-  schematic), and make budget now puts 2.35 dB at ss_cold mostly on the
-  bias core's mirror and diodes and the rail sinks (design notes, section
-  1.9). The sigma rows and the bandwidth rows over the mismatch sets at
-  ss_cold and ff_hot are listed in signoff/pending.
-- The extracted chain's nominal bandwidth at ss_cold is 172 kHz at the
-  calibrated code and about 166 kHz at plus or minus 0.75 LSB, under the
-  180 kHz that leaves room for the spread (240 kHz on the schematic).
+- The chain gain still spreads over the mismatch set at every corner, with
+  a sigma at the calibrated code of 1.57 dB at tt, 1.84 dB at ss_cold and
+  1.48 dB at ff_hot against 1.0 dB, and 3.07 dB on a second draw at
+  ss_cold. make budget puts 2.35 dB at ss_cold mostly on the bias core's
+  mirror and diodes and the rail sinks (design notes, section 1.9).
+- At the null plus and minus 0.75 LSB the extracted chain gives 178.6 kHz
+  and 177.7 kHz at ss_cold, under the 180 kHz that leaves room for the
+  spread, and 3 and 4 of the 30 samples there fall under 160 kHz.
 - A stage tail keeps 214 mV at ss_cold against the 250 mV that the plan
   asks for.
-- The rail replica's drain is not held at a bleed's drain level, which needs
-  a servo on the rail and a review of its own.
-- The DAC's bit 4 carries have no nominal overlap, and a second mismatch
-  draw at ss_cold held a code with 2.3 LSB of residual.
-- The whole of .ci/run took 28 minutes and 201 CPU-minutes on 8 cores on
-  commit 428af2f, at its aim of 30 minutes and just over its 200
-  CPU-minutes. On 2 cores it would take about 100 minutes of simulation,
-  close to CI's 120 minutes, so the benches must still be made faster.
-- The DAC reaches about 2.5 sigma of the untrimmed offset at ss_cold. A
-  reach of four sigma widens the LSB past what the late stages hold while
-  the gain spreads.
-- Three stretch rows are missed: the supply current (1.331 uA against
+- The whole of .ci/run took 23 minutes and 164 CPU-minutes on 8 cores on
+  commit 859536b, within its aims, but 32 minutes and 219 CPU-minutes on
+  6ad6eee while other simulations shared the machine. On 2 cores it would
+  take about 85 minutes of simulation, so the benches should still be made
+  faster.
+- The DAC reaches 3.1 sigma of the untrimmed offset at ss_cold, against a
+  goal of four.
+- Three stretch rows are missed: the supply current (1.318 uA against
   1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
-  null (42.9 dB and 105 kHz at ss_cold).
-- Several margins are thin: the bleed rail's settling at ss_cold (70.2 us
-  against 75 us), the pin current with en low at ff_hot (0.96 nA, from the
+  null (43.4 dB and 111 kHz at ss_cold).
+- Several margins are thin: the bleed rail's settling at ss_cold (70.3 us
+  against 75 us), the pin current with en low at ff_hot (0.87 nA, from the
   junctions of the series switches), the supply current with en low at
   ff_hot (45.4 nA against 50 nA) and the fast hold slack of the logic
   (0.09 ns).

@@ -725,7 +725,8 @@ replica's drain at a bleed's drain level. A cascode from the replica to vbl
 would need its gate one V_SG below the stage output level, about 0.77 V at
 ss_cold and 1.62 V, so below vss, and holding the level needs a servo
 amplifier on the rail. That is a change beyond the plan's steps, which needs
-its own review, so it was not built (signoff/pending, replica_drain_level).
+its own review, so it was not built. The paragraph on the replica drain
+level below measures what that costs.
 
 **Rail sinks.** The nfet unit was kept. The rail was doubled instead, to
 twelve sinks and eight replicas, with the Widlar source at four reference
@@ -801,7 +802,8 @@ and 2.6 LSB (chain as it was), at codes near the bit 4 and bit 5 carries,
 while at ff_hot it stayed within 1.0 LSB. Bit 4 has 16 units against 15
 below it, so its carries have no nominal overlap, and row dac_overlap covers
 only the carries at 31/32, 63/64 and 95/96, at tt. This part was not mended
-here, and it is listed in signoff/pending (dac_carry_cold).
+here. The paragraph on the DAC's carries below traces these residuals to the
+calibration common mode.
 
 **Calibration at another common mode than reception.** The residuals that
 left samples at ss_cold under 160 kHz at their calibrated code came from the

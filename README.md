@@ -11,8 +11,8 @@ own slope factor and the stage gain holds near 3 over process, supply and
 temperature. The bleeds and the rail's replicas are long W=2 L=16 copies and
 the rail runs from twelve unit sinks, so that the errors common to all six
 stages stay small. At enable a successive-approximation search sets a
-redundant 7-bit trim DAC at the first stage output while the chain input is shorted to a
-local common mode. There is no continuous offset loop and no large filter
+redundant 7-bit trim DAC at the first stage output while the chain input is
+disconnected from the pins and tied to their own common mode. There is no continuous offset loop and no large filter
 capacitor, and the code is then held while the receiver listens.
 
 ## 1 Block diagram
@@ -20,7 +20,7 @@ capacitor, and the code is then held while the receiver listens.
 The signal path, the trim and the RSSI sum are shown below.
 
 ```
- inp,inn --[ series gates ]--+--[ shunt gates to vcm_cal ]            iref <-- bias (PTAT, start-up)
+ inp,inn --[ series gates ]--+--[ shunt gates to the pins' average ]  iref <-- bias (PTAT, start-up)
                              |
                              +--> S1 (16 units) --> S2 (6) --> S3 (2) --> S4 --> S5 --> S6 --+--> outp,outn
                              |       ^ trim DAC, 7 bit + half LSB                           |
@@ -35,13 +35,13 @@ The blocks are given in the following table.
 
 | Block | File | Function |
 |---|---|---|
-| bias | design/bias.spice | beta multiplier, K = 16, start-up, enable, iref copy, vcm_cal |
+| bias | design/bias.spice | beta multiplier, K = 16, start-up, enable, iref copy |
 | gain_stage | design/gain_stage.spice | unit stage, NMOS pair, PMOS diode loads with bleeds from the rail vbl |
 | rectifier | design/rectifier.spice | unbalanced-pair full-wave rectifier into the RSSI sum |
 | chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, eight rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
 | offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell |
 | strongarm | design/strongarm.spice | clocked latch with SR output, cleared while en is low |
-| input_switch | design/input_switch.spice | series gates from the pins, shunt gates to vcm_cal, both gated by en |
+| input_switch | design/input_switch.spice | series gates from the pins, shunt gates to the pins' average (1 MOhm a side), both gated by en |
 | limiter_core | design/limiter_core.spice | analog top |
 | limiter | design/limiter.spice | analog top with the logic in co-simulation and its buffers |
 | limiter_cal | rtl/limiter_cal.sv | calibration state machine with reset synchroniser |
@@ -50,12 +50,13 @@ The blocks are given in the following table.
 ## 2 Results
 
 The figures below come from one run of `signoff run signoff/limiter.toml` in
-.ci/run on a fresh clone of commit 428af2f. The whole of .ci/run, which adds
-the build, the tests and signoff/chain.toml, took 28 minutes on 8 cores and
-201 CPU-minutes (real and user plus system time of `time bash .ci/run`). A
-second run on commit 159313c, with the same circuits and figures, took
-30 minutes and 218 CPU-minutes, at the aim of 30 minutes and just over the
-aim of 200 CPU-minutes. Every bench there simulates the chain's extracted layout
+.ci/run on a fresh clone of commit 859536b. The whole of .ci/run, which adds
+the build, the tests and signoff/chain.toml, took 23 minutes 24 seconds on
+8 cores and 164 CPU-minutes (real and user plus system time of
+`time bash .ci/run`), within the aims of 30 minutes and 200 CPU-minutes. An
+earlier run on commit 6ad6eee, with the same circuits and the same figures,
+took 32 minutes and 219 CPU-minutes while other simulations shared the
+machine. Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
@@ -67,36 +68,37 @@ doc/datasheet.rst, gives every figure with its conditions.
 | Figure | Typical | Worst | Limit | Bench |
 |---|---|---|---|---|
 | whole circuit calibrates and responds (works) | 1 | 1 | 1 | top |
-| residual offset after calibration | 0.017 mV | 0.017 mV (ff_hot) | 0.25 mV | top |
-| residual offset, mismatch set | | 0.065 mV (sample 23) | 0.25 mV | top |
+| residual offset after calibration | 0.017 mV | 0.017 mV (tt) | 0.25 mV | top |
+| residual offset, mismatch set | | 0.079 mV (sample 28) | 0.25 mV | top |
 | residual offset, 10 mVpp carrier during calibration | 0.017 mV | | 0.25 mV | top_carrier |
 | enable to ready | 365 us | 365 us | 500 us (project row 400 us) | top |
-| supply current, receive mode | 1.331 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
-| untrimmed offset, sigma of the mismatch set | 1.02 mV | | reported | range |
-| DAC reach over untrimmed offset, mismatch set | | 1.15 (ss_cold, sample 14) | at least 1 | range |
+| supply current, receive mode | 1.318 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
+| untrimmed offset, sigma of the mismatch set | 0.85 mV | | reported | range |
+| DAC reach over untrimmed offset, mismatch set | | 1.13 (ss_cold, sample 9) | at least 1 | range |
 | residual left at the widest DAC carry, mismatch set | | 0.030 mV | 0.25 mV | range |
-| gain at 125 kHz, calibrated code | 56.2 dB | 56.2 dB (tt) | 50 dB | ac |
-| upper -3 dB frequency, calibrated code | 214 kHz | 172 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold, pending) | ac |
-| gain, input at the null plus or minus 0.75 LSB | 57.0 dB | 57.0 dB (tt) | 50 dB | ac |
-| bandwidth, input at the null plus or minus 0.75 LSB | 206 kHz | 165.7 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold, pending) | ac |
-| gain, calibrated code, mismatch set | | 52.0 dB (sample 25), up to 62.1 dB | 50 dB | ac |
-| bandwidth, calibrated code, mismatch set | | 190 kHz (sample 15) | 160 kHz | ac |
-| gain sigma, mismatch set | 2.30 dB | 3.65 dB (ff_hot), 3.22 dB (ss_cold) | 1.0 dB (pending) | ac |
-| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 52.3 dB (ss_cold, sample 12), up to 73.7 dB (ff_hot) | 50 dB | ac |
-| bandwidth, calibrated code, mismatch set at ss_cold and ff_hot | | 12.6 kHz (ss_cold, sample 3) | 160 kHz (pending) | ac |
-| bandwidth at plus or minus 0.75 LSB, mismatch set at ss_cold | | 125.7 kHz (sample 7) | 160 kHz (pending) | ac |
-| DAC reach over untrimmed offset sigma at ss_cold | | 2.51 mV over 1.02 mV (2.47) | 4 (pending) | range |
+| gain at 125 kHz, calibrated code | 56.4 dB | 56.4 dB (tt) | 50 dB | ac |
+| upper -3 dB frequency, calibrated code | 230 kHz | 185 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold) | ac |
+| gain, input at the null plus or minus 0.75 LSB | 57.1 dB | 57.1 dB (tt) | 50 dB | ac |
+| bandwidth, input at the null plus or minus 0.75 LSB | 221 kHz | 177.7 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold, pending) | ac |
+| gain, calibrated code, mismatch set | | 52.6 dB (sample 9), up to 58.9 dB | 50 dB | ac |
+| bandwidth, calibrated code, mismatch set | | 208 kHz (sample 16) | 160 kHz | ac |
+| gain sigma, mismatch set | 1.57 dB | 1.84 dB (ss_cold), 1.48 dB (ff_hot) | 1.0 dB (pending) | ac |
+| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 52.4 dB (ss_cold, sample 9), up to 60.9 dB (ff_hot) | 50 dB | ac |
+| bandwidth, calibrated code, mismatch set at ss_cold and ff_hot | | 165 kHz (ss_cold, sample 16) | 160 kHz | ac |
+| bandwidth at plus or minus 0.75 LSB, mismatch set at ss_cold | | 147.9 kHz (sample 8), 7 of 60 cases under 160 kHz | 160 kHz (pending) | ac |
+| DAC reach over untrimmed offset sigma at ss_cold | | 2.63 mV over 0.85 mV (3.11) | 4 (pending) | range |
 | whole circuit works, 8 samples at ss_cold | | 1 on each sample | 1 | top |
-| input noise density at 125 kHz | 113 nV/rtHz | 121 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
-| noise density, ss at 125 C with the resistor high | | 140 nV/rtHz | 150 nV/rtHz | noise |
-| RSSI over PTAT unit current, 10 mVpp | 5.42 | 8.1 % from typical | 15 % | rssi |
-| RSSI log-conformity error, 1 to 200 mVpp (model) | 0.64 dB | | 2 dB | model |
-| model against transistors, RSSI against amplitude | 0.94 dB | | 1.5 dB | model |
-| search recovery before the strobe | 8.9 us | 14.7 us (ss_cold) | 20 us | recovery |
-| pin current with en low | 0.007 nA | 0.96 nA (ff_hot) | 1 nA | enoff |
+| input noise density at 125 kHz | 114 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
+| noise density, ss at 125 C with the resistor high | | 141 nV/rtHz | 150 nV/rtHz | noise |
+| RSSI over PTAT unit current, 10 mVpp | 5.43 | 7.9 % from typical | 15 % | rssi |
+| RSSI log-conformity error, 1 to 200 mVpp (model) | 0.68 dB | | 2 dB | model |
+| model against transistors, RSSI against amplitude | 0.99 dB | | 1.5 dB | model |
+| search recovery before the strobe | 8.5 us | 14.1 us (ss_cold) | 20 us | recovery |
+| pin current with en low | 0.006 nA | 0.87 nA (ff_hot) | 1 nA | enoff |
 | supply current with en low | 0.82 nA | 45.4 nA (ff_hot) | 50 nA | enoff |
 | bias start-up (started) | 1 | 1 | 1 | bias |
 | bleed rail settling to 1 % | 61 us | 70 us (ss_cold) | half the 150 us wait | bias |
+| rail replica against a bleed copy, drain level | 0.23 % | 0.25 % (ff_hot) | 0.5 % | bias |
 | DAC full-scale settling to 1 % | 37 us | 45 us (ss_cold) | half the 150 us wait | bias |
 | stage tail headroom at ss_cold | | 214 mV | 250 mV (pending) | bias |
 | failed checks of the logic's self-checking bench | 0 | | 0 | fsm |
@@ -105,32 +107,33 @@ doc/datasheet.rst, gives every figure with its conditions.
 | worst slack, slow and fast Liberty, 5 % derate | | 0.73 ns and 0.09 ns (hold) | at least 0 | flow |
 
 The crossings that the locked corners express with `at` settings are rows of
-the same run: ss at 125 C gives 53.7 dB, 207 kHz and 140 nV/rtHz, ff at 1.62 V
-gives 53.7 dB, 263 kHz and 127 nV/rtHz, and ff at 1.62 V and -40 C gives
-57.6 dB, 220 kHz and 91 nV/rtHz. The crossings of the resistor against the
-transistors were run by `make crossings` on commit 428af2f, also with the
-extracted chain, and are given in the following table.
+the same run: ss at 125 C gives 53.8 dB, 222 kHz and 141 nV/rtHz, ff at 1.62 V
+gives 53.8 dB, 283 kHz and 128 nV/rtHz, and ff at 1.62 V and -40 C gives
+57.7 dB, 236 kHz and 92 nV/rtHz. The crossings of the resistor against the
+transistors were run by `make crossings` on the circuits of commit 6ad6eee,
+also with the extracted chain, and are given in the following table.
 
 | Crossing | Gain at 125 kHz | Upper -3 dB | Noise at 125 kHz | RSSI ratio |
 |---|---|---|---|---|
-| tt, 1.8 V, 125 C, resistor high | 55.6 dB | 203 kHz | 138 nV/rtHz | 5.52 |
-| ff, 1.98 V, 125 C, resistor high | 57.4 dB | 198 kHz | 137 nV/rtHz | 5.75 |
-| ss, 1.62 V, -40 C, resistor low | 57.3 dB | 226 kHz | 90 nV/rtHz | 5.02 |
+| tt, 1.8 V, 125 C, resistor high | 55.7 dB | 218 kHz | 139 nV/rtHz | 5.53 |
+| ff, 1.98 V, 125 C, resistor high | 57.6 dB | 213 kHz | 138 nV/rtHz | 5.76 |
+| ss, 1.62 V, -40 C, resistor low | 57.4 dB | 242 kHz | 91 nV/rtHz | 5.03 |
 
 The chain is drawn in layout/chain.tcl, 22,926 um2 (17,105 um2 before its
 bleeds grew to L=16), and `signoff run signoff/chain.toml` gives zero DRC
 errors, an LVS match and, on its own extracted netlist with the input nulled,
-53.9 dB (ff_hot) and 171 kHz (ss_cold) at worst. The plot is
+54.4 dB (tt) and 184 kHz (ss_cold) at worst. The plot is
 doc/chain_layout.png.
 
 Open items stand in signoff/pending. The chain gain still spreads over the
 mismatch set at every corner, because the bias core, the bleed rail and the
 Widlar reference set every stage's diode current at once (gain_spread,
 design notes section 1.9). Long bleed copies, a doubled rail and a larger K
-in the bias core narrowed it, but the gain sigma rows, the bandwidth rows
-over the mismatch sets at ss_cold and ff_hot, the nominal bandwidth of
-180 kHz at ss_cold, the tail headroom at ss_cold and the four-sigma DAC
-reach are listed there.
+in the bias core narrowed it, and calibrating at the pins' own common mode
+removed the residuals that starved the late stages at ss_cold. The gain
+sigma rows, the bandwidth at plus or minus 0.75 LSB at ss_cold (nominal and
+over the set), the tail headroom at ss_cold and the four-sigma DAC reach are
+listed there.
 
 ## 3 Set-up and use
 
