@@ -889,10 +889,13 @@ foreach net {vss vdd vbn vbl sum} {
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-proc pin {name layer x y index} {
+proc name_net {name layer x y} {
     set_box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    paint $layer
     label $name c $layer
+}
+proc pin {name layer x y index} {
+    name_net $name $layer $x $y
+    paint $layer
     port make $index
 }
 set ymid [track_y 3 vbl]
@@ -915,10 +918,6 @@ pin rssi m2 $xrssi $yrssi 10
 
 # The bleed rail and the stage outputs are named in the top cell, so that
 # benches can probe them, and are no ports.
-proc name_net {name layer x y} {
-    set_box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    label $name c $layer
-}
 name_net vbl m3 $xstrap(vbl) $ymid
 name_net s2p m3 $xs2p $ymid
 name_net s2n m4 $xs2n $ymid
