@@ -700,8 +700,8 @@ that remain open are listed in signoff/pending and below.
 - A stage tail keeps 214 mV at ss_cold against the 250 mV that the plan
   asks for.
 - The whole of .ci/run took 23 minutes and 164 CPU-minutes on 8 cores on
-  commit 859536b, within its aims, but 32 minutes and 219 CPU-minutes on
-  6ad6eee while other simulations shared the machine. On 2 cores it would
+  commit 859536b, but 29 minutes and 207 CPU-minutes on 9e32a82 with the
+  same circuits, over the aim of 200 CPU-minutes. On 2 cores it would
   take about 85 minutes of simulation, so the benches should still be made
   faster.
 - The DAC reaches 3.1 sigma of the untrimmed offset at ss_cold, against a

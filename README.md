@@ -53,10 +53,11 @@ The figures below come from one run of `signoff run signoff/limiter.toml` in
 .ci/run on a fresh clone of commit 859536b. The whole of .ci/run, which adds
 the build, the tests and signoff/chain.toml, took 23 minutes 24 seconds on
 8 cores and 164 CPU-minutes (real and user plus system time of
-`time bash .ci/run`), within the aims of 30 minutes and 200 CPU-minutes. An
-earlier run on commit 6ad6eee, with the same circuits and the same figures,
-took 32 minutes and 219 CPU-minutes while other simulations shared the
-machine. Every bench there simulates the chain's extracted layout
+`time bash .ci/run`). The last run, on commit 9e32a82 with the same circuits
+and the same figures, took 28 minutes 56 seconds and 207 CPU-minutes, within
+the aim of 30 minutes but over the aim of 200 CPU-minutes, and a run on
+commit 6ad6eee took 32 minutes and 219 CPU-minutes while other simulations
+shared the machine. Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
