@@ -11,7 +11,9 @@ Eservo servo 0     outn outp 0
 set calibrated = "$&code"
 
 * calibrated code, no added input
-ac dec 40 1k 10meg
+* The sweep ends at 2 MHz, well past the last -3 dB crossing at any corner, on
+* the same 40 points a decade from 1 kHz.
+ac dec 40 1k 2meg
 let gain = vdb(outp, outn) - vdb(inp, inn)
 meas ac gain_db find gain at=125k
 meas ac gain_low_db find gain at=1k
@@ -60,7 +62,7 @@ alter eservo gain = 0
 
 * calibrated code with the input at its null
 alter vdiff dc = $nulls[3]
-ac dec 40 1k 10meg
+ac dec 40 1k 2meg
 let gain = vdb(outp, outn) - vdb(inp, inn)
 wrdata gain_nulled.dat gain
 alter vdiff dc = 0
@@ -80,7 +82,7 @@ set levels = ( "$&lsb_plus" "$&lsb_minus" "$&res_plus" "$&res_minus" )
 set cases = ( lsbp lsbn resp resn )
 foreach slot 1 2 3 4
   alter vdiff dc = $levels[$slot]
-  ac dec 40 1k 10meg
+  ac dec 40 1k 2meg
   let gain = vdb(outp, outn) - vdb(inp, inn)
   meas ac gain_held_db find gain at=125k
   meas ac gain_held_low_db find gain at=1k

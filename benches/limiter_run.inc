@@ -6,12 +6,14 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-.param t_en=20u        t_stop=480u
-.param t_idle=480u     t_idle_len=64u
-.param t_ramp=544u     t_ramp_len=96u   ramp_v=2m
-.param t_small=740u    t_small_len=64u  small_vpp=4m
-.param t_big=804u      t_big_len=64u    big_vpp=200m
-.param t_end=868u
+* The clock stops at t_stop, which is t_en plus the 400 us that row ready_time
+* allows, so a later ready fails the run.
+.param t_en=20u        t_stop=420u
+.param t_idle=420u     t_idle_len=64u
+.param t_ramp=484u     t_ramp_len=96u   ramp_v=2m
+.param t_small=680u    t_small_len=64u  small_vpp=4m
+.param t_big=744u      t_big_len=64u    big_vpp=200m
+.param t_end=808u
 .param vcm_src={0.9 + 0}
 
 * ------------------------------------------------------------------------------
@@ -21,7 +23,10 @@ Vsupply vdd_src 0 PWL(0 0 10u {vdd})
 Rsupply vdd_src vdd 10
 Ven     en_src 0 PWL(0 0 {t_en} 0 {t_en + 100n} {vdd})
 Ren     en_src en 1k
-Vclock  clock_raw 0 PULSE(0 1 5u 10n 10n 4.99u 10u)
+* The pulse source stops after the last clock before t_stop: each of its edges
+* is a breakpoint that restarts the time step from a few nanoseconds.
+.param clock_pulses={floor((t_stop - 5u) / 10u) + 1}
+Vclock  clock_raw 0 PULSE(0 1 5u 10n 10n 4.99u 10u {clock_pulses})
 Vgate   clock_gate 0 PWL(0 1 {t_stop} 1 {t_stop + 10n} 0)
 Bclock  clock_src 0 V = v(vdd) * v(clock_raw) * v(clock_gate)
 Rclock  clock_src clk 1k
@@ -61,7 +66,12 @@ Ctrim2 trim2 0 5f
 Ctrim1 trim1 0 5f
 Ctrim0 trim0 0 5f
 
-.tran 200n {t_end} 0 200n
+* The step is bounded at 1 us and held by the truncation error elsewhere; the
+* carrier windows take 35 to 150 ns steps on their own. reltol 1e-3 (ngspice's
+* default) in place of the 1e-4 of the other benches moves no figure of this
+* bench by more than its tolerance at tt and ss_cold (design notes, section 1.10).
+.option reltol=1e-3
+.tran 1u {t_end} 0 1u
 
 .control
 save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) i(vsupply) i(vrssi) i(viref)

@@ -6,8 +6,7 @@ Vdiff  diff  servo dc 0
 Eservo servo 0     outn outp 0
 
 .control
-op
-let supply = v(vdd)
+let supply = @vsupply[dc]
 set high = "$&supply"
 alter vcal dc = 0
 

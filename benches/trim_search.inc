@@ -5,8 +5,9 @@
 * is tried and cleared when the output is positive. cal is lowered at the end.
 
 .control
-op
-let supply = v(vdd)
+* The sources' own values give the supply and the code, so no operating point
+* is run before the first trial or after the last.
+let supply = @vsupply[dc]
 set high = "$&supply"
 
 foreach bit 6 5 4 3 2 1 0
@@ -19,10 +20,10 @@ foreach bit 6 5 4 3 2 1 0
 end
 
 alter vcal dc = 0
-op
-let code = 0
-foreach bit 6 5 4 3 2 1 0
-  let code = 2 * code + (v(trim$bit) gt $high / 2)
-end
+* written out, since ngspice would read $bit[dc] as an index of $bit
+let half = $high / 2
+let code = 64 * (@vtrim6[dc] gt half) + 32 * (@vtrim5[dc] gt half) + 16 * (@vtrim4[dc] gt half)
+let code = code + 8 * (@vtrim3[dc] gt half) + 4 * (@vtrim2[dc] gt half) + 2 * (@vtrim1[dc] gt half)
+let code = code + (@vtrim0[dc] gt half)
 print code
 .endc
