@@ -113,12 +113,16 @@ budget: build venv
 # ------------------------------------------------------------------------------
 # Yield over longer mismatch sets, outside CI
 # ------------------------------------------------------------------------------
-# Each run keeps its log, and a run that fails is recorded as such.
+# Each run keeps its log, and a run that fails is recorded as such. The table
+# for the datasheet, doc/yield_table.rst, is written from the runs and names
+# the commit (and says so when the tree had uncommitted changes).
 YIELD := ac:ss_cold:100 ac:ff_hot:100 range:ss_cold:100 range:ff_hot:100 top:ss_cold:30
+COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),$(comma) with uncommitted changes)
+comma := ,
 
 yield: build venv
+	rm -rf build/yield
 	mkdir -p build/yield
-	rm -f build/yield/results.txt
 	for item in $(YIELD); do \
 		bench=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
 		$(RUN) signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j $(JOBS) \
@@ -128,6 +132,8 @@ yield: build venv
 			echo "$$bench $$corner: no figures" >> build/yield/results.txt; \
 	done
 	cat build/yield/results.txt
+	$(VENV)/bin/python -m measure.yield_table build/yield \
+		"Rows over the mismatch sets of make yield on $(COMMIT), extracted chain" doc/yield_table.rst
 
 # ------------------------------------------------------------------------------
 # Datasheet plots
