@@ -904,3 +904,138 @@ worst at 147.9 kHz. The second draw (seed 7) gave a sigma of 3.07 dB at
 ss_cold, from 52.5 dB to 63.8 dB, so the 1.0 dB rows stay listed. The
 untrimmed offset sigma at ss_cold fell from 1.02 mV to 0.85 mV, since it is
 now taken at the pins' common mode, and the DAC reaches 3.11 sigma.
+
+1.10 CI cost and the DAC reach
+------------------------------
+
+**CI over its CPU budget.** Four CI runs of the same circuits on 8 cores took
+164 to 207 CPU-minutes against an aim of 200. The run folders of the last
+CI run kept on this machine (on 428af2f, from run.log.cmd to run.log, eight
+runs at once) gave 100 CPU-minutes to bench top (41 runs of 125 s to 186 s),
+60 to bench ac (93 runs), 19 to bench range (60 runs) and 8 to the other
+benches. Each cause below was found on one run before and after.
+
+- Bench top wrote 10,666 time points at tt. The clock's pulse source kept
+  running after the gate closed at 480 us, and each of its edges is a
+  breakpoint, after which ngspice restarts the step at a few nanoseconds and
+  doubles it back: about 18 points an edge, every 5 us to the end of the run.
+  The 200 ns step bound then held at least 5 points a microsecond where no
+  carrier ran, and reltol 1e-4 took 16 to 30 points a microsecond in the
+  carrier windows. The pulse source now stops after the last clock before
+  t_stop, t_stop is 420 us (t_en plus the 400 us of row ready_time; ready
+  rises at 365 us) with the schedule moved up by 60 us, the step bound is
+  1 us, and the deck sets reltol 1e-3, ngspice's default, for this bench
+  alone. The run wrote 4,405 points, and at ss_cold took 61 s against 119 s
+  (signoff sim, the two run side by side). A bound of 2 us gained nothing
+  over 1 us, trtol 20 changed nothing, and 200 ns clock edges saved another
+  14 % of the points but moved ready by 0.13 us, so the edges stay at 10 ns.
+- Every operating point of benches ac and range runs dynamic gmin stepping,
+  1 s to 1.5 s each at ss_cold, and they are most of those runs. A DC sweep of
+  the code (the trim bits as B sources on one swept source) took 208 s for
+  128 codes, since every step fell back to stepping; itl1 of 30 to 1000 and
+  noopiter gained nothing. The operating points before the first trial and
+  after the last are gone (the supply and the code are read from the
+  sources), so the trim search takes 7 and range 8, and bench ac sweeps
+  1 kHz to 2 MHz (133 points rather than 161, on the same grid). At ss_cold
+  ac took 46.2 s against 52.8 s and range 13.8 s against 20.3 s.
+- The project's rows of bench ac at ss_cold and ff_hot take 16 samples (seeds
+  1 to 16), so bench ac runs 65 times rather than 93; make yield runs 100
+  samples at those corners (datasheet, section 4.5).
+
+The figures moved by less than their tolerance (about 1 uV of residual,
+0.1 dB, 1 % of bandwidth and of the RSSI), as the following table gives
+(nominal runs before, on f863756, and after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - residual offset (top)
+     - tt, ss_cold
+     - 17.445 uV, 14.121 uV
+     - 17.254 uV, 13.944 uV
+   * - supply current with 200 mVpp (top)
+     - tt, ss_cold
+     - 1.3178 uA, 0.90908 uA
+     - 1.3181 uA, 0.90968 uA
+   * - RSSI rise with 4 mVpp (top)
+     - tt, ss_cold
+     - 71.64 %, 81.063 %
+     - 71.74 %, 81.066 %
+   * - ready, held code (top)
+     - tt, ss_cold
+     - 365.01 us, 65
+     - 365.01 us, 65
+   * - gain, bandwidth at the calibrated code (ac)
+     - tt, ss_cold
+     - 56.373 dB, 229.59 kHz; 57.03 dB, 184.67 kHz
+     - 56.373 dB, 229.59 kHz; 57.03 dB, 184.66 kHz
+   * - bandwidth at the null minus 0.75 LSB (ac)
+     - tt, ss_cold
+     - 221.15 kHz, 177.73 kHz
+     - 221.14 kHz, 177.73 kHz
+   * - reach, offset, carry residual (range)
+     - tt, ss_cold
+     - every figure the same to the printed digit
+     - every figure the same to the printed digit
+
+**DAC reach of four sigma, three attempts.** make budget (section 1.9) puts
+the S1 input pair first in the untrimmed offset (0.65 mV of 1.00 mV a side
+at ss_cold) and the S1 loads second (0.42 mV). The reach was 3.11 sigma at
+ss_cold in CI (least reach 2.63 mV over a sigma of 0.85 mV, extracted chain,
+30 samples). Three attempts were made at ss_cold, none kept:
+
+1. Full scale 1.29 times larger (the two source devices L=3.5 to L=2.75, the
+   balance sources L=3.15 to L=4.3 to keep 24 nA a side at mid-scale; DAC
+   only, so the extracted chain stays). Bench range, 30 samples: least reach
+   3.35 mV over a sigma of 0.84 mV, 3.98 sigma. Bench ac, 16 samples: the
+   nominal bandwidth at the null plus and minus 0.75 of the new LSB fell to
+   173.8 kHz and 172.7 kHz, and 4 and 4 samples fell under 160 kHz, the worst
+   at 128.9 kHz (against 3 and 4 of 30, worst 147.9 kHz, before).
+2. S1 input pair L=1 to L=2, which would need S1 redrawn, so it was run on the
+   schematic (bench range, 30 samples, --schematic; the schematic draws are
+   not the extracted ones, since the extracted devices are numbered anew).
+   The sigma fell from 1.010 mV to 0.979 mV only, against the 11 % that the
+   budget gives, and the least reach over the sigma went from 2.45 to 2.75.
+3. Attempt 2 with a full scale 1.15 times larger (source L=3.05, balance
+   L=3.65), schematic: 3.10 mV over 0.98 mV, 3.16 against 2.45 for the
+   same draw. Bench ac over 16 samples put 2 and 2 samples under 160 kHz at
+   plus and minus 0.75 LSB, the worst at 38.1 kHz (sample 11, 69.4 dB at the
+   null plus 0.75 LSB), where the kept circuit on the schematic holds every
+   sample (207.1 kHz at worst).
+
+A larger LSB leaves the high-gain samples further off their null, where the
+last stages leave their linear range, so the rows at plus and minus 0.75 LSB
+bind before the reach does, and they already miss at ss_cold. The goal stays
+in signoff/pending at 3.11 (3.98 was reached only at the cost of those rows),
+until the gain spread (item gain_spread) is narrowed.
+
+**What 100 samples show.** make yield on 88f9004 (extracted chain; datasheet,
+section 4.5) ran bench ac and range over 100 samples at ss_cold and ff_hot
+and bench top over 30 at ss_cold. Three findings that the 30-sample sets of
+CI do not show:
+
+- Sample 73 at ss_cold has an untrimmed offset beyond the reach. Bench range
+  gives a cover of 0.93 (row dac_range_cold, at least 1), and bench ac holds
+  code 0 with 0.178 mV left at the input, where the chain gives 49.5 dB and
+  105.7 kHz. Over the 100 samples the offset sigma is 0.93 mV and the least
+  reach 2.54 mV, 2.73 sigma. This is the four-sigma goal at work; the
+  attempts above did not reach it without breaking the rows at plus and minus
+  0.75 LSB.
+- At ff_hot the samples of highest gain lose their bandwidth off the null:
+  sample 14 gives 71.1 dB and 32.4 kHz at the null plus 0.75 LSB, sample 74
+  71.6 dB and 24.3 kHz at minus 0.75 LSB, and 4 and 2 of the 100 samples
+  fall under 160 kHz. The rows at plus and minus 0.75 LSB were held at
+  ss_cold only, on the reasoning that the margin is least there; they now
+  hold at ff_hot too, and bandwidth_lsb_plus_mismatch misses there on
+  sample 14 of its 16. Sample 63 holds code 64, where the local step is
+  0.228 mV against a mean LSB near 0.075 mV, since the bit 6 carry's overlap
+  enters the step, so part of the ff_hot misses come from reading 0.75 of a
+  widened step.
+- The gain sigma over 100 samples is 2.29 dB at ss_cold and 1.72 dB at
+  ff_hot, against 1.87 dB and 1.38 dB over the first 16 and 1.84 dB and
+  1.48 dB over the first 30.
