@@ -67,7 +67,8 @@ Ctrim1 trim1 0 5f
 Ctrim0 trim0 0 5f
 
 * The step is bounded at 1 us and held by the truncation error elsewhere; the
-* carrier windows take 35 to 150 ns steps on their own. reltol 1e-3 (ngspice's
+* truncation error alone keeps the steps near 80 ns with the 200 mVpp carrier
+* and 140 ns with the 4 mVpp one (tt). reltol 1e-3 (ngspice's
 * default) in place of the 1e-4 of the other benches moves no figure of this
 * bench by more than its tolerance at tt and ss_cold (design notes, section 1.10).
 .option reltol=1e-3

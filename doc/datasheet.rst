@@ -125,14 +125,17 @@ at 100 kHz by the phase of en.
 ============================
 
 The figures in this section come from one run of `signoff run
-signoff/limiter.toml` in .ci/run on a fresh clone of commit 859536b
-(23 minutes on 8 cores and 164 CPU-minutes for the whole of .ci/run). Its
-circuits are those of commit 6ad6eee, whose own run gave the same figures. Every bench there simulates the
+signoff/limiter.toml` in .ci/run on a fresh clone of commit 697b745
+(22 minutes on 8 cores and 147.5 CPU-minutes for the whole of .ci/run). Its
+circuits are those of commit 6ad6eee; the benches have since been made
+cheaper, which moved no figure by more than its tolerance (design notes,
+section 1.10). Every bench there simulates the
 chain's extracted layout (capacitance only), with the bias, DAC, switches and
 latch as schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
 (ff, 1.98 V, 125 C, low). The mismatch set is 30 fixed-seed samples at tt, or at
-ss_cold for the DAC reach. Section 4.4 gives the sets at ss_cold and ff_hot.
+ss_cold for the DAC reach. Section 4.4 gives the sets at ss_cold and ff_hot,
+and section 4.5 the sets of 100 samples of make yield.
 
 4.1 Calibration and offset
 --------------------------
@@ -156,7 +159,7 @@ The calibration figures are given in the following table.
      - 0.079 mV (sample 28)
      - 0.25 mV
    * - residual offset, 10 mVpp carrier during calibration
-     - 0.017 mV
+     - 0.018 mV
      -
      - 0.25 mV
    * - untrimmed offset, sigma of the mismatch set
@@ -322,10 +325,12 @@ shown below (bench ac, extracted chain, made by make plots on commit
 4.4 Mismatch at every corner
 ----------------------------
 
-The mismatch sets at ss_cold and ff_hot are 30 fixed-seed samples each, as at
-tt. Their figures from the same run are given in the following table, with
-the least and greatest value of each set and the sample that binds. These
-rows are listed in signoff/pending where they miss.
+The mismatch sets of bench ac at ss_cold and ff_hot are 16 fixed-seed samples
+each (seeds 1 to 16, the first 16 draws of the 30 at tt), and those of bench
+range and top at ss_cold 30 and 8. Their figures from the same run are given
+in the following table, with the least and greatest value of each set and
+the sample that binds. These rows are listed in signoff/pending where they
+miss.
 
 .. list-table::
    :header-rows: 1
@@ -341,11 +346,11 @@ rows are listed in signoff/pending where they miss.
      - 50 dB
    * - gain at 125 kHz, calibrated code
      - ss_cold, ff_hot
-     - 52.4 dB (ss_cold, sample 9) to 59.8 dB; 54.0 dB (ff_hot, sample 21) to 60.9 dB
+     - 52.4 dB (ss_cold, sample 9) to 59.6 dB; 54.2 dB (ff_hot) to 59.2 dB
      - 50 dB
    * - sigma of the gain at 125 kHz
-     - tt, ss_cold, ff_hot
-     - 1.57 dB (tt), 1.84 dB (ss_cold) and 1.48 dB (ff_hot)
+     - tt (30), ss_cold and ff_hot (16)
+     - 1.57 dB (tt), 1.87 dB (ss_cold) and 1.38 dB (ff_hot)
      - 1.0 dB
    * - upper -3 dB frequency, calibrated code
      - tt
@@ -353,15 +358,15 @@ rows are listed in signoff/pending where they miss.
      - 160 kHz
    * - upper -3 dB frequency, calibrated code
      - ss_cold, ff_hot
-     - 165 kHz (ss_cold, sample 16) to 198 kHz; 254 kHz (ff_hot, sample 16) to 295 kHz
+     - 165 kHz (ss_cold, sample 16) to 198 kHz; 254 kHz (ff_hot) to 295 kHz
      - 160 kHz
    * - gain, input at the null plus or minus 0.75 LSB
-     - ss_cold
-     - 52.5 dB (sample 9) to 62.2 dB
+     - ss_cold, ff_hot
+     - 52.5 dB (ss_cold, sample 9) to 71.1 dB (ff_hot, sample 14)
      - 50 dB
    * - bandwidth, input at the null plus or minus 0.75 LSB
-     - ss_cold
-     - 147.9 kHz (sample 8) to 200 kHz
+     - ss_cold, ff_hot
+     - 147.9 kHz (ss_cold, sample 8) and 32.4 kHz (ff_hot, sample 14) to 293 kHz; 7 of 64 cases under 160 kHz
      - 160 kHz
    * - DAC reach on the side that the offset needs
      - ss_cold
@@ -376,14 +381,45 @@ rows are listed in signoff/pending where they miss.
      - 1 on each of the 8 samples
      - 1
 
+4.5 Yield over 100 samples
+--------------------------
+
+CI runs the project's rows of bench ac at ss_cold and ff_hot over 16 samples
+(seeds 1 to 16). `make yield` runs bench ac and bench range over 100 samples
+(seeds 1 to 100) at ss_cold and ff_hot, and bench top over 30 samples at
+ss_cold, with the extracted chain as in CI. It was run once on commit
+88f9004 (about 30 minutes on 8 cores), whose circuits and benches are those
+of this datasheet's CI run, and `make crossings` (section 5) on the same
+commit. signoff sim judges every row of a bench at the run's corner, so the
+table also gives rows that sign-off takes at other corners (dac_carry is
+signed off at tt, for example); a row and its copy at more corners share a
+line. Worst and Outside are signoff's own judgement; Mean and Sigma are taken
+over the per-sample values that it records (n - 1 in the sigma). A run of
+signoff sim that missed a row exited 1, and the table says so.
+
+.. include:: yield_table.rst
+
+Three findings go beyond the 30-sample sets (design notes, section 1.10).
+Sample 73 at ss_cold has an untrimmed offset beyond the DAC's reach: the
+locked row dac_range_cold reads 0.93 against at least 1, and the
+calibrated chain holds code 0 with 0.178 mV left, 49.5 dB and 105.7 kHz.
+Over 100 samples the offset sigma at ss_cold is 0.93 mV and the least reach
+2.54 mV, 2.73 sigma, so the four-sigma reach of the project's goal is what a
+1 % tail needs. At ff_hot the samples of highest gain lose their bandwidth
+off the null (sample 14: 71.1 dB and 32.4 kHz at the null plus 0.75 LSB),
+so the rows at plus and minus 0.75 LSB now hold at ff_hot as well. The gain
+sigma over 100 samples is 2.29 dB at ss_cold and 1.72 dB at ff_hot.
+
 5 Crossings of the ranges
 =========================
 
 The locked corners pair slow with cold and fast with hot. The crossings that
 keep a locked corner's process and passives are rows of the run of section 4,
 and the crossings that pair the resistor against the transistors were run by
-`make crossings` (sweeps/crossings.toml) on the circuits of commit 6ad6eee,
-also with the extracted chain. Both are given in the following table.
+`make crossings` (sweeps/crossings.toml) on commit 88f9004, the commit of
+make yield (section 4.5), also with the extracted chain; it ended SIGNOFF
+PASS with the same figures as on 6ad6eee. Both are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -696,16 +732,14 @@ that remain open are listed in signoff/pending and below.
   mirror and diodes and the rail sinks (design notes, section 1.9).
 - At the null plus and minus 0.75 LSB the extracted chain gives 178.6 kHz
   and 177.7 kHz at ss_cold, under the 180 kHz that leaves room for the
-  spread, and 3 and 4 of the 30 samples there fall under 160 kHz.
+  spread; 2 and 4 of the 16 samples there and 1 of the 16 at ff_hot
+  (32.4 kHz) fall under 160 kHz, and 10 and 13, and 4 and 2, of 100 in
+  make yield.
 - A stage tail keeps 214 mV at ss_cold against the 250 mV that the plan
   asks for.
-- The whole of .ci/run took 23 minutes and 164 CPU-minutes on 8 cores on
-  commit 859536b, but 29 minutes and 207 CPU-minutes on 9e32a82 with the
-  same circuits, over the aim of 200 CPU-minutes. On 2 cores it would
-  take about 85 minutes of simulation, so the benches should still be made
-  faster.
 - The DAC reaches 3.1 sigma of the untrimmed offset at ss_cold, against a
-  goal of four.
+  goal of four, and one sample of 100 at ss_cold lies past its reach
+  (make yield, section 4.5).
 - Three stretch rows are missed: the supply current (1.318 uA against
   1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
   null (43.4 dB and 111 kHz at ss_cold).

@@ -970,6 +970,10 @@ The figures moved by less than their tolerance (about 1 uV of residual,
      - tt, ss_cold
      - 365.01 us, 65
      - 365.01 us, 65
+   * - residual with a 10 mVpp carrier during calibration (top_carrier)
+     - tt
+     - 17.444 uV
+     - 18.202 uV (CI on 697b745), the largest move, within 1 uV
    * - gain, bandwidth at the calibrated code (ac)
      - tt, ss_cold
      - 56.373 dB, 229.59 kHz; 57.03 dB, 184.67 kHz
@@ -982,6 +986,53 @@ The figures moved by less than their tolerance (about 1 uV of residual,
      - tt, ss_cold
      - every figure the same to the printed digit
      - every figure the same to the printed digit
+
+**Cost of each bench in CI, before and after.** The final CI run, on
+697b745 (fresh clone, 8 cores), took 22 minutes 2 seconds and 147.5
+CPU-minutes for the whole of .ci/run (144.6 user and 2.9 system), with the
+limiter's rows in 1,067 s and its planted faults in 215 s. The table gives
+each bench's runs and the sum of their times from run.log.cmd to run.log in
+the run folders (eight runs at once, so a run there takes longer than alone),
+against the CI run on 428af2f, the last whose folders are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - Before (428af2f)
+     - After (697b745)
+     - Mean run, after
+   * - top
+     - 41 runs, 97.0 min
+     - 41 runs, 50.1 min
+     - 73 s
+   * - ac
+     - 96 runs, 62.3 min
+     - 68 runs, 48.9 min
+     - 43 s
+   * - range
+     - 60 runs, 18.6 min
+     - 60 runs, 21.5 min
+     - 22 s
+   * - fsm, model, flow
+     - 6.3 min
+     - 7.7 min
+     -
+   * - the other benches
+     - 10.4 min
+     - 11.5 min
+     -
+   * - sum
+     - 194.4 min
+     - 139.7 min
+     -
+
+Bench range lost an operating point a run and still took longer a run in
+this CI run than in the one before; its runs overlapped with bench ac's
+rather than with the lighter benches, and a run alone went from 20.3 s to
+13.8 s, so the difference is the machine's load. On 2 cores the same work
+is about 74 minutes of simulation, within the 120.
 
 **DAC reach of four sigma, three attempts.** make budget (section 1.9) puts
 the S1 input pair first in the untrimmed offset (0.65 mV of 1.00 mV a side

@@ -285,20 +285,28 @@ status is that of the CI run named in the datasheet, section 4.
        sample over 160 kHz at its code (CI on 6ad6eee, design notes,
        section 1.9). make budget puts the bias core's mirror and diodes
        and the rail sinks first.
-     - rows gain_sigma (tt, ss_cold, ff_hot, listed in signoff/pending),
+     - rows gain_sigma (tt, 30 samples) and gain_sigma_corners (ss_cold,
+       ff_hot, 16 samples), both listed in signoff/pending, and
        gain_mismatch_corners and bandwidth_mismatch_corners (ss_cold,
-       ff_hot, met), 30 samples each, in CI. make budget and make yield
-       outside CI.
+       ff_hot, 16 samples, met), in CI. make budget outside CI, and make
+       yield over 100 samples at ss_cold and ff_hot (run on 88f9004: sigma
+       2.29 dB and 1.72 dB, one sample at ss_cold under 50 dB and 160 kHz,
+       datasheet section 4.5).
    * - DR-13
      - The DAC reached 2.50 mV at ss_cold against an untrimmed sigma of
        0.97 mV, and a part of 2.87 mV held code 0 and failed.
      - high
      - Open. A full-scale current 1.62 times larger gave 4.28 sigma, but its
        wider LSB broke two rows that had been met (DR-19), so it was taken
-       back until the gain spread of DR-12 is fixed.
+       back until the gain spread of DR-12 is fixed. Three more attempts
+       (1.29 times the full scale, S1 pairs of L=2, both with 1.15 times)
+       gave at most 3.98 sigma and broke the rows at plus and minus
+       0.75 LSB (design notes, section 1.10). Confirmed again by make yield
+       on 88f9004: sample 73 of 100 at ss_cold lies past the reach.
      - row dac_reach_cold, the goal on its ratio to offset_sigma_cold
        (30 samples at ss_cold, listed in signoff/pending), and row
-       function_cold_mismatch (bench top, 8 samples at ss_cold), in CI.
+       function_cold_mismatch (bench top, 8 samples at ss_cold), in CI;
+       row dac_range_cold over 100 samples in make yield.
    * - DR-14
      - A sample of 63.3 dB nulled gave 69.8 dB and 10.4 kHz at its
        calibrated code, because its residual times its gain reached the
@@ -312,8 +320,10 @@ status is that of the CI run named in the datasheet, section 4.
        starved). 3 and 4 of 30 samples at ss_cold still miss 160 kHz at
        plus and minus 0.75 LSB (design notes, section 1.9).
      - rows gain_lsb_plus_mismatch, gain_lsb_minus_mismatch,
-       bandwidth_lsb_plus_mismatch and bandwidth_lsb_minus_mismatch over 30
-       samples at ss_cold, in CI.
+       bandwidth_lsb_plus_mismatch and bandwidth_lsb_minus_mismatch over 16
+       samples at ss_cold and ff_hot, in CI (ff_hot added after make yield
+       found 71 dB samples there at 24 kHz to 32 kHz off the null), and
+       over 100 samples in make yield.
    * - DR-18
      - A gain sigma of 1.5 dB lowers every pole together and leaves too
        little bandwidth margin at ss_cold.

@@ -50,19 +50,18 @@ The blocks are given in the following table.
 ## 2 Results
 
 The figures below come from one run of `signoff run signoff/limiter.toml` in
-.ci/run on a fresh clone of commit 859536b. The whole of .ci/run, which adds
-the build, the tests and signoff/chain.toml, took 23 minutes 24 seconds on
-8 cores and 164 CPU-minutes (real and user plus system time of
-`time bash .ci/run`). The last run, on commit 9e32a82 with the same circuits
-and the same figures, took 28 minutes 56 seconds and 207 CPU-minutes, within
-the aim of 30 minutes but over the aim of 200 CPU-minutes, and a run on
-commit 6ad6eee took 32 minutes and 219 CPU-minutes while other simulations
-shared the machine. Every bench there simulates the chain's extracted layout
+.ci/run on a fresh clone of commit 697b745. The whole of .ci/run, which adds
+the build, the tests and signoff/chain.toml, took 22 minutes 2 seconds on
+8 cores and 147.5 CPU-minutes (real, and user plus system time, of
+`time bash .ci/run`), against the aims of 30 minutes and 200 CPU-minutes;
+the runs before the benches were made cheaper took 23 to 32 minutes and 164
+to 219 CPU-minutes (design notes, section 1.10). Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
 resistor low), or the 30-sample mismatch set at tt (ss_cold for the DAC reach)
-where it says so. The chain ends SIGNOFF PASS and the limiter ends SIGNOFF
+where it says so; the sets of bench ac at ss_cold and ff_hot are 16 samples,
+and `make yield` runs 100 (below). The chain ends SIGNOFF PASS and the limiter ends SIGNOFF
 OPEN, every failure listed in signoff/pending. The datasheet,
 doc/datasheet.rst, gives every figure with its conditions.
 
@@ -71,7 +70,7 @@ doc/datasheet.rst, gives every figure with its conditions.
 | whole circuit calibrates and responds (works) | 1 | 1 | 1 | top |
 | residual offset after calibration | 0.017 mV | 0.017 mV (tt) | 0.25 mV | top |
 | residual offset, mismatch set | | 0.079 mV (sample 28) | 0.25 mV | top |
-| residual offset, 10 mVpp carrier during calibration | 0.017 mV | | 0.25 mV | top_carrier |
+| residual offset, 10 mVpp carrier during calibration | 0.018 mV | | 0.25 mV | top_carrier |
 | enable to ready | 365 us | 365 us | 500 us (project row 400 us) | top |
 | supply current, receive mode | 1.318 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
 | untrimmed offset, sigma of the mismatch set | 0.85 mV | | reported | range |
@@ -83,10 +82,10 @@ doc/datasheet.rst, gives every figure with its conditions.
 | bandwidth, input at the null plus or minus 0.75 LSB | 221 kHz | 177.7 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold, pending) | ac |
 | gain, calibrated code, mismatch set | | 52.6 dB (sample 9), up to 58.9 dB | 50 dB | ac |
 | bandwidth, calibrated code, mismatch set | | 208 kHz (sample 16) | 160 kHz | ac |
-| gain sigma, mismatch set | 1.57 dB | 1.84 dB (ss_cold), 1.48 dB (ff_hot) | 1.0 dB (pending) | ac |
-| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 52.4 dB (ss_cold, sample 9), up to 60.9 dB (ff_hot) | 50 dB | ac |
+| gain sigma, mismatch set | 1.57 dB | 1.87 dB (ss_cold), 1.38 dB (ff_hot), 16 samples | 1.0 dB (pending) | ac |
+| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 52.4 dB (ss_cold, sample 9), up to 59.6 dB | 50 dB | ac |
 | bandwidth, calibrated code, mismatch set at ss_cold and ff_hot | | 165 kHz (ss_cold, sample 16) | 160 kHz | ac |
-| bandwidth at plus or minus 0.75 LSB, mismatch set at ss_cold | | 147.9 kHz (sample 8), 7 of 60 cases under 160 kHz | 160 kHz (pending) | ac |
+| bandwidth at plus or minus 0.75 LSB, mismatch sets at ss_cold and ff_hot | | 32.4 kHz (ff_hot, sample 14), 7 of 64 cases under 160 kHz | 160 kHz (pending) | ac |
 | DAC reach over untrimmed offset sigma at ss_cold | | 2.63 mV over 0.85 mV (3.11) | 4 (pending) | range |
 | whole circuit works, 8 samples at ss_cold | | 1 on each sample | 1 | top |
 | input noise density at 125 kHz | 114 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
@@ -111,14 +110,25 @@ The crossings that the locked corners express with `at` settings are rows of
 the same run: ss at 125 C gives 53.8 dB, 222 kHz and 141 nV/rtHz, ff at 1.62 V
 gives 53.8 dB, 283 kHz and 128 nV/rtHz, and ff at 1.62 V and -40 C gives
 57.7 dB, 236 kHz and 92 nV/rtHz. The crossings of the resistor against the
-transistors were run by `make crossings` on the circuits of commit 6ad6eee,
-also with the extracted chain, and are given in the following table.
+transistors were run by `make crossings` on commit 88f9004, also with the
+extracted chain (SIGNOFF PASS, the same figures as on 6ad6eee), and are given
+in the following table.
 
 | Crossing | Gain at 125 kHz | Upper -3 dB | Noise at 125 kHz | RSSI ratio |
 |---|---|---|---|---|
 | tt, 1.8 V, 125 C, resistor high | 55.7 dB | 218 kHz | 139 nV/rtHz | 5.53 |
 | ff, 1.98 V, 125 C, resistor high | 57.6 dB | 213 kHz | 138 nV/rtHz | 5.76 |
 | ss, 1.62 V, -40 C, resistor low | 57.4 dB | 242 kHz | 91 nV/rtHz | 5.03 |
+
+`make yield` ran bench ac and range over 100 samples at ss_cold and ff_hot
+and bench top over 30 at ss_cold, on commit 88f9004 with the extracted chain
+(the datasheet, section 4.5, gives its table). Every one of the 30 top samples
+at ss_cold calibrated and responded, with 0.068 mV of residual at most. Over
+100 samples the gain sigma is 2.29 dB at ss_cold and 1.72 dB at ff_hot; one
+sample at ss_cold (73) lies past the DAC's reach (cover 0.93 against 1, code
+0 held with 0.178 mV left, 49.5 dB and 106 kHz), which is what the four-sigma
+reach goal guards against; and 10 and 13 samples at ss_cold, 4 and 2 at
+ff_hot, fall under 160 kHz at plus and minus 0.75 LSB.
 
 The chain is drawn in layout/chain.tcl, 22,926 um2 (17,105 um2 before its
 bleeds grew to L=16), and `signoff run signoff/chain.toml` gives zero DRC
@@ -132,8 +142,9 @@ Widlar reference set every stage's diode current at once (gain_spread,
 design notes section 1.9). Long bleed copies, a doubled rail and a larger K
 in the bias core narrowed it, and calibrating at the pins' own common mode
 removed the residuals that starved the late stages at ss_cold. The gain
-sigma rows, the bandwidth at plus or minus 0.75 LSB at ss_cold (nominal and
-over the set), the tail headroom at ss_cold and the four-sigma DAC reach are
+sigma rows, the bandwidth at plus or minus 0.75 LSB (at ss_cold nominal, and
+over the sets at ss_cold and ff_hot), the tail headroom at ss_cold and the
+four-sigma DAC reach (three more attempts, design notes section 1.10) are
 listed there.
 
 ## 3 Set-up and use
