@@ -405,9 +405,12 @@ locked row dac_range_cold reads 0.93 against at least 1, and the
 calibrated chain holds code 0 with 0.178 mV left, 49.5 dB and 105.7 kHz.
 Over 100 samples the offset sigma at ss_cold is 0.93 mV and the least reach
 2.54 mV, 2.73 sigma, so the four-sigma reach of the project's goal is what a
-1 % tail needs. At ff_hot the samples of highest gain lose their bandwidth
-off the null (sample 14: 71.1 dB and 32.4 kHz at the null plus 0.75 LSB),
-so the rows at plus and minus 0.75 LSB now hold at ff_hot as well. The gain
+1 % tail needs. At ff_hot samples of high gain lose their bandwidth off the
+null (sample 14: 71.1 dB and 32.4 kHz at the null plus 0.75 LSB), so the
+rows at plus and minus 0.75 LSB now hold at ff_hot as well; three of the four
+that miss there hold code 64, where the bench's LSB (the mean of the steps to
+the neighbouring codes) is two to three times the mean LSB, since the bit 6
+carry's overlap enters it. The gain
 sigma over 100 samples is 2.29 dB at ss_cold and 1.72 dB at ff_hot.
 
 5 Crossings of the ranges

@@ -911,9 +911,10 @@ now taken at the pins' common mode, and the DAC reaches 3.11 sigma.
 **CI over its CPU budget.** Four CI runs of the same circuits on 8 cores took
 164 to 207 CPU-minutes against an aim of 200. The run folders of the last
 CI run kept on this machine (on 428af2f, from run.log.cmd to run.log, eight
-runs at once) gave 100 CPU-minutes to bench top (41 runs of 125 s to 186 s),
-60 to bench ac (93 runs), 19 to bench range (60 runs) and 8 to the other
-benches. Each cause below was found on one run before and after.
+runs at once) gave 97 CPU-minutes to bench top (41 runs of up to 186 s), 62
+to bench ac (96 runs), 19 to bench range (60 runs) and 17 to the other
+benches and commands. Each cause below was found on one run before and
+after.
 
 - Bench top wrote 10,666 time points at tt. The clock's pulse source kept
   running after the gate closed at 480 us, and each of its edges is a
@@ -939,7 +940,7 @@ benches. Each cause below was found on one run before and after.
   1 kHz to 2 MHz (133 points rather than 161, on the same grid). At ss_cold
   ac took 46.2 s against 52.8 s and range 13.8 s against 20.3 s.
 - The project's rows of bench ac at ss_cold and ff_hot take 16 samples (seeds
-  1 to 16), so bench ac runs 65 times rather than 93; make yield runs 100
+  1 to 16), so bench ac runs 68 times rather than 96; make yield runs 100
   samples at those corners (datasheet, section 4.5).
 
 The figures moved by less than their tolerance (about 1 uV of residual,
@@ -1077,16 +1078,18 @@ CI do not show:
   reach 2.54 mV, 2.73 sigma. This is the four-sigma goal at work; the
   attempts above did not reach it without breaking the rows at plus and minus
   0.75 LSB.
-- At ff_hot the samples of highest gain lose their bandwidth off the null:
+- At ff_hot samples of high gain lose their bandwidth off the null:
   sample 14 gives 71.1 dB and 32.4 kHz at the null plus 0.75 LSB, sample 74
-  71.6 dB and 24.3 kHz at minus 0.75 LSB, and 4 and 2 of the 100 samples
+  71.5 dB and 24.3 kHz at minus 0.75 LSB, and 4 and 2 of the 100 samples
   fall under 160 kHz. The rows at plus and minus 0.75 LSB were held at
   ss_cold only, on the reasoning that the margin is least there; they now
   hold at ff_hot too, and bandwidth_lsb_plus_mismatch misses there on
-  sample 14 of its 16. Sample 63 holds code 64, where the local step is
-  0.228 mV against a mean LSB near 0.075 mV, since the bit 6 carry's overlap
-  enters the step, so part of the ff_hot misses come from reading 0.75 of a
-  widened step.
+  sample 14 of its 16. Three of the four samples (14, 63 and 74) hold
+  code 64, where the bench's LSB, the mean of the steps to codes 63 and 65,
+  is 0.146 mV to 0.228 mV against a mean LSB near 0.075 mV, because the
+  bit 6 carry's overlap enters the step to code 63; the fourth (94, code 66)
+  has the set's highest gain, 73.6 dB at the null plus 0.75 LSB. The rows
+  keep their LSB as the bench takes it.
 - The gain sigma over 100 samples is 2.29 dB at ss_cold and 1.72 dB at
   ff_hot, against 1.87 dB and 1.38 dB over the first 16 and 1.84 dB and
   1.48 dB over the first 30.

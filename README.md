@@ -54,8 +54,10 @@ The figures below come from one run of `signoff run signoff/limiter.toml` in
 the build, the tests and signoff/chain.toml, took 22 minutes 2 seconds on
 8 cores and 147.5 CPU-minutes (real, and user plus system time, of
 `time bash .ci/run`), against the aims of 30 minutes and 200 CPU-minutes;
-the runs before the benches were made cheaper took 23 to 32 minutes and 164
-to 219 CPU-minutes (design notes, section 1.10). Every bench there simulates the chain's extracted layout
+a run on e229073, which changes only documents, took 18 minutes 39 seconds
+and 121.7 CPU-minutes with the same figures. The runs before the benches were
+made cheaper took 23 to 32 minutes and 164 to 219 CPU-minutes (design notes,
+section 1.10). Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
 takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
