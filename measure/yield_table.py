@@ -17,7 +17,7 @@ import numpy as np
 
 ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed|measured) on the (?:schematic|extracted)[^:]*: "
                  r"(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)"
-                 r"(?:; (?P<count>\d+) values from \S+ to \S+(?:, (?P<outside>\d+) outside)?)?$")
+                 r"(?:; \d+ values from \S+ to \S+(?:, (?P<outside>\d+) outside)?)?$")
 RESULT = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) (?P<samples>\d+) samples: exit (?P<status>\d+)$")
 
 
