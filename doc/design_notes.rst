@@ -936,7 +936,9 @@ after.
   128 codes, since every step fell back to stepping; itl1 of 30 to 1000 and
   noopiter gained nothing. The operating points before the first trial and
   after the last are gone (the supply and the code are read from the
-  sources), so the trim search takes 7 and range 8, and bench ac sweeps
+  sources; the first form read the code as @vtrim$bit[dc] in a loop, which
+  ngspice took for an index of $bit and stopped with an error, so the seven
+  bits are written out), so the trim search takes 7 and range 8, and bench ac sweeps
   1 kHz to 2 MHz (133 points rather than 161, on the same grid). At ss_cold
   ac took 46.2 s against 52.8 s and range 13.8 s against 20.3 s.
 - The project's rows of bench ac at ss_cold and ff_hot take 16 samples (seeds
