@@ -54,8 +54,10 @@ The figures below come from one run of `signoff run signoff/limiter.toml` in
 the build, the tests and signoff/chain.toml, took 22 minutes 2 seconds on
 8 cores and 147.5 CPU-minutes (real, and user plus system time, of
 `time bash .ci/run`), against the aims of 30 minutes and 200 CPU-minutes;
-a run on e229073, which changes only documents, took 18 minutes 39 seconds
-and 121.7 CPU-minutes with the same figures. The runs before the benches were
+runs on e229073 and d45db1d, which change only documents and the yield
+table's parser, took 18 minutes 39 seconds and 121.7 CPU-minutes, and
+16 minutes 48 seconds and 107.5 CPU-minutes (105.1 user, 2.5 system), with
+the same figures. The runs before the benches were
 made cheaper took 23 to 32 minutes and 164 to 219 CPU-minutes (design notes,
 section 1.10). Every bench there simulates the chain's extracted layout
 (capacitance only) with the other blocks as schematics with estimated wire
