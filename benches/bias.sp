@@ -34,7 +34,8 @@ Xdac    vdd_dac 0 vbn vbp trim_h trim_h trim_h trim_h trim_h trim_h trim_h 0 s1p
 Vcm     cm      0       {0.9 + 0}
 Rinp    cm      inp     10k
 Rinn    cm      inn     10k
-Xchain  vdd 0 vbn inp inn s1p s1n outp outn rssi chain
+Xchain  vdd 0 vbn inp inn s1p s1n outp outn rssi rssi_cd chain
+Vcdcopy rssi_cd 0 {0.6 + 0}
 Vrssi   rssi    rssi_h  0
 Vhrssi  rssi_h  0       {0.6 + 0}
 

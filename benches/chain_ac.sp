@@ -29,10 +29,11 @@ Rsourcen source_n inn 10k noisy=0
 * ------------------------------------------------------------------------------
 * Chain with the latch load and the RSSI output held
 * ------------------------------------------------------------------------------
-Xdut vdd 0 vbn inp inn s1p s1n outp outn rssi chain
+Xdut vdd 0 vbn inp inn s1p s1n outp outn rssi rssi_cd chain
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 Vrssi  rssi 0 {0.6 + 0}
+Vcd    rssi_cd 0 {0.6 + 0}
 
 .control
 op

@@ -16,6 +16,8 @@ Ven     en     0 0
 Vclock  clk_src 0 PWL(0 0 2u 0 2.01u {vdd} 3u {vdd} 3.01u 0 4u 0 4.01u {vdd} 5u {vdd} 5.01u 0
 +                     6u 0 6.01u {vdd} 7u {vdd} 7.01u 0 8u 0 8.01u {vdd} 9u {vdd} 9.01u 0)
 Rclock  clk_src clk 1k
+Vstep1  cd_step1 0 {0 + 0}
+Vstep0  cd_step0 0 {0 + 0}
 
 * ------------------------------------------------------------------------------
 * Pins, 10 kOhm a side
@@ -36,7 +38,9 @@ Riref iref iref_held 1
 * ------------------------------------------------------------------------------
 * Limiter
 * ------------------------------------------------------------------------------
-Xdut vdd 0 en clk inp inn rssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0 limiter
+Xdut vdd 0 en clk inp inn cd_step1 cd_step0 rssi iref cd ready trim6 trim5 trim4 trim3 trim2 trim1 trim0
++    limiter
+Ccd    cd    0 10f
 Cready ready 0 10f
 
 Ctrim6 trim6 0 5f

@@ -25,11 +25,17 @@ Ven     en_src 0 PWL(0 0 {t_en} 0 {t_en + 100n} {vdd})
 Ren     en_src en 1k
 * The pulse source stops after the last clock before t_stop: each of its edges
 * is a breakpoint that restarts the time step from a few nanoseconds.
-.param clock_pulses={floor((t_stop - 5u) / 10u) + 1}
-Vclock  clock_raw 0 PULSE(0 1 5u 10n 10n 4.99u 10u {clock_pulses})
+.param clock_pulses={floor((t_stop - 2.5u) / 5u) + 1}
+Vclock  clock_raw 0 PULSE(0 1 2.5u 10n 10n 2.49u 5u {clock_pulses})
 Vgate   clock_gate 0 PWL(0 1 {t_stop} 1 {t_stop + 10n} 0)
 Bclock  clock_src 0 V = v(vdd) * v(clock_raw) * v(clock_gate)
 Rclock  clock_src clk 1k
+
+* ------------------------------------------------------------------------------
+* Threshold step, bit 2 (4 units)
+* ------------------------------------------------------------------------------
+Vstep1  cd_step1 0 {0 + 0}
+Vstep0  cd_step0 0 {0 + 0}
 
 * ------------------------------------------------------------------------------
 * Differential source, 10 kOhm a side
@@ -56,7 +62,9 @@ Riref iref iref_held 1
 * ------------------------------------------------------------------------------
 * Limiter
 * ------------------------------------------------------------------------------
-Xdut vdd 0 en clk inp inn rssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0 limiter
+Xdut vdd 0 en clk inp inn cd_step1 cd_step0 rssi iref cd ready trim6 trim5 trim4 trim3 trim2 trim1 trim0
++    limiter
+Ccd    cd    0 10f
 Cready ready 0 10f
 Ctrim6 trim6 0 5f
 Ctrim5 trim5 0 5f
@@ -75,7 +83,7 @@ Ctrim0 trim0 0 5f
 .tran 1u {t_end} 0 1u
 
 .control
-save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) i(vsupply) i(vrssi) i(viref)
+save time v(vdd) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(ready) v(cd) i(vsupply) i(vrssi) i(viref)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
 rusage time
@@ -85,6 +93,7 @@ let isupply = i(vsupply)
 let irssi = i(vrssi)
 let iref = i(viref)
 let ready = v(ready)
+let cd = v(cd)
 let vdd = v(vdd)
 let trim6 = v(trim6)
 let trim5 = v(trim5)
@@ -95,5 +104,5 @@ let trim1 = v(trim1)
 let trim0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat vdd vin vout isupply irssi iref ready trim6 trim5 trim4 trim3 trim2 trim1 trim0
+wrdata top.dat vdd vin vout isupply irssi iref ready cd trim6 trim5 trim4 trim3 trim2 trim1 trim0
 .endc

@@ -16,9 +16,19 @@ Bsourcen source_n 0 V = {vcm_src} - v(diff) / 2
 Rsourcep source_p inp 10k noisy=0
 Rsourcen source_n inn 10k noisy=0
 
-* calibration controls, cal low
+* calibration controls, cal and half low
 Vcal    cal    0 0
+Vhalf   half   0 0
 Vstrobe strobe 0 0
+
+* detector controls, threshold code 32
+Vcdfast cdfast 0 0
+Vthr5   thr5   0 {vdd}
+Vthr4   thr4   0 0
+Vthr3   thr3   0 0
+Vthr2   thr2   0 0
+Vthr1   thr1   0 0
+Vthr0   thr0   0 0
 
 * trim levels, code 34 for the null
 Vtrim6  level6 0 0
@@ -53,8 +63,9 @@ Ctrim0  trim0  0     10f
 Vrssi rssi 0 {0.6 + 0}
 Viref iref 0 {0.6 + 0}
 
-Xdut vdd 0 en inp inn cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 strobe comp outp outn rssi iref
-+ limiter_core
+Xdut vdd 0 en inp inn cal half trim6 trim5 trim4 trim3 trim2 trim1 trim0 strobe comp outp outn rssi iref
++ thr5 thr4 thr3 thr2 thr1 thr0 cdfast cd limiter_core
+Ccd  cd 0 5f
 
 .control
 * offset at the pins equal to the null at code 34

@@ -5,7 +5,7 @@
 .include gain_stage.spice
 .include rectifier.spice
 
-.subckt chain vdd vss vbn inp inn s1p s1n outp outn rssi
+.subckt chain vdd vss vbn inp inn s1p s1n outp outn rssi rssi_cd
 
 * ------------------------------------------------------------------------------
 * S1, sixteen units
@@ -72,6 +72,9 @@ XR6 vdd vss vbn outp outn sum rectifier
 XMsum  sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1:1 copy of XMsum
 XMrssi rssi sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half copy for the carrier detector. Its error cancels, because the
+* detector's threshold is searched against this same copy.
+XMcd   rssi_cd sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Bleed rail

@@ -2,7 +2,7 @@
 * offset_dac.spice  7-bit sub-binary PMOS unit-array offset trim DAC
 * ==============================================================================
 
-.subckt offset_dac vdd vss vbn vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal outp outn
+.subckt offset_dac vdd vss vbn vbp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half outp outn
 
 * ------------------------------------------------------------------------------
 * Full-scale source
@@ -246,9 +246,9 @@ XMsp1      outp  tb1    d1    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 XMsn1      outn  trim1  d1    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp0      outp  tb0    d0    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsn0      outn  trim0  d0    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* half cell to outn while cal is high
-XMsph      outp  cal    dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsnh      outn  calb   dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half cell to outn while half is high, its calibration position
+XMsph      outp  half   dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsnh      outn  halfb  dh    n6   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Complement inverters
@@ -268,7 +268,7 @@ XMip1      tb1   trim1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.
 XMin1      tb1   trim1  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMip0      tb0   trim0  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMin0      tb0   trim0  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMipc      calb  cal    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMinc      calb  cal    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiph      halfb half   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMinh      halfb half   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends offset_dac

@@ -17,6 +17,7 @@ set size(bleed_s56)  {pfet  2     16}
 set size(sense)       {nfet  0.5   1}
 set size(sense_tail)  {nfet  2     4}
 set size(mirror)     {pfet  4     2}
+set size(detector)   {pfet  2     2}
 set size(wref)       {pfet  4     1}
 set size(wide)       {pfet  4     1}
 set size(sink)       {nfet  2     4}
@@ -442,8 +443,9 @@ proc rectifier_cell {name} {
 # ------------------------------------------------------------------------------
 # Bleed rail generator and RSSI mirror
 # ------------------------------------------------------------------------------
-# The sinks sit on the tail row. The p side holds the RSSI mirror, the Widlar
-# reference and the Widlar devices, which have a well of their own tied to ws.
+# The sinks sit on the tail row. The p side holds the RSSI mirror with the
+# carrier detector's half copy, the Widlar reference and the Widlar devices,
+# which have a well of their own tied to ws.
 # The replicas are drawn in the S1 array's dummy columns (see the floorplan).
 set replicas      8
 set replica_sinks 12
@@ -453,7 +455,7 @@ set wides         32
 
 set mirror_pitch  [expr {[l mirror] + 1.0}]
 set wide_pitch    [expr {[l wide] + 1.1}]
-set x_wref        [expr {2*$mirror_pitch + 1.6 + [stripe wref]}]
+set x_wref        [expr {3*$mirror_pitch + 1.6 + [stripe wref]}]
 set x_vddwell     [expr {$x_wref + ($wrefs - 1)*$wide_pitch + [l wref]/2.0 + 0.9}]
 set x_wswell      [expr {$x_vddwell + 1.4}]
 set x_wide        [expr {$x_wswell + 1.0}]
@@ -494,25 +496,27 @@ proc bias_cell {name} {
     horizontal m2 $x3 [expr {$x4+0.6}] $Y(tailA)
     riser [expr {$x4+0.6}] $Y(tailA) $Y(wg)
 
-    # RSSI mirror, gates on a sum segment that drops to the sum track
+    # RSSI mirror and detector copy, gates on a sum segment that drops to the
+    # sum track
     set sm [stripe mirror]
-    set yc [expr {$Y(loadlo) + [w mirror]/2.0}]
     set xsum [expr {$mirror_pitch/2.0 + 0.1}]
     set xrssi [expr {$xsum + $mirror_pitch}]
-    foreach x [list $xsum $xrssi] {
-        place mirror $x $yc bottom
+    set xdetector [expr {$xrssi + $mirror_pitch}]
+    foreach key {mirror mirror detector} x [list $xsum $xrssi $xdetector] {
+        place $key $x [expr {$Y(loadlo) + [w $key]/2.0}] bottom
         via1 $x $Y(wg)
-        rect m1 [expr {$x+$sm-0.115}] [expr {$Y(loadlo)+[w mirror]-0.1}] [expr {$x+$sm+0.115}] [expr {$H-0.4}]
+        rect m1 [expr {$x+$sm-0.115}] [expr {$Y(loadlo)+[w $key]-0.1}] [expr {$x+$sm+0.115}] [expr {$H-0.4}]
     }
     set xd [expr {$xsum-$sm}]
     rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] [expr {$xd+0.115}] [expr {$Y(loadlo)+0.1}]
     rect m1 [expr {$xd-0.115}] [expr {$Y(wg)-0.13}] $xsum [expr {$Y(wg)+0.13}]
-    horizontal m2 $xsum $xrssi $Y(wg)
+    horizontal m2 $xsum $xdetector $Y(wg)
     riser [expr {($xsum+$xrssi)/2.0}] $Y(wg) $Y(sum)
 
     # The sum track stops at the mirror, to keep the RSSI node light.
     horizontal m2 0 [expr {($xsum+$xrssi)/2.0 + 0.3}] $Y(sum)
     via1 [expr {$xrssi-$sm}] $Y(outp)
+    via1 [expr {$xdetector-$sm}] $Y(outp)
 
     # Widlar reference diodes, drains outward, sources up to vdd
     set sr [stripe wref]
@@ -577,7 +581,7 @@ device pair bottom
 device dummy_pair top
 device sense top
 device sense bottom
-foreach key {load mirror wref wide} { device $key bottom }
+foreach key {load mirror detector wref wide} { device $key bottom }
 unit_cell unit_s1 bleed_s1
 unit_cell unit bleed
 unit_cell unit_head bleed head
@@ -911,10 +915,12 @@ set youtn [expr {([track_y 2 outn] + [track_y 2 inn])/2.0}]
 pin outp m3 [lindex $xout 0] $youtp 8
 pin outn m4 [lindex $xout 1] $youtn 9
 row 3
-set xrssi [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
-set yrssi [row_y $Y(outp)]
+set xrssi     [row_x [expr {$XB + $mirror_pitch*1.5 + 0.1 - [stripe mirror]}]]
+set xdetector [row_x [expr {$XB + $mirror_pitch*2.5 + 0.1 - [stripe detector]}]]
+set yrssi     [row_y $Y(outp)]
 absolute
-pin rssi m2 $xrssi $yrssi 10
+pin rssi    m2 $xrssi     $yrssi 10
+pin rssi_cd m2 $xdetector $yrssi 11
 
 # The bleed rail and the stage outputs are named in the top cell, so that
 # benches can probe them, and are no ports.

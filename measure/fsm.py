@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 RTL = "rtl/limiter_cal.sv"
-MODEL = "model/chain_model.sv"
+MODELS = ("model/chain_model.sv", "model/carrier_detect_model.sv")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # vvp reports some run-time errors, and $error, with a zero exit status.
@@ -34,8 +34,9 @@ class Bench:
     names: frozenset
 
 
-BENCH = Bench("fsm_bench", (RTL, MODEL, "benches/fsm_bench.sv"), "failures",
-              frozenset({"cases", "out_of_range", "worst_residual_lsb", "ready_us", "failures"}))
+BENCH = Bench("fsm_bench", (RTL, *MODELS, "benches/fsm_bench.sv"), "failures",
+              frozenset({"cases", "flip_cases", "out_of_range", "thr_zero_cases", "thr_full_cases",
+                         "copy_drift_units", "worst_residual_lsb", "ready_us", "failures"}))
 RESET = Bench("fsm_reset", (RTL, "benches/fsm_reset.sv"), "reset_unknown",
               frozenset({"reset_samples", "reset_unknown"}))
 

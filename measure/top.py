@@ -70,6 +70,14 @@ def figures(data, params):
     if not rssi_small > RSSI_RISE * rssi_idle:
         problems.append(f"rssi {rssi_small * 1e9:.2f} nA with the carrier against {rssi_idle * 1e9:.2f} nA without")
 
+    # carrier detect: low with no carrier, high by the end of the large carrier
+    cd = data["cd"]
+    in_idle = (time >= idle[0]) & (time <= idle[1])
+    if not np.any(in_idle):
+        raise MeasureError("no samples in the idle window")
+    found["cd_idle"] = int(np.max(cd[in_idle]) > high / 2)
+    found["cd_carrier"] = int(float(np.interp(params["t_big"] + params["t_big_len"], time, cd)) > high / 2)
+
     found["works"] = int(not problems and "ready_us" in found)
     return found, problems
 

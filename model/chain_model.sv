@@ -9,6 +9,7 @@ module chain_model #(
 ) (
   input  real        vin,
   input  logic       cal,
+  input  logic       half = 1'b0,
   input  logic [6:0] trim,
   output real        vout,
   output real        rssi
@@ -32,7 +33,7 @@ module chain_model #(
   real pole_hz   [1:STAGES];   // one pole a stage
   real offset    [1:STAGES];   // input offset of each stage, V
   real weight    [0:6];        // DAC bit weights, units
-  real half;                   // half cell moved by cal, units
+  real half_units;             // half cell moved by half, units
   real unit_v;                 // input-referred DAC unit, V
   real mid_units;              // DAC units at the fitted null
   real tail_a;                 // rectifier pair tail current, A
@@ -53,7 +54,7 @@ module chain_model #(
     for (int bit_index = 0; bit_index <= 6; bit_index++) weight[bit_index] = 1 << bit_index;
     weight[6]  = 56.0;
     weight[5]  = 28.0;
-    half       = 0.5;
+    half_units = 0.5;
     unit_v     = 50.0e-6;
     mid_units  = 56.5;
     tail_a     = 10.0e-9;
@@ -83,7 +84,7 @@ module chain_model #(
         "pole_hz":   pole_hz[index] = value;
         "offset":    offset[index]  = value;
         "weight":    weight[index]  = value;
-        "half":      half           = value;
+        "half":      half_units     = value;
         "unit_v":    unit_v         = value;
         "mid_units": mid_units      = value;
         "tail_a":    tail_a         = value;
@@ -101,9 +102,9 @@ module chain_model #(
   // ----------------------------------------------------------------------------
 
   // Trim DAC, input-referred. A set bit steers its units to the positive side,
-  // and cal high moves the half cell to the negative side.
-  function automatic real dac_v(logic [6:0] code, logic cal_high);
-    real units = cal_high ? 0.0 : half;
+  // and half high moves the half cell to the negative side.
+  function automatic real dac_v(logic [6:0] code, logic half_high);
+    real units = half_high ? 0.0 : half_units;
     for (int bit_index = 0; bit_index <= 6; bit_index++)
       if (code[bit_index]) units += weight[bit_index];
     return unit_v * (units - mid_units);
@@ -185,7 +186,7 @@ module chain_model #(
       #(STEP_NS);
       tap[0] = cal ? 0.0 : vin;
       for (int k = 1; k <= STAGES; k++) begin
-        drive       = (k == 1) ? tap[0] + dac_v(trim, cal) : tap[k - 1];
+        drive       = (k == 1) ? tap[0] + dac_v(trim, half) : tap[k - 1];
         part        = split(k, drive);
         drop_neg[k] = settle(k, drop_neg[k], share(k, part));
         drop_pos[k] = settle(k, drop_pos[k], share(k, -part));

@@ -11,7 +11,8 @@ PARAMS = {"t_en": 20e-6, "t_stop": 400e-6, "t_idle": 400e-6, "t_idle_len": 64e-6
 HIGH = 1.8
 
 
-def run(idle_ua=1.0, big_ua=1.1, offset=0.1e-3, ready_at=300e-6, held=83, carrier=True, lag=0.0):
+def run(idle_ua=1.0, big_ua=1.1, offset=0.1e-3, ready_at=300e-6, held=83, carrier=True, lag=0.0,
+        detect=True, idle_glitch=False):
     """A whole-circuit run as the bench would write it: the input steps onto the ramp, and the
     output follows the input late by lag."""
     time = np.linspace(0, 800e-6, 160001)
@@ -26,7 +27,11 @@ def run(idle_ua=1.0, big_ua=1.1, offset=0.1e-3, ready_at=300e-6, held=83, carrie
     supply = np.where(in_big, big_ua, idle_ua) * 1e-6
     data = {"time": time, "vdd": np.full_like(time, HIGH), "vin": vin, "vout": vout,
             "ready": np.where(time > ready_at, HIGH, 0.0), "isupply": -supply,
-            "irssi": 40e-9 + 20e-9 * (in_small | in_big) * carrier}
+            "irssi": 40e-9 + 20e-9 * (in_small | in_big) * carrier,
+            "cd": HIGH * ((in_small | in_big) & carrier & detect)}
+    if idle_glitch:
+        glitch = (time > PARAMS["t_idle"] + 40e-6) & (time < PARAMS["t_idle"] + 41e-6)
+        data["cd"] = np.where(glitch, HIGH, data["cd"])
     for bit in range(7):
         data[f"trim{bit}"] = np.full_like(time, HIGH * ((held >> bit) & 1))
     return data
@@ -41,6 +46,24 @@ def test_good_run():
     assert found["residual_signed_mv"] > 0
     assert found["code"] == 83
     assert found["carrier_khz"] == pytest.approx(125, rel=0.01)
+    assert found["cd_idle"] == 0 and found["cd_carrier"] == 1
+
+
+def test_carrier_detect_missed():
+    found, _ = figures(run(detect=False), PARAMS)
+    assert found["cd_carrier"] == 0 and found["cd_idle"] == 0
+
+
+def test_carrier_detect_idle_glitch():
+    found, _ = figures(run(idle_glitch=True), PARAMS)
+    assert found["cd_idle"] == 1 and found["cd_carrier"] == 1
+
+
+def test_carrier_detect_missing_column():
+    data = run()
+    del data["cd"]
+    with pytest.raises(KeyError):
+        figures(data, PARAMS)
 
 
 @pytest.mark.parametrize("idle, big", [(1.0, 1.3), (1.3, 1.0)])
