@@ -613,11 +613,13 @@ module fsm_bench;
   // Searches
   // ----------------------------------------------------------------------------
 
-  // Each case scales the modelled RSSI by a spread of mirror ratios, so that
-  // the threshold searches end across the threshold DAC's range and not only
-  // at the design values' copy.
-  localparam real MIRROR_LOW  = 0.55;
-  localparam real MIRROR_SPAN = 0.8;
+  // Each case sets the model's RSSI mirror so that the copy at the step lands
+  // at a chosen place in the threshold range (0 at code 0, 1 at code 63),
+  // spread over the range and a little past both ends whatever the model's
+  // parameters. The place is estimated from the static chain at the null plus
+  // the step, so the search ends near it but not exactly on it.
+  localparam real PLACE_LOW  = -0.1;
+  localparam real PLACE_SPAN = 1.2;
 
   logic sweep_mode     = 1'b0;
   int   sweep_offsets  = 0;
@@ -632,21 +634,41 @@ module fsm_bench;
   real  draw_worst     = 0.0;
   real  worst_drift    = 0.0;
   real  ready_us       = -1.0;
-  real  nominal_mirror = 1.0;
-  real  mirror_scale   = -1.0;
+  logic place_fixed    = 1'b0;
+  real  place          = 0.0;
+
+  // RSSI sum of the static chain over the mirror ratio, with the input shorted
+  function automatic real static_rssi(input real x);
+    real tap, sum;
+    tap = x;
+    sum = u_chain.INPUT_RECTIFIERS * u_chain.rectifier(0.0);
+    for (int k = 1; k <= 6; k++) begin
+      tap = u_chain.stage(k, tap);
+      sum += u_chain.rectifier(tap);
+    end
+    return sum;
+  endfunction
+
+  task automatic place_copy();
+    real fraction, low, span, drive;
+    fraction = 0.6180339887 * cases;
+    fraction = fraction - $floor(fraction);
+    if (!place_fixed) place = PLACE_LOW + PLACE_SPAN * fraction;
+    low   = u_detect.threshold(6'd0);
+    span  = u_detect.threshold(6'd63) - low;
+    drive = static_null() + u_chain.weight[2 + cd_step] * u_chain.unit_v;
+    u_chain.mirror = (low + place * span) / (u_detect.COPY * static_rssi(drive));
+  endtask
 
   task automatic start_case(input string label, input real offset_v);
-    real fraction;
     en = 1'b0;
     #1;
     cases++;
     case_index        = cases;
     case_label        = label;
     cd_step           = 2'(cases % 4);
-    fraction          = 0.6180339887 * cases;
-    fraction          = fraction - $floor(fraction);
     u_chain.offset[1] = offset_v;
-    u_chain.mirror    = nominal_mirror * ((mirror_scale > 0.0) ? mirror_scale : MIRROR_LOW + MIRROR_SPAN * fraction);
+    place_copy();
   endtask
 
   // The picosecond after en rises lets the monitor restart its counts before
@@ -827,12 +849,13 @@ module fsm_bench;
     restart("dropped after ready", 0.05e-3, 0.05, READY_EDGE + 2, 2000.0, 5000.0, 2500.0);
 
     // RSSI copy past both ends of the threshold DAC, at every step
+    place_fixed = 1'b1;
     for (int index = 0; index < 8; index++) begin
-      mirror_scale = (index < 4) ? 0.3 : 3.0;
+      place = (index < 4) ? -0.5 : 1.5;
       search((index < 4) ? "copy below the threshold DAC" : "copy above the threshold DAC",
              -1.2e-3 + 0.6e-3 * (index % 4), phases[index]);
     end
-    mirror_scale = -1.0;
+    place_fixed = 1'b0;
 
     // offsets across the range and past both ends
     for (int index = 0; index < 137; index++)
@@ -921,7 +944,6 @@ module fsm_bench;
     #1 en = 1'b0;
     #1;
     for (int k = 0; k <= 6; k++) nominal[k] = u_chain.weight[k];
-    nominal_mirror = u_chain.mirror;
     checking    = 1'b1;
     sweep_start = 1'b1;
 

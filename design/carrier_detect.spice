@@ -127,7 +127,7 @@ XMu0       dac0   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 * ------------------------------------------------------------------------------
 * Fixed base
 * ------------------------------------------------------------------------------
-* two vbn units and 13 DAC units, 2.41 I_U, put the idle copy
+* two vbn units and 6 DAC units, 2.19 I_U, put the idle copy
 * below code 0 and the copy at a step of 4 to 28 LSB inside the code range
 XMbase1    copy   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbase2    copy   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -137,13 +137,6 @@ XMub3      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 XMub4      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMub5      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMub6      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub7      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub8      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub9      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub10     copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub11     copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub12     copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub13     copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Hysteresis
@@ -177,30 +170,29 @@ XMcfp      vdd    filt   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=3 nf=1 ad=1.1
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* Three inverters starved to I_U by vbp and vbn units. The first is auto-zeroed
-* across its input and output while strobe and cdfast are high.
-XMsap      tap    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMiap      outa   copy   tap    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMian      outa   copy   tan    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsan      tan    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsbp      tbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMibp      outb   outa   tbp    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMibn      outb   outa   tbn    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsbn      tbn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMscp      tcp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMicp      outc   outb   tcp    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMicn      outc   outb   tcn    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMscn      tcn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The first stage is an nfet against one vbp unit, so it trips where its nfet
+* carries I_U. It is auto-zeroed across input and output while strobe and
+* cdfast are high, so the node then sits at that trip.
+XMsap      outa   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMian      outa   copy   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* L=4 nfet, a quarter of the first nfet's W/L, so the second stage draws at
+* most about I_U/4 while its input rests at the first stage's trip
+XMibp      outb   outa   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMibn      outb   outa   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMicp      outc   outb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMicn      outc   outb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output driver, L=0.5 for leakage with en low
 XMdp       cd     outc   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdn       cd     outc   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* auto-zero switch, L=1 for leakage while the node sits low in receive
-XMzn       copy   rst    outa   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMzp       copy   rstb   outa   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* outb held low during reset, so cd rests low and C and the driver draw nothing
-XMzb       outb   rst    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Auto-zero switch. The node rests near 0.45 V, too low for a pfet to help, so
+* the switch is one nfet with a half-size dummy on the node that takes back
+* its channel charge. With the gate low the node holds its VGS at -0.45 V,
+* so L=0.15 does not leak into the comparison.
+XMzn       copy   rst    outa   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMzd       copy   rstb   copy   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Control
@@ -218,12 +210,10 @@ XMrin      rst    rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 a
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-* With en low the node and outb sit at vss and outa and outc at vdd.
+* With en low the node sits at vss and outa at vdd.
 XMeip      enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMein      enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffn     copy   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffa     outa   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoffb     outb   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoffc     outc   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends carrier_detect

@@ -6,7 +6,7 @@
 # Clock
 # ------------------------------------------------------------------------------
 
-set period 10000.0
+set period 5000.0
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
@@ -30,6 +30,20 @@ set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
 
 # ------------------------------------------------------------------------------
+# Carrier detector input and step select
+# ------------------------------------------------------------------------------
+
+# cd moves whenever the detector's integration crosses its threshold, so it is asynchronous to clk.
+# It only sets or clears a threshold bit, whose flop drives nothing but the DAC and its own hold path,
+# so a sample taken during a crossing resolves within nanoseconds to either level. The input delay
+# marks cd as constrained and the path is not timed.
+set_input_delay -clock clk 0.0 [get_ports cd]
+set_false_path -from [get_ports cd]
+# cd_step is strapped at the pins and never moves while en is high.
+set_input_delay -clock clk 0.0 [get_ports {cd_step[*]}]
+set_false_path -from [get_ports {cd_step[*]}]
+
+# ------------------------------------------------------------------------------
 # Enable
 # ------------------------------------------------------------------------------
 
@@ -46,9 +60,9 @@ set_false_path -hold -from [get_ports en]
 # ------------------------------------------------------------------------------
 
 # The buffers, DAC switches and input gates must see a new code within a tenth of the period.
-set_output_delay -clock clk -max [expr {0.1 * $period}] [get_ports {trim[*] cal strobe}]
+set_output_delay -clock clk -max [expr {0.1 * $period}] [get_ports {trim[*] thr[*] cal half cdfast strobe}]
 # The analog loads have no hold requirement, so an output may change right after the edge.
-set_output_delay -clock clk -min 0.0 [get_ports {trim[*] cal strobe}]
+set_output_delay -clock clk -min 0.0 [get_ports {trim[*] thr[*] cal half cdfast strobe}]
 # ready is read back by the receiver logic on the same clock, given the same budget as the trim.
 set_output_delay -clock clk -max [expr {0.1 * $period}] [get_ports ready]
 # The receiver logic samples ready a full cycle after it changes, so it holds from the edge.

@@ -7,8 +7,8 @@
 module carrier_detect_model #(
   parameter real STEP_NS    = 100.0,
   parameter real UNIT_A     = 10.0e-9,   // PTAT unit current I_U
-  parameter real BASE       = 32.0,      // threshold DAC offset, units of I_U / 32
-  parameter real HYSTERESIS = 3.0,       // threshold step while cd is high, same units
+  parameter real BASE       = 74.0,      // threshold at code 0, units of I_U / 32
+  parameter real HYSTERESIS = 4.0,       // threshold step while cd is high, same units
   parameter real COPY       = 0.5        // share of the RSSI sum copied to the detector
 ) (
   input  logic       en,
@@ -35,6 +35,10 @@ module carrier_detect_model #(
   // Time steps
   // ----------------------------------------------------------------------------
 
+  // BASE holds the circuit's fixed base (two I_U and six units) and its four
+  // hysteresis units, which are on during the search and while cd is low.
+  // HYSTERESIS takes them off while cd is high.
+  //
   // Search mode resets the node while strobe is high and integrates the
   // difference while it is low, and cd gives its sign. Receive mode compares
   // the copy with the threshold, lowered by the hysteresis step while cd is

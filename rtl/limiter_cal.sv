@@ -27,8 +27,10 @@ module limiter_cal #(
   // Timing
   // ----------------------------------------------------------------------------
 
-  // Four clocks from each later trial bit to its strobe give the overdriven
-  // late stages 20 us against their 14 us of recovery at ss cold.
+  // Four clocks from each later trial bit to its strobe (three in HOLD_OFF,
+  // one in TRIAL) give the overdriven late stages 20 us against their 14 us
+  // of recovery at ss cold. The threshold step overdrives them too, and gets
+  // 15 us with the detector held in reset.
   localparam int HOLD     = 3;
   localparam int RECOVERY = 3;
 

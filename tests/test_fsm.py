@@ -5,7 +5,7 @@ import io
 
 import pytest
 
-from measure.fsm import Bench, BenchError, compile_bench, figures, run_bench
+from measure.fsm import BENCH, Bench, BenchError, compile_bench, figures, run_bench
 
 NAMES = frozenset({"cases", "failures"})
 
@@ -80,3 +80,15 @@ def test_run_errors(line):
 def test_error_call(tmp_path):
     with pytest.raises(BenchError, match="reported errors"):
         outcome(tmp_path, '    $error("bad state");\n    $display("failures = 0");\n    $finish;')
+
+
+def test_bench_figures_of_the_threshold_search():
+    lines = ["cases = 292", "flip_cases = 512", "out_of_range = 14", "thr_zero_cases = 20", "thr_full_cases = 31",
+             "copy_drift_units = 0.0682", "worst_residual_lsb = 0.5000", "ready_us = 382.500", "failures = 0"]
+    found = figures(BENCH, lines)
+    assert found["flip_cases"] == 512
+    assert found["ready_us"] == 382.5
+
+
+def test_bench_compiles_the_detector_model():
+    assert "model/carrier_detect_model.sv" in BENCH.sources
