@@ -177,8 +177,10 @@ let detector_na = detector_own_na + copy_idle_na
 
 meas tran ramp_up when v(cd)=half_supply rise=1 from=244u to=564u
 meas tran ramp_down when v(cd)=half_supply fall=1 from=244u to=564u
-meas tran envelope_up find v(envelope) at=ramp_up
-meas tran envelope_down find v(envelope) at=ramp_down
+set ramp_up = "$&ramp_up"
+set ramp_down = "$&ramp_down"
+meas tran envelope_up find v(envelope) at=$ramp_up
+meas tran envelope_down find v(envelope) at=$ramp_down
 let hysteresis_db = 20 * log10(envelope_up / envelope_down)
 let level_k4_mvpp = 2 * $level * $pin_ratio * 1000
 let receive_k4_mvpp = 2 * envelope_up * $pin_ratio * 1000
