@@ -11,12 +11,12 @@ Venvelope envelope 0 dc 0
 Eservo    servo    0 outn outp 0
 
 * ------------------------------------------------------------------------------
-* Detector supply current
+* Detector supply current and node hold
 * ------------------------------------------------------------------------------
 * A second detector on its own supply, on the core's bias rails and controls,
 * with nothing on its copy input, gives the detector's own current at idle.
-* The switch holds the core's detector node at vss for a short window, where
-* the copy runs into Vprobe and the threshold DAC carries nothing.
+* The switch holds the core's detector node at the level of Vprobe, whose
+* current is then the copy less the threshold.
 Vdetector vdd_detector 0 {vdd}
 Xspare    vdd_detector 0 en xdut.vbn xdut.vbp spare_copy thr5 thr4 thr3 thr2 thr1 thr0 cdfast strobe
 +         spare_cd carrier_detect
@@ -64,28 +64,15 @@ option reltol=1e-3
 * Schedule
 * ------------------------------------------------------------------------------
 * 0 to 60 us     threshold search at k = 4
-* 72 to 144 us   six level steps in search mode, 4 us reset and 8 us integration
-* 144 to 244 us  receive, no carrier, idle check, node held from 230 us
-* 244 to 564 us  ramp from the level less 1 dB up to 0.5 dB over it at
-*                0.02 dB/us, then down to 4 dB under it
-* 600 to 752 us  carrier at twice the level, then off to 1000 us
-set strobe_tail = ( )
-let step = 0
-while step lt 6
-  let start = 72u + step * 12u
-  let fall = start + 4u
-  let fall_end = fall + 1n
-  let rise = start + 12u
-  let rise_end = rise + 1n
-  if step lt 5
-    set strobe_tail = ( $strobe_tail $&fall $high $&fall_end 0 $&rise 0 $&rise_end $high )
-  else
-    set strobe_tail = ( $strobe_tail $&fall $high $&fall_end 0 )
-  end
-  let step = step + 1
-end
+* 60 to 144 us   receive, node held 0.1 V under the comparator's trip (cd low),
+*                five carrier steps from 84 us
+* 144 to 216 us  the same with the node held 0.1 V over the trip (cd high)
+* 216 to 316 us  node free, no carrier, idle check from 236 us
+* 316 to 328 us  node held at vss, the copy alone into Vprobe
+* 336 to 488 us  carrier at twice the detection level, then off to 736 us
+set strobe_tail = ( 62u $high 62.001u 0 )
 set search_bits = ( 2 )
-set tran_stop = 1000u
+set tran_stop = 736u
 set tran_max = 250n
 .endc
 
@@ -93,106 +80,81 @@ set tran_max = 250n
 
 .control
 * ------------------------------------------------------------------------------
-* Detection level in search mode
+* Static detection and release levels
 * ------------------------------------------------------------------------------
+* A ramp slow enough to cross the trip within 0.1 dB would take tens of
+* milliseconds, because the node needs about 0.2 pC from idle to the trip.
+* The levels are therefore taken with the node held on either side of the
+* trip, where cd and the hysteresis units take the state that they have as
+* the node crosses it.
+meas tran trip find v(xdut.rssi_cd) at=52.4u
 alter vcal dc = 0
-let code = $codes[1]
-foreach bit 5 4 3 2 1 0
-  let weight = 2 ^ $bit
-  if floor(code / weight) % 2 eq 1
-    alter vthr$bit dc = $high
-  else
-    alter vthr$bit dc = 0
-  end
-end
-set low_db = -20
-set high_db = 0
-foreach step 0 1 2 3 4 5
-  if $step eq 0
-    stop when time > 71.98u
-    resume
-    delete all
-  end
-  let amplitude = 10 ^ (($low_db + $high_db) / 40) * 1e-3
-  set amplitude = "$&amplitude"
-  alter venvelope dc = $amplitude
-  let stop_at = 72u + $step * 12u + 12u - 20n
-  set stop_at = "$&stop_at"
-  stop when time > $stop_at
-  resume
-  delete all
-  let last = length(time) - 1
-  let middle = ($low_db + $high_db) / 2
-  if v(cd)[last] gt $high / 2
-    set high_db = "$&middle"
-  else
-    set low_db = "$&middle"
-  end
-end
-let level = 10 ^ (($low_db + $high_db) / 40) * 1e-3
-set level = "$&level"
-let pins = v(inp) - v(inn)
-meas tran pin_max max pins from=136u to=143.9u
-meas tran pin_min min pins from=136u to=143.9u
-let pin_ratio = (pin_max - pin_min) / (2 * $amplitude)
-set pin_ratio = "$&pin_ratio"
+alter vcdfast dc = 0
+set trip_level = "$&trip"
+let hold_level = trip - 0.1
+set levels_db = ( )
+set pin_ratios = ( )
+set level_code = $codes[1]
+set level_hold = "$&hold_level"
+set level_first = 84u
+set level_low_db = -20
+.endc
 
+.include benches/cd_level.inc
+
+.control
+let hold_level = $trip_level + 0.1
+set level_hold = "$&hold_level"
+set level_first = 156u
+.endc
+
+.include benches/cd_level.inc
+
+.control
 * ------------------------------------------------------------------------------
 * Receive
 * ------------------------------------------------------------------------------
-alter vcdfast dc = 0
 alter venvelope dc = 0
-stop when time > 230u
+stop when time > 316u
 resume
 delete all
+alter vprobe dc = 0
 alter vhold dc = $high
-stop when time > 244u
+stop when time > 328u
 resume
 delete all
 alter vhold dc = 0
 
-* envelope from the level found, in dB about it
-let under = $level * 10 ^ (-1 / 20)
-let over = $level * 10 ^ (0.5 / 20)
-let bottom = $level * 10 ^ (-4 / 20)
-let burst = 2 * $level
-set under = "$&under"
-set over = "$&over"
-set bottom = "$&bottom"
+let detect = 10 ^ ($levels_db[1] / 20) * 1e-3
+let burst = 2 * detect
 set burst = "$&burst"
-alter venvelope pwl = [ 0 0 244.01u 0 244.02u $under 264u $under 339u $over 564u $bottom 564.01u 0 600u 0 600.01u $burst 752u $burst 752.01u 0 1000u 0 ]
+alter venvelope pwl = [ 0 0 336u 0 336.01u $burst 488u $burst 488.01u 0 736u 0 ]
 resume
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 let half_supply = $high / 2
-meas tran idle_max max v(cd) from=150u to=230u
+meas tran idle_max max v(cd) from=236u to=316u
 let cd_idle = idle_max gt half_supply
-meas tran spare_current avg i(vdetector) from=150u to=230u
-meas tran copy_current avg i(vprobe) from=236u to=244u
+meas tran spare_current avg i(vdetector) from=236u to=316u
+meas tran copy_current avg i(vprobe) from=320u to=328u
 let detector_own_na = -spare_current * 1e9
 let copy_idle_na = copy_current * 1e9
 let detector_na = detector_own_na + copy_idle_na
 
-meas tran ramp_up when v(cd)=half_supply rise=1 from=244u to=564u
-meas tran ramp_down when v(cd)=half_supply fall=1 from=244u to=564u
-set ramp_up = "$&ramp_up"
-set ramp_down = "$&ramp_down"
-meas tran envelope_up find v(envelope) at=$ramp_up
-meas tran envelope_down find v(envelope) at=$ramp_down
-let hysteresis_db = 20 * log10(envelope_up / envelope_down)
-let level_k4_mvpp = 2 * $level * $pin_ratio * 1000
-let receive_k4_mvpp = 2 * envelope_up * $pin_ratio * 1000
-let level_k4_lsb = $level * $pin_ratio / $lsb
+let hysteresis_db = $levels_db[1] - $levels_db[2]
+let detect_k4_mvpp = 2 * detect * $pin_ratios[1] * 1000
+let level_k4_lsb = detect * $pin_ratios[1] / $lsb
 let lsb_uv = $lsb * 1e6
+let trip_v = $trip_level
 
-meas tran detect_at when v(cd)=half_supply rise=1 from=600u to=752u
-meas tran release_at when v(cd)=half_supply fall=1 from=752u to=1000u
-let detect_us = (detect_at - 600u) * 1e6
-let release_us = (release_at - 752u) * 1e6
+meas tran detect_at when v(cd)=half_supply rise=1 from=336u to=488u
+meas tran release_at when v(cd)=half_supply fall=1 from=488u to=736u
+let detect_us = (detect_at - 336u) * 1e6
+let release_us = (release_at - 488u) * 1e6
 let thr_code_k4 = $codes[1]
-print thr_code_k4 lsb_uv level_k4_mvpp level_k4_lsb receive_k4_mvpp hysteresis_db
+print thr_code_k4 lsb_uv trip_v detect_k4_mvpp level_k4_lsb hysteresis_db
 print detect_us release_us cd_idle detector_own_na copy_idle_na detector_na
 .endc
 .end

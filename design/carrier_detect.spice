@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Threshold reference
 * ------------------------------------------------------------------------------
-* one vbp unit, I_U, into 32 units, so each unit carries I_U/32
-XMref      vref   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one vbp unit, I_U, into 24 units, so each unit carries I_U/24
+XMref      vcn    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=1 L=4 unit, 4 um2 for about 6 % of unit mismatch in weak inversion
 XMdio1     vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdio2     vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,14 +34,21 @@ XMdio21    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 XMdio22    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdio23    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdio24    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio25    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio26    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio27    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio28    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio29    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio30    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio31    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdio32    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cascode gate, vref plus the VGS of one W=1 L=1 at I_U. The four cascode
+* devices run at the same current density, so the sink node sits at vref and
+* every unit keeps its diode's drain voltage.
+XMcb       vcn    vcn    vref   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Cascode
+* ------------------------------------------------------------------------------
+* Without it the node's own conductance, about 2 nS, makes a resistive readout
+* with a time constant of about 150 us against the filter.
+XMcas1     copy   vcn    sink   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas2     copy   vcn    sink   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas3     copy   vcn    sink   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas4     copy   vcn    sink   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Threshold DAC
@@ -49,7 +56,7 @@ XMdio32    vref   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 * Each bit's units share a drain, switched to the node by its thr bit.
 * L=0.5 keeps an open switch's leakage in the pA range at ff hot.
 * bit 5, 32 units
-XMsw5      copy   thr5   dac5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw5      sink   thr5   dac5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu5_1     dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu5_2     dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu5_3     dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,7 +90,7 @@ XMu5_30    dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 XMu5_31    dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu5_32    dac5   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 4, 16 units
-XMsw4      copy   thr4   dac4   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw4      sink   thr4   dac4   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu4_1     dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4_2     dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4_3     dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,7 +108,7 @@ XMu4_14    dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 XMu4_15    dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4_16    dac4   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 3, 8 units
-XMsw3      copy   thr3   dac3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw3      sink   thr3   dac3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu3_1     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu3_2     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu3_3     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,43 +118,37 @@ XMu3_6     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.2
 XMu3_7     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu3_8     dac3   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 2, 4 units
-XMsw2      copy   thr2   dac2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw2      sink   thr2   dac2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu2_1     dac2   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2_2     dac2   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2_3     dac2   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2_4     dac2   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 1, 2 units
-XMsw1      copy   thr1   dac1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw1      sink   thr1   dac1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu1_1     dac1   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu1_2     dac1   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 0, 1 unit
-XMsw0      copy   thr0   dac0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw0      sink   thr0   dac0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMu0       dac0   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Fixed base
 * ------------------------------------------------------------------------------
-* two vbn units and 6 DAC units, 2.19 I_U, put the idle copy
+* two vbn units and 1 DAC unit, 2.04 I_U, put the idle copy
 * below code 0 and the copy at a step of 4 to 28 LSB inside the code range
-XMbase1    copy   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbase2    copy   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMub1      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub2      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub3      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub4      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub5      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMub6      copy   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbase1    sink   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbase2    sink   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMub1      sink   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Hysteresis
 * ------------------------------------------------------------------------------
-* 4 units, on during the search and while cd is low, so that the
+* 3 units, on during the search and while cd is low, so that the
 * receive threshold equals the searched one and release lies lower
-XMswh      copy   hyst   dach   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswh      sink   hyst   dach   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMuh1      dach   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMuh2      dach   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMuh3      dach   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuh4      dach   vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hyst = NAND(cd, cdfastb)
 XMhp1      hyst   cd     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -170,16 +171,17 @@ XMcfp      vdd    filt   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=3 nf=1 ad=1.1
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* The first stage is an nfet against one vbp unit, so it trips where its nfet
-* carries I_U. It is auto-zeroed across input and output while strobe and
+* The first stage is an nfet over a diode against one vbp unit, so it trips at
+* two VGS at I_U, 0.8 V to 1.2 V, which leaves the cascode its drain voltage at
+* every corner. It is auto-zeroed across input and output while strobe and
 * cdfast are high, so the node then sits at that trip.
 XMsap      outa   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMian      outa   copy   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMian      outa   copy   sa     vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMiad      sa     sa     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* L=4 nfet, a quarter of the first nfet's W/L, so the second stage draws at
-* most about I_U/4 while its input rests at the first stage's trip
+* second stage, a pfet against one vbn unit, so it draws at most I_U
 XMibp      outb   outa   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMibn      outb   outa   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMibn      outb   vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMicp      outc   outb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMicn      outc   outb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -187,12 +189,12 @@ XMicn      outc   outb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 a
 XMdp       cd     outc   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdn       cd     outc   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Auto-zero switch. The node rests near 0.45 V, too low for a pfet to help, so
-* the switch is one nfet with a half-size dummy on the node that takes back
-* its channel charge. With the gate low the node holds its VGS at -0.45 V,
-* so L=0.15 does not leak into the comparison.
-XMzn       copy   rst    outa   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMzd       copy   rstb   copy   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Auto-zero switch, a transmission gate with half-size dummies on the node
+* that take back the channel charge of each half
+XMzn       copy   rst    outa   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMzp       copy   rstb   outa   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMzdn      copy   rstb   copy   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMzdp      copy   rst    copy   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Control
@@ -210,10 +212,11 @@ XMrin      rst    rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 a
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-* With en low the node sits at vss and outa at vdd.
+* With en low the node and outb sit at vss and outa at vdd.
 XMeip      enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMein      enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffn     copy   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffa     outa   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoffb     outb   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends carrier_detect

@@ -42,24 +42,27 @@ Aout [dready dcal dhalf dcdfast dstrobe dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim
 * ------------------------------------------------------------------------------
 * Drivers into the core
 * ------------------------------------------------------------------------------
+* buf_1 where the line is static or slow: a buf_2 leaks about 1.6 nA at ff hot
+* against 0.85 nA, and 26 of them broke the 50 nA en-low budget. The strobe
+* keeps its buf_2 for the latch's clock edge.
 
-Xbcal    lcal    vss vss vdd vdd cal    sky130_fd_sc_hd__buf_2
-Xbhalf   lhalf   vss vss vdd vdd half   sky130_fd_sc_hd__buf_2
-Xbcdfast lcdfast vss vss vdd vdd cdfast sky130_fd_sc_hd__buf_2
+Xbcal    lcal    vss vss vdd vdd cal    sky130_fd_sc_hd__buf_1
+Xbhalf   lhalf   vss vss vdd vdd half   sky130_fd_sc_hd__buf_1
+Xbcdfast lcdfast vss vss vdd vdd cdfast sky130_fd_sc_hd__buf_1
 Xbstrobe lstrobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xbk6     ltrim6  vss vss vdd vdd ktrim6 sky130_fd_sc_hd__buf_2
-Xbk5     ltrim5  vss vss vdd vdd ktrim5 sky130_fd_sc_hd__buf_2
-Xbk4     ltrim4  vss vss vdd vdd ktrim4 sky130_fd_sc_hd__buf_2
-Xbk3     ltrim3  vss vss vdd vdd ktrim3 sky130_fd_sc_hd__buf_2
-Xbk2     ltrim2  vss vss vdd vdd ktrim2 sky130_fd_sc_hd__buf_2
-Xbk1     ltrim1  vss vss vdd vdd ktrim1 sky130_fd_sc_hd__buf_2
-Xbk0     ltrim0  vss vss vdd vdd ktrim0 sky130_fd_sc_hd__buf_2
-Xbh5     lthr5   vss vss vdd vdd thr5   sky130_fd_sc_hd__buf_2
-Xbh4     lthr4   vss vss vdd vdd thr4   sky130_fd_sc_hd__buf_2
-Xbh3     lthr3   vss vss vdd vdd thr3   sky130_fd_sc_hd__buf_2
-Xbh2     lthr2   vss vss vdd vdd thr2   sky130_fd_sc_hd__buf_2
-Xbh1     lthr1   vss vss vdd vdd thr1   sky130_fd_sc_hd__buf_2
-Xbh0     lthr0   vss vss vdd vdd thr0   sky130_fd_sc_hd__buf_2
+Xbk6     ltrim6  vss vss vdd vdd ktrim6 sky130_fd_sc_hd__buf_1
+Xbk5     ltrim5  vss vss vdd vdd ktrim5 sky130_fd_sc_hd__buf_1
+Xbk4     ltrim4  vss vss vdd vdd ktrim4 sky130_fd_sc_hd__buf_1
+Xbk3     ltrim3  vss vss vdd vdd ktrim3 sky130_fd_sc_hd__buf_1
+Xbk2     ltrim2  vss vss vdd vdd ktrim2 sky130_fd_sc_hd__buf_1
+Xbk1     ltrim1  vss vss vdd vdd ktrim1 sky130_fd_sc_hd__buf_1
+Xbk0     ltrim0  vss vss vdd vdd ktrim0 sky130_fd_sc_hd__buf_1
+Xbh5     lthr5   vss vss vdd vdd thr5   sky130_fd_sc_hd__buf_1
+Xbh4     lthr4   vss vss vdd vdd thr4   sky130_fd_sc_hd__buf_1
+Xbh3     lthr3   vss vss vdd vdd thr3   sky130_fd_sc_hd__buf_1
+Xbh2     lthr2   vss vss vdd vdd thr2   sky130_fd_sc_hd__buf_1
+Xbh1     lthr1   vss vss vdd vdd thr1   sky130_fd_sc_hd__buf_1
+Xbh0     lthr0   vss vss vdd vdd thr0   sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Read-back outputs
@@ -67,15 +70,15 @@ Xbh0     lthr0   vss vss vdd vdd thr0   sky130_fd_sc_hd__buf_2
 
 * cd is buffered to its pin, so the pin's load never slows the detector's
 * own output, which the logic reads.
-Xbcd     cd_core vss vss vdd vdd cd     sky130_fd_sc_hd__buf_2
-Xbready  lready  vss vss vdd vdd ready  sky130_fd_sc_hd__buf_2
-Xbt6     ltrim6  vss vss vdd vdd trim6  sky130_fd_sc_hd__buf_2
-Xbt5     ltrim5  vss vss vdd vdd trim5  sky130_fd_sc_hd__buf_2
-Xbt4     ltrim4  vss vss vdd vdd trim4  sky130_fd_sc_hd__buf_2
-Xbt3     ltrim3  vss vss vdd vdd trim3  sky130_fd_sc_hd__buf_2
-Xbt2     ltrim2  vss vss vdd vdd trim2  sky130_fd_sc_hd__buf_2
-Xbt1     ltrim1  vss vss vdd vdd trim1  sky130_fd_sc_hd__buf_2
-Xbt0     ltrim0  vss vss vdd vdd trim0  sky130_fd_sc_hd__buf_2
+Xbcd     cd_core vss vss vdd vdd cd     sky130_fd_sc_hd__buf_1
+Xbready  lready  vss vss vdd vdd ready  sky130_fd_sc_hd__buf_1
+Xbt6     ltrim6  vss vss vdd vdd trim6  sky130_fd_sc_hd__buf_1
+Xbt5     ltrim5  vss vss vdd vdd trim5  sky130_fd_sc_hd__buf_1
+Xbt4     ltrim4  vss vss vdd vdd trim4  sky130_fd_sc_hd__buf_1
+Xbt3     ltrim3  vss vss vdd vdd trim3  sky130_fd_sc_hd__buf_1
+Xbt2     ltrim2  vss vss vdd vdd trim2  sky130_fd_sc_hd__buf_1
+Xbt1     ltrim1  vss vss vdd vdd trim1  sky130_fd_sc_hd__buf_1
+Xbt0     ltrim0  vss vss vdd vdd trim0  sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -17,7 +17,7 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# An output drives at most two kit buf_2 inputs and 20 fF of wire in design/limiter.spice.
+# An output drives at most two kit buffer inputs (buf_1, buf_2 on strobe) and 20 fF of wire in design/limiter.spice.
 set_load 0.025 [all_outputs]
 
 # ------------------------------------------------------------------------------
