@@ -34,7 +34,7 @@ Vhold     hold     0 dc 0
 * ------------------------------------------------------------------------------
 * input-referred density at 125 kHz, found code, cal low as trim_search leaves
 noise v(outp, outn) vdensity lin 1 125k 125k
-let density = inoise_spectrum[0]
+let density = mean(inoise_spectrum)
 let density_nv = density * 1e9
 set density_nv = "$&density_nv"
 let sigma = density / sqrt(2 * 0.5u)
