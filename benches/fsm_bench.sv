@@ -698,7 +698,7 @@ module fsm_bench;
     logic [5:0] trial;
     logic       expected;
     real        unit, margin, drift;
-    unit = u_detect.UNIT_A / 32.0;
+    unit = u_detect.UNIT_A / u_detect.UNITS;
     code = 6'd0;
     for (int step = 0; step < 6; step++) begin
       trial = code | (6'd1 << (5 - step));

@@ -28,9 +28,14 @@ ratio to the unit current.
 At enable the logic searches a 7-bit trim DAC at the first stage output by
 successive approximation while the chain input is disconnected from the pins
 and tied to their own common mode, taken from them through 1 MOhm a side. The DAC is an array of identical PMOS units with sub-binary upper weights
-(56, 28, 16, 8, 4, 2 and 1 units) and a half-unit cell that cal moves, so that
-the search leaves half an LSB. There is no continuous offset loop and no large
+(56, 28, 16, 8, 4, 2 and 1 units) and a half-unit cell that its own control,
+half, moves, so that the search leaves half an LSB. There is no continuous offset loop and no large
 filter capacitor. The code is held while the receiver listens.
+
+A carrier detector compares a copy of half the RSSI sum with a PTAT
+threshold current and drives cd. Its threshold is searched after the offset,
+against the RSSI that a DC step of k trim LSB gives, so the detection level
+follows the trim DAC's own step and not the chain gain (section 9).
 
 The chain, its rectifiers and its bleed rail are drawn and signed off with
 their extracted capacitance. The bias, DAC, switches and latch are schematics
@@ -59,7 +64,10 @@ following table.
        ramps, because the logic has no power-on reset of its own.
    * - clk
      - input
-     - 100 kHz calibration clock. It may be stopped once ready is high.
+     - 200 kHz calibration clock. It may be stopped once ready is high.
+   * - cd_step1, cd_step0
+     - input
+     - detection step, static: 0 to 3 select k = 4, 8, 16 or 28 trim units
    * - inp, inn
      - input
      - differential input at a common mode of 0.9 V
@@ -69,9 +77,13 @@ following table.
    * - iref
      - output
      - copy of the PTAT unit current, for the RSSI ratio
+   * - cd
+     - output
+     - carrier detect, high while the RSSI copy exceeds the threshold. It is
+       valid once ready is high.
    * - ready
      - output
-     - high once the code is held
+     - high once both codes are held
    * - trim6 to trim0
      - output
      - held code, for read-back
@@ -81,23 +93,27 @@ following table.
 
 The rise of en is taken into the logic through two flip-flops on clk, so the
 state never leaves reset inside a flip-flop's recovery window. The logic then
-holds cal high and the code at 64 for 15 clocks (150 us), twice the bleed
-rail's settling at slow and cold rounded up to whole clocks. The rail is the
-slower of the rail and the DAC full scale at every corner (bench bias). With cal
-high the series gates from the pins are open and the chain input is tied to
-the pins' average, so the code is found at the common mode that the chain
-receives at.
+holds cal and half high and the code at 64 for 28 clocks (140 us), twice the
+bleed rail's 70 us settling at slow and cold, the slower of the rail and the
+DAC full scale at every corner (bench bias). With cal high the series gates
+from the pins are open and the chain input is tied to the pins' average, so
+the code is found at the common mode that the chain receives at.
 
-Each bit from 6 down to 0 is set, the chain is given time to recover, and the
-latch is strobed. A high comparator output clears the bit. Bit 6 is strobed
-one clock after it is set, and every later bit two clocks after, because the
-overdriven late stages take up to 14 us to recover at slow and cold. After
-bit 0 the logic lowers cal and raises ready together. The states are given in
+Each offset bit from 6 down to 0 is set, the chain is given 20 us to recover,
+and the latch is strobed. A high comparator output clears the bit on the
+next clock. On the clock that decides bit 0 the logic lowers half, flips the
+trim bit that cd_step selects (bit 2, 3, 4 or 5, a step of 4, 8, 16 or 28
+units, flipped so that no sub-binary carry is crossed), raises cdfast and
+holds strobe high, which resets the detector's node. After 15 us of recovery
+six threshold trials set thr5 to thr0 in turn. In each, strobe holds the node
+for the first half clock and releases it for 7.5 us, and cd is read on the
+next rising edge. A high cd keeps the bit. The last decision restores the
+flipped bit, lowers cdfast and cal and raises ready. The states are given in
 the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 72
+   :widths: 18 18 64
 
    * - State
      - Clocks
@@ -106,20 +122,26 @@ the following table.
      - 2
      - en high, released through the synchroniser
    * - SETTLE
-     - 15
-     - cal high, code 64
+     - 28
+     - cal and half high, code 64
    * - TRIAL, DECIDE
      - 2
      - strobe for bit 6, then clear it if comp is high and set bit 5
-   * - HOLD, TRIAL, DECIDE
-     - 3 for each of bits 5 to 0
-     - hold the trial bit, strobe, decide
+   * - HOLD_OFF, TRIAL, DECIDE
+     - 5 for each of bits 5 to 0
+     - 20 us of hold, strobe, decide
+   * - RECOVER
+     - 3
+     - half low, step bit flipped, cdfast high, node held, thr 32
+   * - RELEASE, INTEGRATE
+     - 2 for each of thr5 to thr0
+     - 2.5 us of reset, 7.5 us of integration, decide on cd
    * - DONE
      - until en falls
-     - cal low, ready high, code held
+     - step bit restored, cdfast and cal low, ready high, codes held
 
-Ready therefore rises on the 37th rising clk edge after en, 360 us to 370 us
-at 100 kHz by the phase of en.
+Ready therefore rises on the 77th rising clk edge after en, 380 us to 385 us
+at 200 kHz by the phase of en (382.5 us in bench top).
 
 4 Electrical characteristics
 ============================

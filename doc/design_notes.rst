@@ -1095,3 +1095,68 @@ CI do not show:
 - The gain sigma over 100 samples is 2.29 dB at ss_cold and 1.72 dB at
   ff_hot, against 1.87 dB and 1.38 dB over the first 16 and 1.84 dB and
   1.48 dB over the first 30.
+
+1.11 Carrier detector
+---------------------
+
+**Circuit.** The chain gives a half copy of its RSSI sum (XMcd, W=2 L=2
+beside the RSSI mirror), and design/carrier_detect.spice compares it with a
+threshold current on one node. Its error needs no matching, because the
+threshold is searched against this same copy. The threshold is a PTAT DAC of
+W=1 L=4 nfet units at I_U/24, copied from a diode of 24 units fed by one vbp
+unit, with weights 32, 16, 8, 4, 2 and 1 over a fixed base of two vbn units
+and one DAC unit (2.04 I_U), so that the idle copy lies under code 0 and the
+copy at a step of 4 to 28 LSB lies inside the range. A cascode of four W=1
+L=1 devices holds every unit at its diode's drain voltage, because without it
+the node's own conductance, about 2 nS, gave a resistive readout with a
+time constant near 150 us. Three hysteresis units are on during the search
+and while cd is low, so the receive threshold equals the searched one and
+the release level lies lower. The comparator is three inverters starved to
+I_U, the first auto-zeroed across its input and output while strobe and
+cdfast are high, so that each trial starts at its trip point. A MOS
+capacitance is switched onto the node in receive to smooth the ripple. With
+en low the node and the second inverter sit at vss.
+
+**Timing.** The threshold trials and the offset bits share a 200 kHz clock
+(datasheet, section 3). Ready rises 77 edges after en, 382.5 us in bench
+top at every corner, against the project's 400 us and the specification's
+500 us. The trial length comes from the budget that is left, not from the
+noise: bench cd_noise gives 0.61 nA rms over a 7.5 us trial at tt, about two
+threshold LSB, against the half LSB that a trial should see. The budget of
+DR-26 is therefore still open (signoff/pending, threshold_trial_noise).
+Trials with redundant weights, a shorter first wait with vbl pre-charged, or
+a faster clock were not tried.
+
+**Benches.** Bench cd runs the offset search by operating points and then the
+threshold searches at k = 4 and k = 28 as the logic does, a short transient
+a trial. It finds the detection level by bisecting the carrier amplitude with
+the node held just under its trip level, reading the sign of the node
+current over one carrier period. Bench cd_ramp runs the receive mode with a
+slow amplitude ramp around the k = 4 level (hysteresis), a carrier at twice
+the level (detect), its end (release) and an idle window, at the three
+corners only. Bench cd_noise adds a trrandom source at the input sized from
+the .noise density at 125 kHz and reads the idle copy's lift and its spread
+over 7.5 us windows. Its figures are an estimate from a sized source.
+
+**Design failures met.**
+
+- The logic's chain model had a real variable named half, which the new
+  half input clashed with. The variable is now half_units, and the parameter
+  file keeps the key half.
+- Icarus does not take unpacked array parameters. The logic bench's list of
+  en phases became a variable.
+- The logic first wrote a threshold bit as thr[index] <= cd, which passed an
+  unknown cd to the outputs in the reset test. A bit is now cleared on a low
+  cd, the same way as the comp decision.
+- With 26 buf_2 drivers between the logic and the core, the supply with en
+  low reached 62.6 nA at ff_hot against 50 nA (45.4 nA before). The detector
+  itself drew 0.34 nA there. A buf_2 leaks about 1.6 nA at ff_hot and a
+  buf_1 0.85 nA, so every driver except the strobe's is now a buf_1, and the
+  row reads 39.5 nA.
+- Bench cd_noise first read the .noise density as inoise_spectrum[0], which
+  ngspice refused on a one-point vector. It takes the vector's mean.
+- The first planted detector fault (the hysteresis gate fed cdfast in place
+  of its complement) also changed the search, and bench cd_ramp stopped with
+  no level step over the threshold. A crash is no catch, so the fault is the
+  hysteresis switch driven by cdfast, which leaves the search alone and gives
+  -0.19 dB of hysteresis at tt.

@@ -409,3 +409,105 @@ The table below keeps each finding with the test or run that covers it.
        The first wait is 15 clocks, twice that, and ready comes at 365 us.
      - rows vbl_settle and dac_settle at every corner, ready_time_short and
        function_cold_mismatch in CI, and the logic bench's ready edge.
+
+7 Review of the carrier detector plan
+=====================================
+
+The carrier detector and its threshold search were reviewed before the
+detector was built, in two rounds: the first against a first wait of 8 clocks
+and a binary step, the second against the circuit as it then stood. A
+finding of the gain work, the common mode at which the code is found, is
+kept here too. The table below keeps each finding with the test or run that
+covers it. The figures in the fix column come from `signoff sim` and
+`signoff run` on the extracted chain at tt unless a corner is named
+(design notes, section 1.11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - With the half cell steered by cal, the threshold is searched at the
+       offset search's residual and received at that less half an LSB, and
+       the level moves from -1.1 dB to +3.5 dB.
+     - high
+     - The half cell has its own control, half. The logic lowers it on the
+       edge that decides the last offset bit, 15 us before the first
+       threshold trial.
+     - the logic bench's check that half is low before the first trial
+       (row logic_bench), and the level rows of bench cd at every corner
+       and over the mismatch sets at tt and ss_cold, in CI.
+   * - DR-16
+     - A threshold set as a step over the idle RSSI detects at the foot of
+       the RSSI law, where the level moves 0.85 dB to 1.0 dB for every dB
+       of chain gain.
+     - high
+     - The threshold is searched against a DC input of k trim LSB, so the
+       level follows the DAC's step. Bench cd gives 0.702 mVpp at k = 4 and
+       6.27 mVpp at k = 28 at tt.
+     - rows cd_level at every corner, cd_level_slow_hot, cd_level_fast_low
+       and cd_level_fast_low_cold, cd_level_mismatch (30 samples at tt) and
+       cd_level_mismatch_cold (16 at ss_cold), in CI.
+   * - DR-17
+     - Rectified chain noise lifts the idle RSSI and makes it fluctuate,
+       which .noise at the null cannot show, and a threshold a few dB over
+       idle sits 2 to 3 sigma above it.
+     - high
+     - No step under k = 4. Bench cd_noise puts a seeded source sized from
+       the .noise density (113.7 nV/rtHz) on the input. The idle copy rises
+       by 0.97 nA, and its mean over a 7.5 us trial spreads by 0.61 nA rms,
+       so the threshold at k = 4 sits 9.0 sigma above idle.
+     - rows cd_noise_margin and cd_noise_idle at tt, and cd_idle at every
+       corner, in CI. The figures are an estimate from a sized source.
+   * - DR-25
+     - A move of k codes in a sub-binary DAC crosses the bit 5 and bit 6
+       carries and moves k - 4 units on many parts.
+     - high
+     - The logic flips the bit whose weight is the step (bit 2, 3, 4 or 5
+       as cd_step selects) and flips it back at the end.
+     - the logic bench's 512 cases, one from every code at every cd_step,
+       each moving exactly one bit's weight and restoring the code (row
+       logic_bench, in CI).
+   * - DR-26
+     - With whole 10 us clocks the threshold search takes ready to about
+       490 us, past the 400 us row.
+     - high
+     - The clock is 200 kHz. The first wait is 28 clocks (140 us), each
+       later offset bit 5 clocks with 20 us before its strobe, the recovery
+       after the step 3 clocks and each threshold trial 2 clocks, with
+       2.5 us of reset and 7.5 us of integration. Ready rises at 382.5 us.
+       A 7.5 us trial still sees 0.61 nA rms of noise, about two threshold
+       LSB, against the half LSB that the finding asks (pending,
+       threshold_trial_noise).
+     - rows ready_time and ready_time_short at every corner and
+       ready_time_short_cold_mismatch (8 samples at ss_cold), in CI; bench
+       cd_noise; the flow's slacks at 5 us.
+   * - DR-29
+     - Slow ramps over every corner, crossing and sample cost more than
+       the whole of CI.
+     - high
+     - Bench cd finds the level by bisecting the carrier amplitude with the
+       detector node held just under its trip, in short transient steps.
+       The ramps, hysteresis, detect and release (bench cd_ramp) run at the
+       three corners only.
+     - the cost table of the design notes (section 1.11), and the CI run's
+       time in the README.
+   * - Calibration common mode
+     - A calibration common mode made in the bias moved 0.2 V to 0.3 V with
+       temperature, and the first stage's offset with it. One ss_cold
+       sample held code 24 with 0.134 mV left while its null in reception
+       lay at code 26.
+     - high
+     - The shunt gates tie the chain input to the pins' own average through
+       1 MOhm of res_high_po a side (design notes, section 1.9). The
+       largest residual of a 16-sample set at ss_cold fell from 0.134 mV
+       to 0.032 mV.
+     - rows residual_offset at every corner, residual_offset_mismatch,
+       residual_offset_carrier and the mismatch rows of bench ac at ss_cold
+       and ff_hot, in CI. A source whose common mode is off the pins'
+       own level is not run yet.

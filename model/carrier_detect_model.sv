@@ -7,8 +7,9 @@
 module carrier_detect_model #(
   parameter real STEP_NS    = 100.0,
   parameter real UNIT_A     = 10.0e-9,   // PTAT unit current I_U
-  parameter real BASE       = 74.0,      // threshold at code 0, units of I_U / 32
-  parameter real HYSTERESIS = 4.0,       // threshold step while cd is high, same units
+  parameter real UNITS      = 24.0,      // threshold units in one I_U
+  parameter real BASE       = 52.0,      // threshold at code 0, units of I_U / UNITS
+  parameter real HYSTERESIS = 3.0,       // threshold step while cd is high, same units
   parameter real COPY       = 0.5        // share of the RSSI sum copied to the detector
 ) (
   input  logic       en,
@@ -24,18 +25,18 @@ module carrier_detect_model #(
   // ----------------------------------------------------------------------------
 
   function automatic real threshold(input logic [5:0] code);
-    return UNIT_A * (BASE + real'(code)) / 32.0;
+    return UNIT_A * (BASE + real'(code)) / UNITS;
   endfunction
 
   function automatic real hysteresis_step();
-    return UNIT_A * HYSTERESIS / 32.0;
+    return UNIT_A * HYSTERESIS / UNITS;
   endfunction
 
   // ----------------------------------------------------------------------------
   // Time steps
   // ----------------------------------------------------------------------------
 
-  // BASE holds the circuit's fixed base (two I_U and six units) and its four
+  // BASE holds the circuit's fixed base (two I_U and one unit) and its three
   // hysteresis units, which are on during the search and while cd is low.
   // HYSTERESIS takes them off while cd is high.
   //

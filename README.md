@@ -13,7 +13,10 @@ the rail runs from twelve unit sinks, so that the errors common to all six
 stages stay small. At enable a successive-approximation search sets a
 redundant 7-bit trim DAC at the first stage output while the chain input is
 disconnected from the pins and tied to their own common mode. There is no continuous offset loop and no large filter
-capacitor, and the code is then held while the receiver listens.
+capacitor, and the code is then held while the receiver listens. A carrier
+detector then has its threshold searched against the RSSI that a DC step of
+k trim LSB gives, so cd rises at a carrier level that follows the trim DAC's
+own step rather than the chain gain.
 
 ## 1 Block diagram
 
@@ -27,8 +30,11 @@ The signal path, the trim and the RSSI sum are shown below.
                           R0,R0B     R1           R2          R3        R4     R5     R6   StrongARM --> comp
                              |       |            |           |         |      |      |
                              +-------+------------+-----------+---------+------+------+--> rssi (sum)
+                                                                                             |
+                                         thr[5:0], cdfast, strobe --> carrier detect <-- half copy --> cd
 
- en, clk --> calibration logic (SystemVerilog, co-simulated) --> trim[6:0], cal, strobe, ready
+ en, clk, cd_step[1:0] --> calibration logic (SystemVerilog, co-simulated)
+                             --> trim[6:0], thr[5:0], cal, half, cdfast, strobe, ready
 ```
 
 The blocks are given in the following table.
@@ -39,13 +45,15 @@ The blocks are given in the following table.
 | gain_stage | design/gain_stage.spice | unit stage, NMOS pair, PMOS diode loads with bleeds from the rail vbl |
 | rectifier | design/rectifier.spice | unbalanced-pair full-wave rectifier into the RSSI sum |
 | chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, eight rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
-| offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell |
+| offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell on its own control |
+| carrier_detect | design/carrier_detect.spice | RSSI half copy against a 6-bit PTAT threshold DAC, auto-zeroed search comparison, receive filter, current hysteresis, cd driver |
 | strongarm | design/strongarm.spice | clocked latch with SR output, cleared while en is low |
 | input_switch | design/input_switch.spice | series gates from the pins, shunt gates to the pins' average (1 MOhm a side), both gated by en |
 | limiter_core | design/limiter_core.spice | analog top |
 | limiter | design/limiter.spice | analog top with the logic in co-simulation and its buffers |
-| limiter_cal | rtl/limiter_cal.sv | calibration state machine with reset synchroniser |
+| limiter_cal | rtl/limiter_cal.sv | calibration state machine with reset synchroniser, offset and threshold searches |
 | chain_model | model/chain_model.sv | real-number model of the chain, fitted from block runs by bench model |
+| carrier_detect_model | model/carrier_detect_model.sv | real-number model of the detector, design values |
 
 ## 2 Results
 
