@@ -507,9 +507,14 @@ input pair's source and drain contacts cover the middle 20 % of its width, so
 that no output runs beside its own complement or the stage input. The s1p to
 s1n coupling is 7.9 fF (24.1 fF before), and the extracted chain's nominal
 bandwidth at ss_cold 185 kHz (172 kHz before, 241 kHz with no wiring). The
-extracted chain holds 411 devices, dummies included, on 22,926 um2
-(194.95 um by 117.60 um, against 17,105 um2 before the bleeds grew to L=16). signoff/chain.toml finds no DRC error and an LVS match, and a
-patched copy with one S1 drain miswired is caught by LVS.
+detector's half copy of the RSSI mirror sits beside it, with its drain on the
+pin rssi_cd. The extracted netlist of signoff/chain.toml holds 428 device
+lines (263 nfet, 155 pfet and 10 res_high_po), of which LVS matches 412,
+because netgen drops the 16 dummies with every terminal on vss. The chain
+covers 22,926 um2 (194.95 um by 117.60 um, against 17,105 um2 before the
+bleeds grew to L=16). signoff/chain.toml finds no DRC error and an LVS match,
+with 54.37 dB at tt and 183.6 kHz at ss_cold at worst on its own extracted
+netlist, and a patched copy with one S1 drain miswired is caught by LVS.
 
 .. image:: chain_layout.png
    :width: 100%
@@ -744,10 +749,87 @@ paths in sync_slow.rpt and sync_fast.rpt among them. The fast hold margin is
 thin but repeatable. The kit's Liberty stops at 100 C and 1.60 V, so the flow
 cannot time the logic at 125 C or 1.62 V.
 
-9 Open items
-============
+9 Carrier detector
+==================
 
-The rows of the specification are met in the run of section 4. The items
+The detector compares a copy of half the RSSI sum with a PTAT threshold and
+drives cd high while the copy exceeds it. The threshold is found at start-up
+against the RSSI that a DC step of k trim units gives (section 3), so a
+carrier whose RSSI equals that step's trips cd. In receive a MOS capacitance
+filters the node, and three threshold units drop out while cd is high, so cd
+falls at a lower level than it rises. cd is valid once ready is high, because
+during the offset search the threshold code is 0.
+
+The figures below come from `signoff run signoff/limiter.toml` on commit
+8b37170 (benches cd, cd_ramp and cd_noise on limiter_core with the extracted
+chain and the detector's schematic). The level is the differential carrier
+amplitude at 125 kHz at the pins where cd rises, found by bisection with the
+detector node held under its trip. The detector's current includes its RSSI
+copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - level at k = 4 (cd_step 0)
+     - 0.702 mVpp
+     - 0.728 mVpp
+     - 0.899 mVpp
+     - 0.497 to 0.992 mVpp
+   * - level at k = 28 (cd_step 3)
+     - 6.27 mVpp
+     - 6.00 mVpp
+     - 7.11 mVpp
+     - reported
+   * - hysteresis at k = 4
+     - 2.41 dB
+     - 2.02 dB
+     - 1.85 dB
+     - at least 1 dB
+   * - detect, carrier at twice the level
+     - 47.4 us
+     - 64.8 us
+     - 30.8 us
+     - 100 us
+   * - release, after the carrier ends
+     - 27.0 us
+     - 20.7 us
+     - 24.1 us
+     - 200 us
+   * - cd in an idle window, input shorted
+     - low
+     - low
+     - low
+     - low
+   * - detector current, no carrier
+     - 31.4 nA
+     -
+     -
+     - 50 nA
+
+The crossings give 0.988 mVpp at ss and 125 C, 0.941 mVpp at ff and 1.62 V,
+and 0.651 mVpp at ff, 1.62 V and -40 C, all within 3 dB of the typical
+0.702 mVpp. Over the mismatch set the level spreads from 0.58 mVpp to
+1.32 mVpp at tt (30 samples) and from 0.52 mVpp to 1.06 mVpp at ss_cold (16),
+outside the 1.5 dB that the project holds it to (section 10). With the
+chain's noise on the input, from a seeded source sized from the .noise
+density (113.7 nV/rtHz at tt), the idle copy rises by 0.97 nA and its mean
+over a 7.5 us trial spreads by 0.61 nA rms, so the threshold at k = 4 sits
+9.0 sigma above idle, and cd stays low. These noise figures are an estimate
+from a transient, not from .noise. In the whole circuit (bench top) cd stays
+low in the idle window and is high at the end of the 200 mVpp carrier at
+every corner.
+
+10 Open items
+=============
+
+The rows of the specification are met in the run of section 4, except row
+dac_range_cold on one sample of the redrawn set at ss_cold. The items
 that remain open are listed in signoff/pending and below.
 
 - The chain gain still spreads over the mismatch set at every corner, with
@@ -765,13 +847,18 @@ that remain open are listed in signoff/pending and below.
 - The DAC reaches 3.1 sigma of the untrimmed offset at ss_cold, against a
   goal of four, and one sample of 100 at ss_cold lies past its reach
   (make yield, section 4.5).
-- Three stretch rows are missed: the supply current (1.318 uA against
+- The detector's level spreads over the mismatch set beyond 1.5 dB, a
+  threshold trial of 7.5 us sees about two threshold LSB of rectified
+  noise, and the mismatch set redrawn by the detector's half copy has one
+  sample at ss_cold past the DAC's reach (rows dac_range_cold and
+  function_cold_mismatch).
+- Three stretch rows are missed: the supply current (1.377 uA against
   1.2 uA), and the gain and bandwidth with the input held 0.25 mV off the
   null (43.4 dB and 111 kHz at ss_cold).
 - Several margins are thin: the bleed rail's settling at ss_cold (70.3 us
   against 75 us), the pin current with en low at ff_hot (0.87 nA, from the
   junctions of the series switches), the supply current with en low at
-  ff_hot (45.4 nA against 50 nA) and the fast hold slack of the logic
+  ff_hot (39.5 nA against 50 nA) and the fast hold slack of the logic
   (0.09 ns).
 - The logic uses five of its eight state encodings and holds any other. Only
   en low resets it, hence the power-up rule in section 2.

@@ -57,66 +57,62 @@ The blocks are given in the following table.
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/limiter.toml` in
-.ci/run on a fresh clone of commit 697b745. The whole of .ci/run, which adds
-the build, the tests and signoff/chain.toml, took 22 minutes 2 seconds on
-8 cores and 147.5 CPU-minutes (real, and user plus system time, of
-`time bash .ci/run`), against the aims of 30 minutes and 200 CPU-minutes;
-runs on e229073 and d45db1d, which change only documents and the yield
-table's parser, took 18 minutes 39 seconds and 121.7 CPU-minutes, and
-16 minutes 48 seconds and 107.5 CPU-minutes (105.1 user, 2.5 system), with
-the same figures. The runs before the benches were
-made cheaper took 23 to 32 minutes and 164 to 219 CPU-minutes (design notes,
-section 1.10). Every bench there simulates the chain's extracted layout
-(capacitance only) with the other blocks as schematics with estimated wire
-loads. The typical column is the tt corner (1.8 V, 27 C). The worst column
-takes tt, ss_cold (1.62 V, -40 C, resistor high) and ff_hot (1.98 V, 125 C,
-resistor low), or the 30-sample mismatch set at tt (ss_cold for the DAC reach)
-where it says so; the sets of bench ac at ss_cold and ff_hot are 16 samples,
-and `make yield` runs 100 (below). The chain ends SIGNOFF PASS and the limiter ends SIGNOFF
-OPEN, every failure listed in signoff/pending. The datasheet,
-doc/datasheet.rst, gives every figure with its conditions.
+The figures below come from one run of `signoff run signoff/limiter.toml` on
+commit 8b37170, made in the working tree on 8 cores, and the chain's from
+`signoff run signoff/chain.toml` on the same circuits. The CI run of the
+submitted head and its time are given in the design notes (section 1.11).
+Every bench simulates the chain's extracted layout (capacitance only) with
+the other blocks as schematics with estimated wire loads. The typical column
+is the tt corner (1.8 V, 27 C). The worst column takes tt, ss_cold (1.62 V,
+-40 C, resistor high) and ff_hot (1.98 V, 125 C, resistor low), or a
+mismatch set where it says so (30 samples at tt, 16 for bench ac and cd at
+ss_cold and ff_hot, 8 for bench top at ss_cold). The detector's half copy
+added a device to the extracted chain, which renumbers its devices and so
+draws the mismatch set anew (design notes, section 1.11). The chain ends
+SIGNOFF PASS. The limiter is not signed off: every failure is listed in
+signoff/pending, row dac_range_cold of the specification among them. The
+datasheet, doc/datasheet.rst, gives every figure with its conditions.
 
 | Figure | Typical | Worst | Limit | Bench |
 |---|---|---|---|---|
 | whole circuit calibrates and responds (works) | 1 | 1 | 1 | top |
-| residual offset after calibration | 0.017 mV | 0.017 mV (tt) | 0.25 mV | top |
-| residual offset, mismatch set | | 0.079 mV (sample 28) | 0.25 mV | top |
+| residual offset after calibration | 0.018 mV | 0.018 mV (tt) | 0.25 mV | top |
+| residual offset, mismatch set | | 0.073 mV | 0.25 mV | top |
 | residual offset, 10 mVpp carrier during calibration | 0.018 mV | | 0.25 mV | top_carrier |
-| enable to ready | 365 us | 365 us | 500 us (project row 400 us) | top |
-| supply current, receive mode | 1.318 uA | | 1.8 uA (stretch 1.2 uA, missed) | top |
-| untrimmed offset, sigma of the mismatch set | 0.85 mV | | reported | range |
-| DAC reach over untrimmed offset, mismatch set | | 1.13 (ss_cold, sample 9) | at least 1 | range |
-| residual left at the widest DAC carry, mismatch set | | 0.030 mV | 0.25 mV | range |
+| enable to ready, with the threshold search | 382.5 us | 382.5 us | 500 us (project row 400 us) | top |
+| supply current, receive mode, with the detector | 1.377 uA | | 1.8 uA (project row 1.4 uA, stretch 1.2 uA missed) | top |
+| cd in the idle window, cd at the end of a 200 mVpp carrier | low, high | low, high | low, high | top |
+| untrimmed offset, sigma of the mismatch set | 1.21 mV | 1.20 mV (ss_cold) | reported | range |
+| DAC reach over untrimmed offset, mismatch set at ss_cold | | 0.98 (sample 6) | at least 1 (pending) | range |
+| DAC reach over untrimmed offset sigma at ss_cold | | 2.69 mV over 1.20 mV (2.25) | 4 (pending) | range |
+| whole circuit works, 8 samples at ss_cold | | 7 of 8 (sample 6 holds a rail code) | 1 (pending) | top |
 | gain at 125 kHz, calibrated code | 56.4 dB | 56.4 dB (tt) | 50 dB | ac |
 | upper -3 dB frequency, calibrated code | 230 kHz | 185 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold) | ac |
-| gain, input at the null plus or minus 0.75 LSB | 57.1 dB | 57.1 dB (tt) | 50 dB | ac |
-| bandwidth, input at the null plus or minus 0.75 LSB | 221 kHz | 177.7 kHz (ss_cold) | 160 kHz (project row 180 kHz at ss_cold, pending) | ac |
-| gain, calibrated code, mismatch set | | 52.6 dB (sample 9), up to 58.9 dB | 50 dB | ac |
-| bandwidth, calibrated code, mismatch set | | 208 kHz (sample 16) | 160 kHz | ac |
-| gain sigma, mismatch set | 1.57 dB | 1.87 dB (ss_cold), 1.38 dB (ff_hot), 16 samples | 1.0 dB (pending) | ac |
-| gain, calibrated code, mismatch set at ss_cold and ff_hot | | 52.4 dB (ss_cold, sample 9), up to 59.6 dB | 50 dB | ac |
-| bandwidth, calibrated code, mismatch set at ss_cold and ff_hot | | 165 kHz (ss_cold, sample 16) | 160 kHz | ac |
-| bandwidth at plus or minus 0.75 LSB, mismatch sets at ss_cold and ff_hot | | 32.4 kHz (ff_hot, sample 14), 7 of 64 cases under 160 kHz | 160 kHz (pending) | ac |
-| DAC reach over untrimmed offset sigma at ss_cold | | 2.63 mV over 0.85 mV (3.11) | 4 (pending) | range |
-| whole circuit works, 8 samples at ss_cold | | 1 on each sample | 1 | top |
+| bandwidth at the null plus or minus 0.75 LSB, nominal | 221 kHz | 178.0 kHz (ss_cold) | 160 kHz (project row 180 kHz, pending) | ac |
+| gain, calibrated code, mismatch sets | 52.0 to 62.1 dB | 51.8 dB (ss_cold) | 50 dB | ac |
+| bandwidth, calibrated code, mismatch sets | 206 kHz at least | 166 kHz (ss_cold) | 160 kHz | ac |
+| gain sigma, mismatch sets | 2.55 dB | 2.81 dB (ss_cold), 2.03 dB (ff_hot) | 1.0 dB (pending) | ac |
+| bandwidth at plus or minus 0.75 LSB, mismatch sets | | 73.1 kHz (ff_hot, sample 13) | 160 kHz (pending) | ac |
 | input noise density at 125 kHz | 114 nV/rtHz | 122 nV/rtHz (ff_hot) | 150 nV/rtHz | noise |
 | noise density, ss at 125 C with the resistor high | | 141 nV/rtHz | 150 nV/rtHz | noise |
-| RSSI over PTAT unit current, 10 mVpp | 5.43 | 7.9 % from typical | 15 % | rssi |
-| RSSI log-conformity error, 1 to 200 mVpp (model) | 0.68 dB | | 2 dB | model |
-| model against transistors, RSSI against amplitude | 0.99 dB | | 1.5 dB | model |
+| RSSI over PTAT unit current, 10 mVpp | 5.43 | 7.8 % from typical | 15 % | rssi |
 | search recovery before the strobe | 8.5 us | 14.1 us (ss_cold) | 20 us | recovery |
 | pin current with en low | 0.006 nA | 0.87 nA (ff_hot) | 1 nA | enoff |
-| supply current with en low | 0.82 nA | 45.4 nA (ff_hot) | 50 nA | enoff |
-| bias start-up (started) | 1 | 1 | 1 | bias |
-| bleed rail settling to 1 % | 61 us | 70 us (ss_cold) | half the 150 us wait | bias |
-| rail replica against a bleed copy, drain level | 0.23 % | 0.25 % (ff_hot) | 0.5 % | bias |
-| DAC full-scale settling to 1 % | 37 us | 45 us (ss_cold) | half the 150 us wait | bias |
+| supply current with en low | 0.89 nA | 39.5 nA (ff_hot) | 50 nA | enoff |
+| bleed rail and DAC full scale settling to 1 % | 61 us, 37 us | 70 us, 45 us (ss_cold) | half the 140 us wait | bias |
 | stage tail headroom at ss_cold | | 214 mV | 250 mV (pending) | bias |
-| failed checks of the logic's self-checking bench | 0 | | 0 | fsm |
-| unknown outputs after reset | 0 | | 0 | fsm |
-| routing and DRC violations of the logic after the flow | 0 | | 0 | flow |
-| worst slack, slow and fast Liberty, 5 % derate | | 0.73 ns and 0.09 ns (hold) | at least 0 | flow |
+| detection level at k = 4 | 0.702 mVpp | 0.988 mVpp (ss at 125 C) | within 3 dB of typical | cd |
+| detection level at k = 4, mismatch sets | 0.58 to 1.32 mVpp | 0.52 to 1.06 mVpp (ss_cold) | within 1.5 dB (pending) | cd |
+| detection level at k = 28 | 6.27 mVpp | 7.11 mVpp (ff_hot) | reported | cd |
+| hysteresis, detect time, release time | 2.41 dB, 47 us, 27 us | 1.85 dB (ff_hot), 65 us (ss_cold), 27 us | 1 dB, 100 us, 200 us | cd_ramp |
+| detector current, RSSI copy included | 31.4 nA | | 50 nA | cd_ramp |
+| threshold margin over idle in noise sigmas (estimate) | 9.0 | | 6 | cd_noise |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | | 0 | fsm |
+| routing violations, worst slack slow and fast (5 % derate) | 0 | 0.74 ns and 0.09 ns (hold) | 0, at least 0 | flow |
+
+Bench model did not give figures in this run, because the Python that ran it
+lacked scipy, which the project's environment installs. Its last figures are
+0.68 dB of log-conformity error and 0.99 dB of agreement (CI on 6ad6eee).
 
 The crossings that the locked corners express with `at` settings are rows of
 the same run: ss at 125 C gives 53.8 dB, 222 kHz and 141 nV/rtHz, ff at 1.62 V
