@@ -1160,3 +1160,51 @@ over 7.5 us windows. Its figures are an estimate from a sized source.
   no level step over the threshold. A crash is no catch, so the fault is the
   hysteresis switch driven by cdfast, which leaves the search alone and gives
   -0.19 dB of hysteresis at tt.
+
+**Cost of the detector in CI.** The benches were costed from the run
+folders of `signoff run signoff/limiter.toml` on 8b37170 (eight runs at
+once, from run.log.cmd to run.log), before they entered CI. The table gives
+each bench's runs and time against the CI run on 697b745 (section 1.10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - Before (697b745)
+     - After (8b37170)
+     - Mean run, after
+   * - top
+     - 41 runs, 50.1 min
+     - 41 runs, 90.3 min
+     - 132 s
+   * - ac
+     - 68 runs, 48.9 min
+     - 68 runs, 59.3 min
+     - 52 s
+   * - range
+     - 60 runs, 21.5 min
+     - 60 runs, 18.5 min
+     - 18 s
+   * - cd
+     - none
+     - 52 runs, 62.5 min
+     - 72 s
+   * - cd_ramp and cd_noise
+     - none
+     - 4 runs, 6.8 min
+     - 94 s and 127 s
+   * - the other benches
+     - 11.5 min
+     - 14.3 min
+     -
+
+Bench top costs 80 % more a run, because the 200 kHz clock doubles its
+edges, each a breakpoint, and the threshold trials add strobe edges. Bench cd
+runs at the three corners, three crossings, 30 samples at tt and 16 at
+ss_cold. The limiter's rows took 1,970 s of wall time on 8 cores, and the sum
+of the bench times is about 250 CPU-minutes, so .ci/run is now over its aim
+of 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget). On 2 cores it
+would take about two hours. Bench cd's k = 28 search and bisection could be
+left to the three corners, which halves its mismatch runs, and bench top's
+clock edges could be slowed to the kit cells' 150 ps; neither is done yet.
