@@ -75,10 +75,17 @@ XMna2  comp  compb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 a
 XMpb1  compb setn  midb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMpb2  midb  comp  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMnb1  compb setn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb2  compb comp  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb2  compb comp  hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Clear on en low
+* ------------------------------------------------------------------------------
 
 * en low pulls compb high, so the hold stage powers up with comp low and
 * never rests at its midpoint, where both NOR gates conduct
 XMclr  compb en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* en low also opens compb's hold path through a high comp. Without it XMclr
+* fights XMnb2 for as long as en stays low, 11 uA to 38 uA over the corners.
+XMnen  hold  en    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends strongarm

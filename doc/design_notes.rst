@@ -248,6 +248,27 @@ now has an en input that pulls compb high while en is low. The hold stage then
 powers up with comp low, and bench enoff gives 0.55 nA, 0.72 nA and 43 nA at
 ss_cold, tt and ff_hot.
 
+**Latch hold stage left set with en low.** XMclr pulls compb high while en
+is low, but after a decision that left comp high XMnb2 still held compb low,
+so the NOR that makes comp kept it high and XMclr and XMnb2 conducted for as
+long as en stayed low. The last strobe before ready is a threshold trial
+with the step bit flipped, so comp ends high whenever that bit of the found
+code is 0, which holds for the nominal code 65 at every corner. Bench enoff
+starts from reset, where comp is low, and never saw this state. Bench
+enoff_latched (analog core, extracted chain, 20 mV of each sign, one strobe,
+then en low) gave 23.0 uA at tt, 11.5 uA at ss_cold and 37.9 uA at ff_hot
+after the positive decision, and 15.7 uA at ss and 125 C and 21.4 uA at ff
+and 1.62 V. An nfet gated by en (XMnen) now sits under XMnb2, so en low opens
+the hold path and XMclr clears comp. The same bench gives 0.85 nA, 0.72 nA
+and 15.7 nA at tt, ss_cold and ff_hot, 13.6 nA, 15.3 nA and 0.71 nA at the
+three crossings, and the same figure after either decision. A development
+deck of the whole limiter that calibrates (code 65 each time) and then drops
+en for 50 us gives 1.35 nA, 1.16 nA and 38.9 nA with en low at tt, ss_cold
+and ff_hot, where the earlier latch drew 23.0 uA at tt. Bench top keeps code
+65, 382.5 us to ready and residuals of 0.018 mV, 0.015 mV and 0.017 mV, and
+1.377 uA in receive at tt. Bench enoff_latched costs three runs of about
+45 s each in CI.
+
 **Strobe before the late stages recovered at ss_cold.** After trial code 64
 is replaced by 32 for a part whose null needs code 34, the overdriven stages
 recover one after another (S3 about 2 us after the switch, S6 at 6.6 us at
