@@ -315,13 +315,26 @@ The RSSI, supply and enable figures are given in the following table.
      - 0.87 nA (ff_hot)
      - 1 nA
    * - supply current with en low
-     - 0.82 nA
-     - 45.4 nA (ff_hot)
+     - 0.89 nA
+     - 39.5 nA (ff_hot)
+     - 50 nA
+   * - analog core supply current with en low after a latch decision
+     - 0.85 nA
+     - 15.7 nA (ff_hot)
      - 50 nA
    * - bias start-up from a supply ramp
      - started
      - started at every corner
      - starts
+
+The three en-low rows come from `signoff sim` on commit e2f1144, one bench
+at one corner a run with the extracted chain. Bench enoff holds the whole
+limiter off from reset. Bench enoff_latched strobes the analog core's latch
+once with 20 mV of either sign at the pins and then lowers en, and gives the
+larger of the two currents, without the logic's drivers. en low clears the
+latch's hold stage to comp low, so a decision leaves no current behind. At
+the crossings the core gives 13.6 nA (ss, 125 C), 15.3 nA (ff, 1.62 V) and
+0.71 nA (ff, 1.62 V, -40 C).
 
 The supply current in receive mode rose from 1.247 uA to 1.331 uA at tt when
 the bleed rail was doubled for matching. Six more rail sinks carry 60 nA and

@@ -511,3 +511,9 @@ covers it. The figures in the fix column come from `signoff sim` and
        residual_offset_carrier and the mismatch rows of bench ac at ss_cold
        and ff_hot, in CI. A source whose common mode is off the pins'
        own level is not run yet.
+   * - Latch hold
+     - A decision that left comp high kept the hold NOR fighting the clear
+       device with en low, 23.0 uA at tt.
+     - high
+     - An nfet on en under the hold path.
+     - row enoff_supply_latched at three corners, in CI.

@@ -47,7 +47,7 @@ The blocks are given in the following table.
 | chain | design/chain.spice | six stages of 16, 6, 2, 1, 1 and 1 units, eight rectifiers, Widlar bleed rail; drawn in layout/chain.tcl |
 | offset_dac | design/offset_dac.spice | 7-bit PMOS unit-array DAC, weights 56, 28, 16, 8, 4, 2, 1, half-LSB cell on its own control |
 | carrier_detect | design/carrier_detect.spice | RSSI half copy against a 6-bit PTAT threshold DAC, auto-zeroed search comparison, receive filter, current hysteresis, cd driver |
-| strongarm | design/strongarm.spice | clocked latch with SR output, cleared while en is low |
+| strongarm | design/strongarm.spice | clocked latch with SR hold, which en low clears to comp low |
 | input_switch | design/input_switch.spice | series gates from the pins, shunt gates to the pins' average (1 MOhm a side), both gated by en |
 | limiter_core | design/limiter_core.spice | analog top |
 | limiter | design/limiter.spice | analog top with the logic in co-simulation and its buffers |
@@ -59,7 +59,9 @@ The blocks are given in the following table.
 
 The figures below come from one run of `signoff run signoff/limiter.toml` on
 commit 8b37170, made in the working tree on 8 cores, and the chain's from
-`signoff run signoff/chain.toml` on the same circuits. The CI run of the
+`signoff run signoff/chain.toml` on the same circuits. The three en-low
+rows come from `signoff sim` on commit e2f1144, one bench at one corner a
+run, since en low now clears the latch's hold stage. The CI run of the
 submitted head and its time are given in the design notes (section 1.11).
 Every bench simulates the chain's extracted layout (capacitance only) with
 the other blocks as schematics with estimated wire loads. The typical column
@@ -99,6 +101,7 @@ datasheet, doc/datasheet.rst, gives every figure with its conditions.
 | search recovery before the strobe | 8.5 us | 14.1 us (ss_cold) | 20 us | recovery |
 | pin current with en low | 0.006 nA | 0.87 nA (ff_hot) | 1 nA | enoff |
 | supply current with en low | 0.89 nA | 39.5 nA (ff_hot) | 50 nA | enoff |
+| analog core supply current with en low after a latch decision | 0.85 nA | 15.7 nA (ff_hot) | 50 nA | enoff_latched |
 | bleed rail and DAC full scale settling to 1 % | 61 us, 37 us | 70 us, 45 us (ss_cold) | half the 140 us wait | bias |
 | stage tail headroom at ss_cold | | 214 mV | 250 mV (pending) | bias |
 | detection level at k = 4 | 0.702 mVpp | 0.988 mVpp (ss at 125 C) | within 3 dB of typical | cd |
