@@ -30,7 +30,10 @@ successive approximation while the chain input is disconnected from the pins
 and tied to their own common mode, taken from them through 1 MOhm a side. The DAC is an array of identical PMOS units with sub-binary upper weights
 (56, 28, 16, 8, 4, 2 and 1 units) and a half-unit cell that its own control,
 half, moves, so that the search leaves half an LSB. There is no continuous offset loop and no large
-filter capacitor. The code is held while the receiver listens.
+filter capacitor. The code is held while the receiver listens. It does not
+track temperature or supply, so a code held through a temperature change can
+leave the residual offset over 0.25 mV and the gain under 50 dB, and en is to
+be cycled to calibrate again after the temperature or supply has moved.
 
 A carrier detector compares a copy of half the RSSI sum with a PTAT
 threshold current and drives cd. Its threshold is searched after the offset,
@@ -61,7 +64,11 @@ following table.
      - input
      - enable. Low clears the logic and the latch and turns the bias off.
        Its rise starts a calibration. en must be low while the supply
-       ramps, because the logic has no power-on reset of its own.
+       ramps, because the logic has no power-on reset of its own. The held
+       code does not track temperature or supply, and a code held through
+       a temperature change can leave over 0.25 mV of residual offset and
+       under 50 dB of gain, so en is to be cycled to calibrate again once
+       either has moved.
    * - clk
      - input
      - 200 kHz calibration clock. It may be stopped once ready is high.
@@ -159,6 +166,14 @@ latch as schematics with estimated wire loads. The corners are tt (1.8 V,
 ss_cold for the DAC reach. Section 4.4 gives the sets at ss_cold and ff_hot,
 and section 4.5 the sets of 100 samples of make yield.
 
+The detector's half copy added a device to the extracted chain, which drew
+the mismatch set anew. The rows of the untrimmed offset and of the DAC reach
+in sections 4.1 and 4.4 come from that set, in `signoff run
+signoff/limiter.toml` on commit 8b37170. The range of the reach in section
+4.4 comes from `signoff sim signoff/limiter.toml range --corner ss_cold
+--samples 30` on commit 7777d80, which gives the same sigma, cover and least
+reach as that run.
+
 4.1 Calibration and offset
 --------------------------
 
@@ -185,12 +200,12 @@ The calibration figures are given in the following table.
      -
      - 0.25 mV
    * - untrimmed offset, sigma of the mismatch set
-     - 0.85 mV
-     -
+     - 1.21 mV
+     - 1.20 mV (ss_cold)
      - reported
    * - DAC reach over untrimmed offset, mismatch set at ss_cold
      -
-     - 1.13 (sample 9)
+     - 0.98 (sample 6), missed
      - at least 1
    * - input-referred DAC step (one unit)
      - 61.1 uV
@@ -405,11 +420,11 @@ miss.
      - 160 kHz
    * - DAC reach on the side that the offset needs
      - ss_cold
-     - 2.63 mV (sample 28) to 3.25 mV
+     - 2.69 mV (sample 26) to 3.07 mV
      - reported
    * - DAC reach over the sigma of the untrimmed offset
      - ss_cold
-     - 3.11 (2.63 mV over a sigma of 0.85 mV)
+     - 2.25 (2.69 mV over a sigma of 1.20 mV)
      - at least 4
    * - whole circuit calibrates and responds (works)
      - ss_cold, 8 samples
@@ -857,7 +872,7 @@ that remain open are listed in signoff/pending and below.
   make yield.
 - A stage tail keeps 214 mV at ss_cold against the 250 mV that the plan
   asks for.
-- The DAC reaches 3.1 sigma of the untrimmed offset at ss_cold, against a
+- The DAC reaches 2.25 sigma of the untrimmed offset at ss_cold, against a
   goal of four, and one sample of 100 at ss_cold lies past its reach
   (make yield, section 4.5).
 - The detector's level spreads over the mismatch set beyond 1.5 dB, a

@@ -517,3 +517,9 @@ covers it. The figures in the fix column come from `signoff sim` and
      - high
      - An nfet on en under the hold path.
      - row enoff_supply_latched at three corners, in CI.
+   * - Held code
+     - A code found at 27 C, held through a move to -40 C or 125 C, leaves
+       over 0.25 mV and under 50 dB.
+     - medium
+     - en cycled to calibrate again, as the datasheet tells.
+     - no bench
