@@ -842,13 +842,16 @@ copy.
 
 The crossings give 0.988 mVpp at ss and 125 C, 0.941 mVpp at ff and 1.62 V,
 and 0.651 mVpp at ff, 1.62 V and -40 C, all within 3 dB of the typical
-0.702 mVpp. Over the mismatch set the level spreads from 0.58 mVpp to
-1.32 mVpp at tt (30 samples) and from 0.52 mVpp to 1.06 mVpp at ss_cold (16),
+0.702 mVpp. Over the mismatch set the level spreads from 0.64 mVpp to
+1.29 mVpp at tt (30 samples) and from 0.58 mVpp to 1.11 mVpp at ss_cold (16),
 outside the 1.5 dB that the project holds it to (section 10). With the
 chain's noise on the input, from a seeded source sized from the .noise
-density (113.7 nV/rtHz at tt), the idle copy rises by 0.97 nA and its mean
-over a 7.5 us trial spreads by 0.61 nA rms, so the threshold at k = 4 sits
-9.0 sigma above idle, and cd stays low. These noise figures are an estimate
+density (113.7 nV/rtHz at tt), the idle copy rises by 0.98 nA and its mean
+over a 7.5 us trial spreads by 0.53 nA rms, so the threshold at k = 4 sits
+10.3 sigma above idle, and cd stays low. The mismatch and noise figures of
+this paragraph come from the CI run on commit ccc6f00, because the latch's
+clear device renumbered the detector's devices and drew its samples and the
+noise sequence anew. These noise figures are an estimate
 from a transient, not from .noise. In the whole circuit (bench top) cd stays
 low in the idle window and is high at the end of the 200 mVpp carrier at
 every corner.
@@ -876,7 +879,7 @@ that remain open are listed in signoff/pending and below.
   goal of four, and one sample of 100 at ss_cold lies past its reach
   (make yield, section 4.5).
 - The detector's level spreads over the mismatch set beyond 1.5 dB, a
-  threshold trial of 7.5 us sees about two threshold LSB of rectified
+  threshold trial of 7.5 us sees more than one threshold LSB of rectified
   noise, and the mismatch set redrawn by the detector's half copy has one
   sample at ss_cold past the DAC's reach (rows dac_range_cold and
   function_cold_mismatch).

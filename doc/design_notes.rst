@@ -269,6 +269,18 @@ and ff_hot, where the earlier latch drew 23.0 uA at tt. Bench top keeps code
 1.377 uA in receive at tt. Bench enoff_latched costs three runs of about
 45 s each in CI.
 
+The new device renumbers the devices that follow the latch in the netlist,
+so the detector's mismatch samples are drawn anew. CI on ccc6f00 gives a
+detection level at k = 4 of 0.64 mVpp to 1.29 mVpp over the set at tt (12 of
+30 outside 1.5 dB) and 0.58 mVpp to 1.11 mVpp at ss_cold (6 of 16), where
+the circuits before gave 0.58 mVpp to 1.32 mVpp (15 of 30) at tt in signoff
+sim on c110f99, the figures of the run on 8b37170. Bench cd_noise, whose
+trrandom source takes its values from the run's seed, went from 0.61 nA rms
+and 9.0 sigma to 0.53 nA rms and 10.3 sigma with the same lift (0.97 nA and
+0.98 nA), which points to a new noise sequence rather than a new circuit.
+Over 40 windows the estimate's own spread is about 11 %. The chain, DAC and
+top figures of CI are those of the run on 8b37170.
+
 **Strobe before the late stages recovered at ss_cold.** After trial code 64
 is replaced by 32 for a part whose null needs code 34, the overdriven stages
 recover one after another (S3 about 2 us after the switch, S6 at 6.6 us at
@@ -1229,3 +1241,6 @@ of 30 minutes and 200 CPU-minutes (signoff/pending, ci_budget). On 2 cores it
 would take about two hours. Bench cd's k = 28 search and bisection could be
 left to the three corners, which halves its mismatch runs, and bench top's
 clock edges could be slowed to the kit cells' 150 ps; neither is done yet.
+.ci/run on a fresh clone of ccc6f00, with bench enoff_latched (section 1.3),
+took 40 minutes of wall time and 294 CPU-minutes on 8 cores, of which the
+limiter's rows took 2,138 s.

@@ -460,8 +460,8 @@ covers it. The figures in the fix column come from `signoff sim` and
      - high
      - No step under k = 4. Bench cd_noise puts a seeded source sized from
        the .noise density (113.7 nV/rtHz) on the input. The idle copy rises
-       by 0.97 nA, and its mean over a 7.5 us trial spreads by 0.61 nA rms,
-       so the threshold at k = 4 sits 9.0 sigma above idle.
+       by 0.98 nA, and its mean over a 7.5 us trial spreads by 0.53 nA rms,
+       so the threshold at k = 4 sits 10.3 sigma above idle.
      - rows cd_noise_margin and cd_noise_idle at tt, and cd_idle at every
        corner, in CI. The figures are an estimate from a sized source.
    * - DR-25
@@ -481,8 +481,8 @@ covers it. The figures in the fix column come from `signoff sim` and
        later offset bit 5 clocks with 20 us before its strobe, the recovery
        after the step 3 clocks and each threshold trial 2 clocks, with
        2.5 us of reset and 7.5 us of integration. Ready rises at 382.5 us.
-       A 7.5 us trial still sees 0.61 nA rms of noise, about two threshold
-       LSB, against the half LSB that the finding asks (pending,
+       A 7.5 us trial still sees 0.53 nA rms of noise, more than one
+       threshold LSB, against the half LSB that the finding asks (pending,
        threshold_trial_noise).
      - rows ready_time and ready_time_short at every corner and
        ready_time_short_cold_mismatch (8 samples at ss_cold), in CI; bench

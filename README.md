@@ -61,7 +61,10 @@ The figures below come from one run of `signoff run signoff/limiter.toml` on
 commit 8b37170, made in the working tree on 8 cores, and the chain's from
 `signoff run signoff/chain.toml` on the same circuits. The three en-low
 rows come from `signoff sim` on commit e2f1144, one bench at one corner a
-run, since en low now clears the latch's hold stage. The CI run of the
+run, since en low now clears the latch's hold stage. The device that it
+took renumbers the detector's devices, which draws the detector's mismatch
+samples and the noise sequence of bench cd_noise anew, so those two rows
+come from the CI run on commit ccc6f00. The CI run of the
 submitted head and its time are given in the design notes (section 1.11).
 Every bench simulates the chain's extracted layout (capacitance only) with
 the other blocks as schematics with estimated wire loads. The typical column
@@ -105,11 +108,11 @@ datasheet, doc/datasheet.rst, gives every figure with its conditions.
 | bleed rail and DAC full scale settling to 1 % | 61 us, 37 us | 70 us, 45 us (ss_cold) | half the 140 us wait | bias |
 | stage tail headroom at ss_cold | | 214 mV | 250 mV (pending) | bias |
 | detection level at k = 4 | 0.702 mVpp | 0.988 mVpp (ss at 125 C) | within 3 dB of typical | cd |
-| detection level at k = 4, mismatch sets | 0.58 to 1.32 mVpp | 0.52 to 1.06 mVpp (ss_cold) | within 1.5 dB (pending) | cd |
+| detection level at k = 4, mismatch sets | 0.64 to 1.29 mVpp | 0.58 to 1.11 mVpp (ss_cold) | within 1.5 dB (pending) | cd |
 | detection level at k = 28 | 6.27 mVpp | 7.11 mVpp (ff_hot) | reported | cd |
 | hysteresis, detect time, release time | 2.41 dB, 47 us, 27 us | 1.85 dB (ff_hot), 65 us (ss_cold), 27 us | 1 dB, 100 us, 200 us | cd_ramp |
 | detector current, RSSI copy included | 31.4 nA | | 50 nA | cd_ramp |
-| threshold margin over idle in noise sigmas (estimate) | 9.0 | | 6 | cd_noise |
+| threshold margin over idle in noise sigmas (estimate) | 10.3 | | 6 | cd_noise |
 | failed checks of the logic bench, unknown outputs after reset | 0, 0 | | 0 | fsm |
 | routing violations, worst slack slow and fast (5 % derate) | 0 | 0.74 ns and 0.09 ns (hold) | 0, at least 0 | flow |
 
