@@ -1227,6 +1227,10 @@ each bench's runs and time against the CI run on 697b745 (section 1.10).
      - none
      - 4 runs, 6.8 min
      - 94 s and 127 s
+   * - enoff_latched (CI on 06fe48f)
+     - none
+     - 3 runs, 1.7 min
+     - 35 s
    * - the other benches
      - 11.5 min
      - 14.3 min

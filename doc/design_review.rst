@@ -522,4 +522,4 @@ covers it. The figures in the fix column come from `signoff sim` and
        over 0.25 mV and under 50 dB.
      - medium
      - en cycled to calibrate again, as the datasheet tells.
-     - no bench
+     - no bench, and not run in the project

@@ -64,8 +64,10 @@ rows come from `signoff sim` on commit e2f1144, one bench at one corner a
 run, since en low now clears the latch's hold stage. The device that it
 took renumbers the detector's devices, which draws the detector's mismatch
 samples and the noise sequence of bench cd_noise anew, so those two rows
-come from the CI run on commit ccc6f00. The CI run of the
-submitted head and its time are given in the design notes (section 1.11).
+come from the CI run on commit ccc6f00. `.ci/run` on a fresh clone of
+commit 06fe48f with an empty HOME took 40 min 47 s of wall time and
+298 CPU-minutes (293.9 user, 4.1 system) on 8 cores, over the aim of
+30 minutes and 200 CPU-minutes (signoff/pending, ci_budget).
 Every bench simulates the chain's extracted layout (capacitance only) with
 the other blocks as schematics with estimated wire loads. The typical column
 is the tt corner (1.8 V, 27 C). The worst column takes tt, ss_cold (1.62 V,
